@@ -1,0 +1,50 @@
+# ============================================================================
+# Makefile                 views, tests and sign-off of pitchbank
+# ============================================================================
+
+CARGO     ?= cargo
+SIGNOFF   ?= signoff
+PITCHBANK := target/release/pitchbank
+PRIM      := build/prim
+SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+
+.PHONY: all views lef test signoff probes clean
+
+all: views
+
+$(PITCHBANK): $(SOURCES)
+	$(CARGO) build --release --locked
+
+# ------------------------------------------------------------------ views --
+# Default sizes, then the small and large ends of each range.
+views: $(PITCHBANK)
+	rm -rf $(PRIM)
+	$(PITCHBANK) prim inverter --wn 1.0 --wp 2.0 --l 0.13 --fingers 2 --out $(PRIM)
+	$(PITCHBANK) prim inverter --wn 0.3 --wp 0.3 --l 0.13 --fingers 1 --out $(PRIM)
+	$(PITCHBANK) prim inverter --wn 160 --wp 160 --l 10 --fingers 16 --out $(PRIM)
+	$(PITCHBANK) prim tgate --w 2.0 --l 0.13 --fingers 4 --out $(PRIM)
+	$(PITCHBANK) prim tgate --w 0.3 --l 0.13 --fingers 1 --out $(PRIM)
+	$(PITCHBANK) prim tgate --w 160 --l 10 --fingers 16 --out $(PRIM)
+
+# Renews the committed LEF views after a drawing change.
+lef: views
+	rm -f lef/*.lef
+	cp $(PRIM)/*.lef lef/
+
+# ---------------------------------------------------------- test, signoff --
+test: views
+	$(CARGO) test --locked
+	$(SIGNOFF) run signoff/pitchbank.toml
+
+signoff: views
+	$(SIGNOFF) run signoff/pitchbank.toml
+
+# ----------------------------------------------------------------- probes --
+# Device probes behind figures quoted in the design review.
+probes:
+	mkdir -p build/probes
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/probes/
+	cd build/probes && PDK=ihp-sg13g2 ngspice -b ../../sizing/probes/off_leakage.sp | grep na_per_um
+
+clean:
+	rm -rf build target

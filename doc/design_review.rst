@@ -1,0 +1,252 @@
+=====================================
+pitchbank design review findings
+=====================================
+
+The first release of the capacitor-bank tile was reviewed against its plan
+before any block was drawn. This table keeps every finding of that review
+with the case that shows it, the fix, and the test or sign-off run that
+covers it. A part that is not built yet names the step of the order of work
+(pitchbank architecture, section 7) that brings its cover, and its open row
+stays in signoff/pending until then.
+
+1 Findings of the first review
+==============================
+
+The findings below are those of "Design review of the first release",
+section 1, in its order of severity. Each fix is part of the plan, and no
+limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 8 22 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Hold budget taken from 60 pF
+     - With every switch off only CapA (18 pF at cap bcs) holds VBANK, so
+       the budget is 18 nA. A 60 nA budget admits about 20 um of off NMOS,
+       which droops 34 mV in 10 us.
+     - serious
+     - 18 nA on CapA at ff, cap bcs and 85 C, with the charge PMOS inflow
+       counted
+     - Not built. Step 5: hold bench at ff and 85 C with SW1 and SW2 off,
+       and the per-device table of current into VBANK from the sizing step.
+   * - R2
+     - droop_mv could print negative
+     - The charge PMOS pushes about 1.8 nA/um into VBANK at ff and 85 C.
+       Once the outflow is trimmed below that, V(0) - V(10 us) is negative
+       and a negative figure would meet the maximum.
+     - serious
+     - droop_mv is the fall below the start and never negative, rise_mv is
+       printed beside it
+     - Not built. Step 5: hold bench with a narrowed discharge gate
+       (positive droop, passes) and a case of 10.5 mV fall (fails).
+   * - R3
+     - A single skewed inverter cannot shift the discharge output
+     - A VDD inverter that reads 0.30 V as high at ss and -40 C takes
+       250 ns to switch, and at ff and 85 C its NMOS leakage holds
+       DsChFin at 0.48 V.
+     - serious
+     - Both sensor inverters stay on DsChSL, and a Wilson-type current
+       mirror carries true and complement into VDD
+     - Not built. Step 2: shifter DC sweep at ss -40 C and ff 85 C
+       (switching point below 0.25 V, high above 1.0 V), and the discharge
+       rows at every corner.
+   * - R4
+     - Sizing aimed at the static trip
+     - Two 1 um2 inverters cross 8 to 11 ns late at 2.7 mV/ns, about
+       60 mV of trip shift, and far later on a 0.4 V line.
+     - serious
+     - The hand model adds sensor delay times the bench slew, and each
+       size is confirmed by a transient at that slew
+     - Not built. Step 2: slow-ramp sweep against the bench trip at
+       ss -40 C, tt and ff 85 C, held to the 30 mV allowance.
+   * - R5
+     - False ChFin when ChSen opens onto a part-charged bank
+     - Bank at 0.85 V, line reset: coupling lifts Vref to 0.81 V and ChFin
+       rises to 0.86 V for 7.7 ns.
+     - serious
+     - Vref clamp held by ChSLRes whatever ChSen does, released after the
+       line settles
+     - Not built. Step 4: charge_trip row at vstart 0.85 V as well as
+       0.4 V, at every corner.
+   * - R6
+     - A stale bank hangs the discharge handshake
+     - A bank below 0.40 V gives DsChSL at 0.38 V, DsChFin stays high and
+       never gives its acknowledging fall.
+     - serious
+     - DsChSLSet pulls DsChSL to VDD while DsChSen is low, so DsChFin falls
+       and then rises at once on a stale bank
+     - Not built. Step 2: discharge_trip row at vstart 0.35 V as well as
+       1.0 V.
+   * - R7
+     - PMOS switch gates driven from VDD
+     - At VDD 1.08 V a 5.8 um charge PMOS leaks 117 nA into the bank at
+       ff 85 C, and with VSRC before VDD, VOUT reaches 0.61 V in 1 us.
+     - serious
+     - Every PMOS switch gate is driven from VSRC, with a weak VDD-gated
+       pull-up to VSRC
+     - Not built. Step 5: unpowered_hold row, and the hold bench at
+       VDD 1.08 V in the crossings study.
+   * - R8
+     - Sensor energy divided by the event's own bank energy
+     - At ss with cap wcs and a 1.08 V trip the divisor is 33.2 pJ, so a
+       0.95 pJ sensor (3.8 % of 25.2 pJ) prints 2.86 % and passes.
+     - moderate
+     - sensor_pct divides by the fixed 25.2 pJ, and bank_pj is held
+       against 0.5 C (V_end^2 - V_start^2)
+     - Not built. Step 2: unit cases of the energy figure, 0.95 pJ fails
+       and 0.60 pJ passes.
+   * - R9
+     - nref_long could not be caught when first planned
+     - The discharge row needs a bank that exists only at step 5, so a
+       fault at step 2 would have no passing item to break.
+     - moderate
+     - Step-2 benches drive the sensor from a bench bank
+     - Not built. Step 2: faults check of the sign-off run, caught by
+       spec:discharge_trip.
+   * - R10
+     - mim_spacing as a spacing-parameter patch is a crash
+     - The capgrid constructor refuses a spacing below Mim.b, so the build
+       fails and no catch is counted.
+     - moderate
+     - The patch moves one drawn unit by 0.1 um and leaves the size check
+       whole
+     - Not built. Step 3: faults check of the sign-off run, caught by drc
+       rule Mim.b.
+   * - R11
+     - Off-leakage figure was half the kit's, and long L was the planned
+       cure
+     - An off sg13_lv_nmos at ff, 85 C and 1.0 V drain leaks 3.05 nA/um at
+       L 0.13 um and 22 nA/um at L 0.5 um. Two in series leak 0.74 nA/um.
+     - serious
+     - 18 nA shared by device, NMOS halves on VBANK at minimum L and
+       stacked where needed, width in the PMOS halves
+     - The figures were run again with sizing/probes/off_leakage.sp
+       (make probes, section 3). The per-device table and the hold row come
+       with steps 2 and 5.
+   * - R12
+     - Event times taken from ideal switches
+     - With switches sized for 18 nA the discharge takes 122, 157 and 97 ns
+       (tt, ss -40 C, ff 85 C), not 82 ns, and the charge 46, 62 and 34 ns.
+     - serious
+     - Per-corner event times, the energy budget held at the slowest event,
+       divider and first inverter given W and L
+     - Not built. Step 2: energy rows at every corner, and the sizing
+       report of energy against event time.
+   * - R13
+     - Hold droop sign, found again from the budget side
+     - As R2.
+     - serious
+     - As R2
+     - As R2.
+   * - R14
+     - Tile area and extraction time
+     - 60,000 um2 closes only with at least 196 active units, and a 4 x 4
+       grid of 2500 um2 units makes the ring alone cost about 95,000 um2.
+       Magic takes 2 to 3 minutes per 256 MIM units.
+     - moderate
+     - Units of about 14 um in a 16 x 12 active grid, the tile listed once
+       with its fault, the CI time budget
+     - Not built. Step 3: the grid area in the capgrid report, and the CI
+       time in each closing note.
+   * - R15
+     - Rows 5 and 7 cannot both be met with lv devices
+     - A discharge gate sized for 18 nA drops 23 to 31 % at 0.5 V into
+       1.5 kOhm, and one that drops 5 % droops 73 mV in the hold row.
+     - moderate
+     - Row 5 is binding and sized first, row 7 is stretch and printed unmet
+       with its best figure
+     - Not built. Step 5: the dsw bench at every corner, printed beside the
+       hold row.
+
+2 Cases of the second review
+============================
+
+The cases below came from a second reading of the plan and the
+specification. None of the blocks that they concern is drawn yet, so no
+block could be simulated. Each case was worked through against the plan,
+case 4 was also checked with a device run, and each one holds for the plan
+as written. The rule that each case adds is part of the description of its
+part from now on, and it is written into the reason of that part's row in
+signoff/pending, because the locked pending list takes no new rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - What was run or worked
+     - Rule for the part, and where it is listed
+   * - C1
+     - With a dead DsChSL both sensor inverters give about 0 V, neither
+       input of the level shifter conducts, and DsChFin is held by nothing.
+       A bank at 0 V, or a power-up with a dead line, leaves DsChFin low
+       and the controller waits with the discharge switch on.
+     - Worked from pitchbank architecture, section 2.3: the table promises
+       DsChFin high on a dead line, but no device drives it there. The rows
+       start at 1.0 V and 0.35 V, where the inverters still have a supply.
+     - The discharge sensor holds DsChFin high from VDD when both shifter
+       inputs are low (a weak VDD-domain default). Own discharge cases at a
+       0 V bank and at power-up with a dead line. Listed under
+       release1:cell:sensor_fall and pitchbank:spec:discharge_trip*.
+   * - C2
+     - Between the release of DsChSLSet and the rise of DsChSen only the
+       line's own capacitance feeds the divider. At 5 uA from 100 fF the
+       line falls 50 mV/ns and reaches 0.4 V in about 16 ns, so a slow
+       controller reads a false end of discharge on a full bank.
+     - Worked: 5 uA / 100 fF = 50 mV/ns. No limit on the gap is given, and
+       a bench with a 1 ns gap passes every row.
+     - DsChSen rises while DsChSLSet is still high, and DsChSLSet is
+       released after it, so the interlock turns the set PMOS off. The
+       bench, the datasheet and the controller use this order. Listed under
+       pitchbank:spec:discharge_trip*.
+   * - C3
+     - With SW1 and SW2 off the bank is CapA alone and slews about three
+       times faster (about 20 mV/ns charging, 13 mV/ns discharging). A
+       delay sized against the 60 pF slew then costs about 90 mV, and a
+       corner that trips at 1.05 V with 60 pF trips at about 1.11 V.
+     - Worked: 0.4 V / 1.5 kOhm into 60 pF is 4.4 mV/ns and into 20 pF is
+       13 mV/ns. The benches use the full bank only.
+     - The sizing search holds both trip windows at the 20 pF and the
+       60 pF slews. Own charge and discharge cases with SW1 and SW2 off, to
+       the same limits. Listed under release1:study:sizing,
+       pitchbank:spec:charge_trip* and pitchbank:spec:discharge_trip*.
+   * - C4
+     - The hold budget leaves out SW1 and SW2. Charged from cold with SW1
+       and SW2 off, CapA holds 1.0 V while CapB1 and CapB2 sit at 0 V, so
+       both off NMOS halves leak into the empty capacitors. A hold bench
+       that starts all three at 1.0 V never shows it.
+     - Device run sizing/probes/off_leakage.sp (make probes) at ff and
+       85 C: 3.05 nA/um for a 10 um finger, 1.77 nA/um for a 2 um finger
+       and 1.55 nA/um for a 1 um finger. Two NMOS halves of 2 um in one
+       finger each leak about 7 nA together, not the 12 nA of the case,
+       which is still well over a third of the 18 nA budget.
+     - The SW1 and SW2 NMOS halves are in the 18 nA budget, stacked where
+       needed. The hold bench starts CapB1 and CapB2 at 0 V with VBANK at
+       1.0 V. Listed under pitchbank:spec:hold_droop*.
+
+3 Runs behind the figures
+=========================
+
+The runs named above are listed below with the figures they gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Figures
+   * - make probes (ngspice 45, cornerMOSlv.lib mos_ff, 85 C, 1.0 V on
+       the drain, gate and source at 0 V), 2026-12-22
+     - Off sg13_lv_nmos drain current per um of width: 1.55 (1 um
+       finger), 1.77 (2 um finger), 3.05 (10 um finger), 22.3 at L 0.5 um
+       (10 um finger), 0.74 for two 10 um fingers in series. The per-um
+       figure grows with finger width, so the budget of each switch must be
+       taken at its own finger width.

@@ -1,0 +1,323 @@
+// ============================================================================
+// draw.rs                  fingers, contacts, vias, gate bars and taps
+// ============================================================================
+
+use crate::cell::{Cell, MosKind};
+use crate::error::{Error, Result};
+use crate::geom::{snap_down, snap_up, Nm, Rect};
+use crate::kit::Kit;
+
+// Every value the drawing uses, read once from the kit. Lengths are in nm,
+// areas in nm2.
+#[derive(Clone, Debug)]
+pub struct Rules {
+    pub grid: Nm,
+    pub nw_a: Nm,
+    pub nw_c: Nm,
+    pub nw_d: Nm,
+    pub nw_e: Nm,
+    pub nw_f: Nm,
+    pub act_a: Nm,
+    pub act_b: Nm,
+    pub act_c: Nm,
+    pub gat_a: Nm,
+    pub gat_b: Nm,
+    pub gat_c: Nm,
+    pub gat_d: Nm,
+    pub psd_a: Nm,
+    pub psd_c: Nm,
+    pub psd_c1: Nm,
+    pub psd_d: Nm,
+    pub psd_d1: Nm,
+    pub psd_i: Nm,
+    pub psd_j: Nm,
+    pub cnt_a: Nm,
+    pub cnt_b: Nm,
+    pub cnt_c: Nm,
+    pub cnt_d: Nm,
+    pub cnt_e: Nm,
+    pub cnt_f: Nm,
+    pub cnt_g1: Nm,
+    pub cnt_g2: Nm,
+    pub m1_a: Nm,
+    pub m1_b: Nm,
+    pub m1_c1: Nm,
+    pub m1_d: i128,
+    pub v1_a: Nm,
+    pub v1_b: Nm,
+    pub v1_c: Nm,
+    pub v1_c1: Nm,
+    pub m2_a: Nm,
+    pub m2_b: Nm,
+    pub m2_c: Nm,
+    pub m2_c1: Nm,
+    pub m2_d: i128,
+    pub lu_a: Nm,
+    pub lu_b: Nm,
+}
+
+impl Rules {
+    pub fn from_kit(kit: &Kit) -> Result<Rules> {
+        Ok(Rules {
+            grid: kit.grid(),
+            nw_a: kit.rule("NW_a")?,
+            nw_c: kit.rule("NW_c")?,
+            nw_d: kit.rule("NW_d")?,
+            nw_e: kit.rule("NW_e")?,
+            nw_f: kit.rule("NW_f")?,
+            act_a: kit.rule("Act_a")?,
+            act_b: kit.rule("Act_b")?,
+            act_c: kit.rule("Act_c")?,
+            gat_a: kit.rule("Gat_a")?,
+            gat_b: kit.rule("Gat_b")?,
+            gat_c: kit.rule("Gat_c")?,
+            gat_d: kit.rule("Gat_d")?,
+            psd_a: kit.rule("pSD_a")?,
+            psd_c: kit.rule("pSD_c")?,
+            psd_c1: kit.rule("pSD_c1")?,
+            psd_d: kit.rule("pSD_d")?,
+            psd_d1: kit.rule("pSD_d1")?,
+            psd_i: kit.rule("pSD_i")?,
+            psd_j: kit.rule("pSD_j")?,
+            cnt_a: kit.rule("Cnt_a")?,
+            cnt_b: kit.rule("Cnt_b")?,
+            cnt_c: kit.rule("Cnt_c")?,
+            cnt_d: kit.rule("Cnt_d")?,
+            cnt_e: kit.rule("Cnt_e")?,
+            cnt_f: kit.rule("Cnt_f")?,
+            cnt_g1: kit.rule("Cnt_g1")?,
+            cnt_g2: kit.rule("Cnt_g2")?,
+            m1_a: kit.rule("M1_a")?,
+            m1_b: kit.rule("M1_b")?,
+            m1_c1: kit.rule("M1_c1")?,
+            m1_d: kit.area_rule("M1_d")?,
+            v1_a: kit.rule("V1_a")?,
+            v1_b: kit.rule("V1_b")?,
+            v1_c: kit.rule("V1_c")?,
+            v1_c1: kit.rule("V1_c1")?,
+            m2_a: kit.rule("Mn_a")?,
+            m2_b: kit.rule("Mn_b")?,
+            m2_c: kit.rule("Mn_c")?,
+            m2_c1: kit.rule("Mn_c1")?,
+            m2_d: kit.area_rule("Mn_d")?,
+            lu_a: kit.rule("LU_a")?,
+            lu_b: kit.rule("LU_b")?,
+        })
+    }
+
+    // ------------------------------------------------------------ derived --
+    pub fn up(&self, value: Nm) -> Nm {
+        snap_up(value, self.grid)
+    }
+
+    // Height of a tap row: one contact with its Activ enclosure.
+    pub fn tap_height(&self) -> Nm {
+        self.cnt_a + 2 * self.cnt_c
+    }
+
+    // Narrowest finger that holds a contact.
+    pub fn min_finger_width(&self) -> Nm {
+        self.act_a.max(self.cnt_a + 2 * self.cnt_c)
+    }
+
+    pub fn finger_pitch(&self, l: Nm) -> Nm {
+        l + 2 * self.cnt_f + self.cnt_a
+    }
+
+    // Activ beyond the outer contacts of a row.
+    pub fn end_extension(&self) -> Nm {
+        self.cnt_c.max(self.act_c - self.cnt_f - self.cnt_a)
+    }
+
+    pub fn active_width(&self, l: Nm, fingers: u32) -> Nm {
+        2 * self.end_extension() + fingers as Nm * self.finger_pitch(l) + self.cnt_a
+    }
+
+    // Metal1 over a source or drain: wide enough to land a Via1.
+    pub fn strip_width(&self) -> Nm {
+        self.cnt_a.max(self.m1_a).max(self.v1_a + 2 * self.v1_c)
+    }
+
+    pub fn metal2_width(&self) -> Nm {
+        self.m2_a.max(self.v1_a + 2 * self.m2_c)
+    }
+
+    // Shortest piece of a wire of this width that meets the area rule.
+    pub fn min_length(&self, width: Nm, area: i128) -> Nm {
+        let length = ((area + width as i128 - 1) / width as i128) as Nm;
+        self.up(length)
+    }
+
+    // Enclosure of a substrate tie by pSD.
+    pub fn tie_implant(&self) -> Nm {
+        let short = (self.psd_a - self.tap_height()).max(0);
+        self.psd_c1.max(self.cnt_g2 - self.cnt_c).max(self.up((short + 1) / 2))
+    }
+
+    // Cuts of one size in a line, centred in [start, end].
+    pub fn cuts(&self, start: Nm, end: Nm, cut: Nm, space: Nm) -> Vec<Nm> {
+        if end - start < cut {
+            return Vec::new();
+        }
+        let count = (end - start - cut) / (cut + space) + 1;
+        let span = count * cut + (count - 1) * space;
+        let offset = snap_down((end - start - span) / 2, self.grid);
+        (0..count).map(|index| start + offset + index * (cut + space)).collect()
+    }
+
+    pub fn contact_count(&self, span: Nm) -> usize {
+        self.cuts(0, span - 2 * self.cnt_c, self.cnt_a, self.cnt_b).len()
+    }
+}
+
+// ---------------------------------------------------------------- fingers --
+#[derive(Clone, Debug)]
+pub struct Strip {
+    pub contacts: Vec<Rect>,
+    pub metal: Rect,
+}
+
+// One row of fingers, drawn with its active's lower left corner at (x, y).
+// Strip i lies left of gate i; even strips are sources.
+#[derive(Clone, Debug)]
+pub struct MosRow {
+    pub kind: MosKind,
+    pub active: Rect,
+    pub gates: Vec<Rect>,
+    pub strips: Vec<Strip>,
+}
+
+impl MosRow {
+    pub fn new(r: &Rules, kind: MosKind, finger_width: Nm, l: Nm, fingers: u32, x: Nm, y: Nm) -> MosRow {
+        let pitch = r.finger_pitch(l);
+        let end = r.end_extension();
+        let active = Rect::new(x, y, x + r.active_width(l, fingers), y + finger_width);
+        let gates = (0..fingers as Nm)
+            .map(|index| {
+                let left = x + end + r.cnt_a + r.cnt_f + index * pitch;
+                Rect::new(left, y, left + l, y + finger_width)
+            })
+            .collect();
+        let width = r.strip_width();
+        let length = r.min_length(width, r.m1_d);
+        let strips = (0..=fingers as Nm)
+            .map(|index| {
+                let left = x + end + index * pitch;
+                let contacts: Vec<Rect> = r
+                    .cuts(y + r.cnt_c, y + finger_width - r.cnt_c, r.cnt_a, r.cnt_b)
+                    .into_iter()
+                    .map(|bottom| Rect::new(left, bottom, left + r.cnt_a, bottom + r.cnt_a))
+                    .collect();
+                let middle = left + r.cnt_a / 2;
+                let metal_left = snap_down(middle - width / 2, r.grid);
+                let mut bottom = contacts[0].y0 - r.m1_c1;
+                let mut top = contacts[contacts.len() - 1].y1 + r.m1_c1;
+                if top - bottom < length {
+                    let centre = (bottom + top) / 2;
+                    bottom = snap_down(centre - length / 2, r.grid);
+                    top = bottom + length;
+                }
+                Strip { contacts, metal: Rect::new(metal_left, bottom, metal_left + width, top) }
+            })
+            .collect();
+        MosRow { kind, active, gates, strips }
+    }
+
+    // Metal1 of the strips beyond the active edges (negative when inside).
+    pub fn metal_below(&self) -> Nm {
+        self.active.y0 - self.strips.iter().map(|strip| strip.metal.y0).min().unwrap_or(self.active.y0)
+    }
+
+    pub fn metal_above(&self) -> Nm {
+        self.strips.iter().map(|strip| strip.metal.y1).max().unwrap_or(self.active.y1) - self.active.y1
+    }
+
+    pub fn draw(&self, cell: &mut Cell, net_of_strip: &dyn Fn(usize) -> String) {
+        cell.draw("Activ", self.active, None);
+        for (index, strip) in self.strips.iter().enumerate() {
+            let net = net_of_strip(index);
+            for contact in &strip.contacts {
+                cell.draw("Cont", *contact, None);
+            }
+            cell.draw("Metal1", strip.metal, Some(&net));
+        }
+    }
+}
+
+// ------------------------------------------------------------------- vias --
+// Via1 cuts up the middle of a Metal1 strip, between low and high.
+pub fn via_column(r: &Rules, cell: &mut Cell, strip: &Rect, low: Nm, high: Nm) -> Result<Vec<Rect>> {
+    let left = snap_down((strip.x0 + strip.x1) / 2 - r.v1_a / 2, r.grid);
+    let low = low.max(strip.y0 + r.v1_c1);
+    let high = high.min(strip.y1 - r.v1_c1);
+    let vias: Vec<Rect> = r
+        .cuts(low, high, r.v1_a, r.v1_b)
+        .into_iter()
+        .map(|bottom| Rect::new(left, bottom, left + r.v1_a, bottom + r.v1_a))
+        .collect();
+    if vias.is_empty() {
+        return Err(Error::BadValue {
+            what: format!("cell {}", cell.name),
+            reason: format!("no room for a Via1 between {} and {} nm", low, high),
+        });
+    }
+    for via in &vias {
+        cell.draw("Via1", *via, None);
+    }
+    Ok(vias)
+}
+
+// -------------------------------------------------------------- gate bars --
+// A poly bar across the gates with its contacts, and the Metal1 strip over
+// them. contact_bottom is the lower edge of the contacts; the Metal1 strip
+// covers at least [left, right]. Returns the Metal1 strip.
+pub fn gate_bar(r: &Rules, cell: &mut Cell, gates: &[Rect], contact_bottom: Nm, left: Nm, right: Nm, net: &str) -> Rect {
+    let mut bar_left = gates.iter().map(|gate| gate.x0).min().unwrap_or(left);
+    let mut bar_right = gates.iter().map(|gate| gate.x1).max().unwrap_or(right);
+    let narrowest = r.cnt_a + 2 * r.cnt_d;
+    if bar_right - bar_left < narrowest {
+        let grow = r.up((narrowest - (bar_right - bar_left) + 1) / 2);
+        bar_left -= grow;
+        bar_right += grow;
+    }
+    let bar = Rect::new(bar_left, contact_bottom - r.cnt_d, bar_right, contact_bottom + r.cnt_a + r.cnt_d);
+    cell.draw("GatPoly", bar, None);
+    let contacts = r.cuts(bar_left + r.cnt_d, bar_right - r.cnt_d, r.cnt_a, r.cnt_b);
+    for x in &contacts {
+        cell.draw("Cont", Rect::new(*x, contact_bottom, *x + r.cnt_a, contact_bottom + r.cnt_a), None);
+    }
+    let height = r.cnt_a.max(r.m1_a);
+    let mut metal_left = left.min(contacts[0] - r.m1_c1);
+    let mut metal_right = right.max(contacts[contacts.len() - 1] + r.cnt_a + r.m1_c1);
+    let length = r.min_length(height, r.m1_d);
+    if metal_right - metal_left < length {
+        let grow = r.up((length - (metal_right - metal_left) + 1) / 2);
+        metal_left -= grow;
+        metal_right += grow;
+    }
+    let metal = Rect::new(metal_left, contact_bottom, metal_right, contact_bottom + height);
+    cell.draw("Metal1", metal, Some(net));
+    metal
+}
+
+// ------------------------------------------------------------------- taps --
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Tie {
+    Substrate,
+    Well,
+}
+
+// A tie row from left to right with its lower edge at bottom, a contact at
+// every pitch and a Metal1 rail over it. Returns the rail.
+pub fn tie_row(r: &Rules, cell: &mut Cell, tie: Tie, left: Nm, right: Nm, bottom: Nm, net: &str) -> Rect {
+    let active = Rect::new(left, bottom, right, bottom + r.tap_height());
+    cell.draw("Activ", active, None);
+    if tie == Tie::Substrate {
+        cell.draw("pSD", active.grow(r.tie_implant()), None);
+    }
+    for x in r.cuts(left + r.cnt_c, right - r.cnt_c, r.cnt_a, r.cnt_b) {
+        cell.draw("Cont", Rect::new(x, bottom + r.cnt_c, x + r.cnt_a, bottom + r.cnt_c + r.cnt_a), None);
+    }
+    cell.draw("Metal1", active, Some(net));
+    active
+}

@@ -1,0 +1,81 @@
+// ============================================================================
+// prim/mod.rs              primitives and the size checks they share
+// ============================================================================
+
+pub mod inverter;
+pub mod tgate;
+
+pub use inverter::{Inverter, InverterSize};
+pub use tgate::{Tgate, TgateSize};
+
+use crate::draw::Rules;
+use crate::error::{Error, Result};
+use crate::geom::{um, Length, Nm};
+
+// The generator's own ranges. They are not kit rules: they bound the cells
+// that are signed off at the ends of each range.
+pub const FINGERS_MAX: u32 = 16;
+pub const FINGER_WIDTH_MAX: Nm = 10_000;
+pub const LENGTH_MAX: Nm = 10_000;
+
+fn below(rule: &str, what: &str, value: Nm, limit: Nm) -> Error {
+    Error::Rule { rule: rule.to_string(), what: what.to_string(), value: um(value), relation: "below", limit: um(limit) }
+}
+
+fn above(rule: &str, what: &str, value: Nm, limit: Nm) -> Error {
+    Error::Rule { rule: rule.to_string(), what: what.to_string(), value: um(value), relation: "above", limit: um(limit) }
+}
+
+fn on_grid(r: &Rules, what: &str, value: Nm) -> Result<()> {
+    if value % r.grid != 0 {
+        return Err(Error::OffGrid { what: what.to_string(), value: um(value), grid: r.grid });
+    }
+    Ok(())
+}
+
+pub fn check_length(r: &Rules, what: &str, l: Length) -> Result<Nm> {
+    on_grid(r, what, l.0)?;
+    if l.0 < r.gat_a {
+        return Err(below("Gat.a", what, l.0, r.gat_a));
+    }
+    if l.0 > LENGTH_MAX {
+        return Err(above("pitchbank length range", what, l.0, LENGTH_MAX));
+    }
+    Ok(l.0)
+}
+
+pub fn check_fingers(what: &str, fingers: u32) -> Result<u32> {
+    if fingers == 0 || fingers > FINGERS_MAX {
+        return Err(Error::Rule {
+            rule: "pitchbank finger range".to_string(),
+            what: what.to_string(),
+            value: fingers.to_string(),
+            relation: "outside",
+            limit: format!("1 to {FINGERS_MAX}"),
+        });
+    }
+    Ok(fingers)
+}
+
+// Total width over the fingers; returns the width of one finger.
+pub fn check_width(r: &Rules, what: &str, w: Length, fingers: u32) -> Result<Nm> {
+    on_grid(r, what, w.0)?;
+    let finger = w.0 / fingers as Nm;
+    if finger * fingers as Nm != w.0 || finger % r.grid != 0 {
+        return Err(Error::BadValue {
+            what: what.to_string(),
+            reason: format!("{} um over {fingers} fingers is off the {} nm grid", um(w.0), r.grid),
+        });
+    }
+    let finger_what = format!("{what} per finger");
+    if finger < r.act_a {
+        return Err(below("Act.a", &finger_what, finger, r.act_a));
+    }
+    if finger < r.min_finger_width() {
+        return Err(below("Cnt.c", &finger_what, finger, r.min_finger_width()));
+    }
+    if finger > FINGER_WIDTH_MAX {
+        return Err(above("pitchbank width range", &finger_what, finger, FINGER_WIDTH_MAX));
+    }
+    Ok(finger)
+}

@@ -1,0 +1,65 @@
+// ============================================================================
+// views/gds.rs             GDS stream of one cell
+// ============================================================================
+
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+use crate::geom::Rect;
+use crate::kit::Kit;
+
+pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
+    let mut library = GdsLibrary::new("pitchbank");
+    library.units = GdsUnits::new(1.0e-3, 1.0e-9);
+    let mut structure = GdsStruct::new(cell.name.clone());
+    let point = |x: i64, y: i64| -> Result<GdsPoint> {
+        let convert = |value: i64| i32::try_from(value).map_err(|_| Error::BadValue {
+            what: format!("cell {}", cell.name),
+            reason: format!("coordinate {value} nm does not fit a GDS record"),
+        });
+        Ok(GdsPoint::new(convert(x)?, convert(y)?))
+    };
+    let boundary = |layer: (i16, i16), rect: &Rect| -> Result<GdsElement> {
+        Ok(GdsElement::GdsBoundary(GdsBoundary {
+            layer: layer.0,
+            datatype: layer.1,
+            xy: vec![
+                point(rect.x0, rect.y0)?,
+                point(rect.x1, rect.y0)?,
+                point(rect.x1, rect.y1)?,
+                point(rect.x0, rect.y1)?,
+                point(rect.x0, rect.y0)?,
+            ],
+            ..Default::default()
+        }))
+    };
+
+    for shape in &cell.shapes {
+        let layer = kit.layer(&format!("{}.drawing", shape.layer))?;
+        structure.elems.push(boundary(layer, &shape.rect)?);
+    }
+    for pin in &cell.pins {
+        let layer = kit.layer(&format!("{}.pin", pin.layer))?;
+        structure.elems.push(boundary(layer, &pin.rect)?);
+        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: pin.port.clone(),
+            layer: layer.0,
+            texttype: layer.1,
+            xy: point((pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2)?,
+            ..Default::default()
+        }));
+    }
+    if let Some(outline) = &cell.boundary {
+        structure.elems.push(boundary(kit.layer("prBoundary.drawing")?, outline)?);
+    }
+    library.structs.push(structure);
+    Ok(library)
+}
+
+pub fn render(kit: &Kit, cell: &Cell) -> Result<Vec<u8>> {
+    let library = library(kit, cell)?;
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(|error| Error::View { path: format!("{}.gds", cell.name).into(), reason: format!("{error:?}") })?;
+    Ok(bytes)
+}

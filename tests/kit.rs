@@ -1,0 +1,114 @@
+// ============================================================================
+// tests/kit.rs             reading the kit, and refusing a broken one
+// ============================================================================
+
+mod common;
+
+use pitchbank::kit::Kit;
+use pitchbank::Error;
+
+#[test]
+fn reads_layers_and_rules_of_the_kit() {
+    let kit = common::kit();
+    assert_eq!(kit.layer("Activ.drawing").unwrap(), (1, 0));
+    assert_eq!(kit.layer("Metal1.pin").unwrap(), (8, 2));
+    assert_eq!(kit.layer("prBoundary.drawing").unwrap(), (189, 0));
+    assert_eq!(kit.rule("Gat_a").unwrap(), 130);
+    assert_eq!(kit.rule("Cnt_a").unwrap(), 160);
+    assert_eq!(kit.area_rule("M1_d").unwrap(), 90_000);
+    assert_eq!(kit.grid(), 5);
+}
+
+#[test]
+fn nokit_is_refused() {
+    let error = Kit::open_at(&common::pdk_root(), "nokit").unwrap_err();
+    assert!(matches!(error, Error::NoKit { .. }), "{error}");
+    assert!(error.to_string().contains("nokit"));
+}
+
+#[test]
+fn an_installed_kit_that_is_not_sg13g2_is_refused() {
+    let root = tempfile::tempdir().unwrap();
+    std::fs::create_dir_all(root.path().join("otherkit")).unwrap();
+    let error = Kit::open_at(root.path(), "otherkit").unwrap_err();
+    assert!(matches!(error, Error::UnknownKit { .. }), "{error}");
+}
+
+#[test]
+fn a_missing_rule_file_is_named() {
+    let root = tempfile::tempdir().unwrap();
+    let kit = common::copy_kit(root.path());
+    std::fs::remove_file(kit.join(common::RULE_FILE)).unwrap();
+    let error = Kit::open_at(root.path(), "ihp-sg13g2").unwrap_err();
+    assert!(matches!(error, Error::MissingKitFile { .. }), "{error}");
+    assert!(error.to_string().contains("sg13g2_tech.json"));
+}
+
+#[test]
+fn a_missing_layer_file_is_named() {
+    let root = tempfile::tempdir().unwrap();
+    let kit = common::copy_kit(root.path());
+    std::fs::remove_file(kit.join(common::LAYER_FILE)).unwrap();
+    let error = Kit::open_at(root.path(), "ihp-sg13g2").unwrap_err();
+    assert!(matches!(error, Error::MissingKitFile { .. }), "{error}");
+}
+
+fn with_rule_file(case: &str) -> Error {
+    let root = tempfile::tempdir().unwrap();
+    let kit = common::copy_kit(root.path());
+    std::fs::copy(common::case(case), kit.join(common::RULE_FILE)).unwrap();
+    Kit::open_at(root.path(), "ihp-sg13g2").unwrap_err()
+}
+
+fn with_layer_file(case: &str) -> Error {
+    let root = tempfile::tempdir().unwrap();
+    let kit = common::copy_kit(root.path());
+    std::fs::copy(common::case(case), kit.join(common::LAYER_FILE)).unwrap();
+    Kit::open_at(root.path(), "ihp-sg13g2").unwrap_err()
+}
+
+#[test]
+fn a_truncated_rule_file_is_refused() {
+    let error = with_rule_file("kit/truncated_tech.json");
+    assert!(matches!(error, Error::GarbledKitFile { .. }), "{error}");
+}
+
+#[test]
+fn a_rule_file_without_tech_params_is_refused() {
+    let error = with_rule_file("kit/no_techparams.json");
+    assert!(error.to_string().contains("techParams"), "{error}");
+}
+
+#[test]
+fn a_rule_file_that_lacks_one_rule_is_refused_by_name() {
+    let root = tempfile::tempdir().unwrap();
+    let kit = common::copy_kit(root.path());
+    let path = kit.join(common::RULE_FILE);
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(&path, text.replace("\"Cnt_f\"", "\"Cnt_f_gone\"")).unwrap();
+    let error = Kit::open_at(root.path(), "ihp-sg13g2").unwrap_err();
+    assert!(error.to_string().contains("Cnt_f"), "{error}");
+}
+
+#[test]
+fn a_rule_that_is_text_is_refused() {
+    let root = tempfile::tempdir().unwrap();
+    let kit = common::copy_kit(root.path());
+    let path = kit.join(common::RULE_FILE);
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(&path, text.replace("\"Gat_a\": 0.13", "\"Gat_a\": \"0.13\"")).unwrap();
+    let error = Kit::open_at(root.path(), "ihp-sg13g2").unwrap_err();
+    assert!(error.to_string().contains("Gat_a"), "{error}");
+}
+
+#[test]
+fn a_truncated_layer_file_is_refused() {
+    let error = with_layer_file("kit/truncated.lyp");
+    assert!(matches!(error, Error::GarbledKitFile { .. }), "{error}");
+}
+
+#[test]
+fn a_layer_source_that_is_no_number_is_refused() {
+    let error = with_layer_file("kit/bad_source.lyp");
+    assert!(error.to_string().contains("one/zero"), "{error}");
+}

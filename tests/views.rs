@@ -1,0 +1,86 @@
+// ============================================================================
+// tests/views.rs           SPICE, GDS and LEF views of a cell
+// ============================================================================
+
+mod common;
+
+use gds21::{GdsElement, GdsLibrary};
+use lef21::LefLibrary;
+use pitchbank::geom::Length;
+use pitchbank::prim::{Inverter, InverterSize, Tgate, TgateSize};
+use pitchbank::views;
+
+fn tgate() -> pitchbank::cell::Cell {
+    Tgate::new(&common::kit(), TgateSize { w: Length(2000), l: Length(130), fingers: 4 }).unwrap().build().unwrap()
+}
+
+#[test]
+fn spice_comes_from_the_declaration_without_m() {
+    let cell = Inverter::new(&common::kit(), InverterSize::default()).unwrap().build().unwrap();
+    let text = views::spice::render(&cell);
+    let lines: Vec<&str> = text.lines().collect();
+    assert_eq!(lines[1], ".subckt inverter_wn1p0_wp2p0_l0p13_f2 A Y VDD VSS");
+    assert_eq!(lines[2], "XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2");
+    assert_eq!(lines[3], "XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2");
+    assert!(!text.contains("m="));
+}
+
+#[test]
+fn gds_uses_the_kit_layers_and_labels_every_port() {
+    let kit = common::kit();
+    let cell = tgate();
+    let library = GdsLibrary::from_bytes(views::gds::render(&kit, &cell).unwrap()).unwrap();
+    assert_eq!(library.structs.len(), 1);
+    let elements = &library.structs[0].elems;
+    let mut labels: Vec<(String, i16, i16)> = elements
+        .iter()
+        .filter_map(|element| match element {
+            GdsElement::GdsTextElem(text) => Some((text.string.clone(), text.layer, text.texttype)),
+            _ => None,
+        })
+        .collect();
+    labels.sort();
+    let expected = [("A", 10), ("B", 10), ("EN", 8), ("ENB", 8), ("VDD", 8), ("VSS", 8)];
+    assert_eq!(labels, expected.iter().map(|(name, layer)| (name.to_string(), *layer, 2)).collect::<Vec<_>>());
+    let layers: std::collections::BTreeSet<(i16, i16)> = elements
+        .iter()
+        .filter_map(|element| match element {
+            GdsElement::GdsBoundary(shape) => Some((shape.layer, shape.datatype)),
+            _ => None,
+        })
+        .collect();
+    for layer in [(1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (10, 0), (14, 0), (19, 0), (31, 0), (189, 0)] {
+        if layer == (7, 0) {
+            assert!(!layers.contains(&layer), "nSD is never drawn");
+        } else {
+            assert!(layers.contains(&layer), "{layer:?}");
+        }
+    }
+}
+
+#[test]
+fn lef_has_a_pin_per_port_and_obstructs_the_rest() {
+    let cell = tgate();
+    let text = views::lef::render(&cell).unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("cell.lef");
+    std::fs::write(&path, &text).unwrap();
+    let library = LefLibrary::open(&path).unwrap();
+    let cell_macro = &library.macros[0];
+    assert!(text.contains("CLASS BLOCK"));
+    assert!(text.contains("SIZE 2.96 BY 3.46"));
+    let names: Vec<&str> = cell_macro.pins.iter().map(|pin| pin.name.as_str()).collect();
+    assert_eq!(names, ["A", "B", "EN", "ENB", "VDD", "VSS"]);
+    let obstructed: usize = cell_macro.obs.iter().map(|layer| layer.geometries.len()).sum();
+    let metal = cell.shapes.iter().filter(|shape| shape.layer.starts_with("Metal")).count();
+    assert_eq!(obstructed + cell.pins.len(), metal);
+}
+
+#[test]
+fn write_all_writes_the_three_files() {
+    let kit = common::kit();
+    let folder = tempfile::tempdir().unwrap();
+    let written = views::write_all(&kit, &tgate(), folder.path()).unwrap();
+    assert_eq!(written.len(), 3);
+    assert!(written.iter().all(|path| path.is_file()));
+}
