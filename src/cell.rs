@@ -50,6 +50,14 @@ pub struct Device {
     pub fingers: u32,
 }
 
+impl Device {
+    // Terminals in SPICE order: drain, gate, source, bulk.
+    pub fn mos(name: &str, kind: MosKind, terminals: [&str; 4], w: Nm, l: Nm, fingers: u32) -> Device {
+        let [drain, gate, source, bulk] = terminals.map(str::to_string);
+        Device { name: name.to_string(), kind, drain, gate, source, bulk, w, l, fingers }
+    }
+}
+
 // Layers by the kit's names, without purpose: Activ, GatPoly, Metal1 ...
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Shape {

@@ -148,6 +148,15 @@ impl Rules {
         self.up(length)
     }
 
+    // Grows [left, right] evenly until it is at least length long.
+    pub fn stretch(&self, left: Nm, right: Nm, length: Nm) -> (Nm, Nm) {
+        if right - left >= length {
+            return (left, right);
+        }
+        let grow = self.up((length - (right - left) + 1) / 2);
+        (left - grow, right + grow)
+    }
+
     // Enclosure of a substrate tie by pSD.
     pub fn tie_implant(&self) -> Nm {
         let short = (self.psd_a - self.tap_height()).max(0);
@@ -272,14 +281,11 @@ pub fn via_column(r: &Rules, cell: &mut Cell, strip: &Rect, low: Nm, high: Nm) -
 // them. contact_bottom is the lower edge of the contacts; the Metal1 strip
 // covers at least [left, right]. Returns the Metal1 strip.
 pub fn gate_bar(r: &Rules, cell: &mut Cell, gates: &[Rect], contact_bottom: Nm, left: Nm, right: Nm, net: &str) -> Rect {
-    let mut bar_left = gates.iter().map(|gate| gate.x0).min().unwrap_or(left);
-    let mut bar_right = gates.iter().map(|gate| gate.x1).max().unwrap_or(right);
-    let narrowest = r.cnt_a + 2 * r.cnt_d;
-    if bar_right - bar_left < narrowest {
-        let grow = r.up((narrowest - (bar_right - bar_left) + 1) / 2);
-        bar_left -= grow;
-        bar_right += grow;
-    }
+    let (bar_left, bar_right) = r.stretch(
+        gates.iter().map(|gate| gate.x0).min().unwrap_or(left),
+        gates.iter().map(|gate| gate.x1).max().unwrap_or(right),
+        r.cnt_a + 2 * r.cnt_d,
+    );
     let bar = Rect::new(bar_left, contact_bottom - r.cnt_d, bar_right, contact_bottom + r.cnt_a + r.cnt_d);
     cell.draw("GatPoly", bar, None);
     let contacts = r.cuts(bar_left + r.cnt_d, bar_right - r.cnt_d, r.cnt_a, r.cnt_b);
@@ -287,14 +293,11 @@ pub fn gate_bar(r: &Rules, cell: &mut Cell, gates: &[Rect], contact_bottom: Nm, 
         cell.draw("Cont", Rect::new(*x, contact_bottom, *x + r.cnt_a, contact_bottom + r.cnt_a), None);
     }
     let height = r.cnt_a.max(r.m1_a);
-    let mut metal_left = left.min(contacts[0] - r.m1_c1);
-    let mut metal_right = right.max(contacts[contacts.len() - 1] + r.cnt_a + r.m1_c1);
-    let length = r.min_length(height, r.m1_d);
-    if metal_right - metal_left < length {
-        let grow = r.up((length - (metal_right - metal_left) + 1) / 2);
-        metal_left -= grow;
-        metal_right += grow;
-    }
+    let (metal_left, metal_right) = r.stretch(
+        left.min(contacts[0] - r.m1_c1),
+        right.max(contacts[contacts.len() - 1] + r.cnt_a + r.m1_c1),
+        r.min_length(height, r.m1_d),
+    );
     let metal = Rect::new(metal_left, contact_bottom, metal_right, contact_bottom + height);
     cell.draw("Metal1", metal, Some(net));
     metal
@@ -320,4 +323,17 @@ pub fn tie_row(r: &Rules, cell: &mut Cell, tie: Tie, left: Nm, right: Nm, bottom
     }
     cell.draw("Metal1", active, Some(net));
     active
+}
+
+// ------------------------------------------------------------------- well --
+// pSD over the PMOS row and the NWell that holds it and the well tie above,
+// whose top edge is tie_top.
+pub fn pmos_well(r: &Rules, cell: &mut Cell, pmos: &MosRow, tie_top: Nm) {
+    let gate_edge = r.end_extension() + r.cnt_a + r.cnt_f;
+    let implant_side = r.psd_c.max(r.psd_i - gate_edge);
+    let implant_end = r.psd_i.max(r.psd_c);
+    cell.draw("pSD", pmos.active.grow_xy(implant_side, implant_end), None);
+    let well_side = r.nw_c.max(r.nw_e);
+    let well = Rect::new(pmos.active.x0 - well_side, pmos.active.y0 - r.nw_c, pmos.active.x1 + well_side, tie_top + r.nw_e);
+    cell.draw("NWell", well, None);
 }

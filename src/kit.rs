@@ -81,12 +81,12 @@ impl Kit {
             }
         }
         let grid = kit.params["grid"];
-        if !(grid > 0.0) || to_nm(grid).is_none() {
+        if grid.is_nan() || grid <= 0.0 || to_nm(grid).is_none() {
             return Err(garbled(rule_file, &format!("grid {grid} is not a whole number of nanometres")));
         }
         for rule in RULES {
             let value = kit.params[*rule];
-            if !(value >= 0.0) || !value.is_finite() {
+            if value.is_nan() || value < 0.0 || !value.is_finite() {
                 return Err(garbled(rule_file, &format!("rule {rule} is {value}")));
             }
         }

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::cell::{Cell, Device, Direction, MosKind};
-use crate::draw::{gate_bar, tie_row, via_column, MosRow, Rules, Tie};
+use crate::draw::{gate_bar, pmos_well, tie_row, via_column, MosRow, Rules, Tie};
 use crate::error::Result;
 use crate::geom::{snap_down, um_tag, Length, Nm, Rect};
 use crate::kit::Kit;
@@ -104,26 +104,19 @@ impl Inverter {
         for (port, direction) in [("A", Direction::Input), ("Y", Direction::Output), ("VDD", Direction::Power), ("VSS", Direction::Ground)] {
             cell.port(port, direction);
         }
-        cell.device(Device {
-            name: "MN".into(), kind: MosKind::Nmos, drain: "Y".into(), gate: "A".into(), source: "VSS".into(),
-            bulk: "VSS".into(), w: self.wn, l: self.l, fingers: self.fingers,
-        });
-        cell.device(Device {
-            name: "MP".into(), kind: MosKind::Pmos, drain: "Y".into(), gate: "A".into(), source: "VDD".into(),
-            bulk: "VDD".into(), w: self.wp, l: self.l, fingers: self.fingers,
-        });
+        cell.device(Device::mos("MN", MosKind::Nmos, ["Y", "A", "VSS", "VSS"], self.wn, self.l, self.fingers));
+        cell.device(Device::mos("MP", MosKind::Pmos, ["Y", "A", "VDD", "VDD"], self.wp, self.l, self.fingers));
 
         let floor = self.floor();
         let (nmos, pmos) = self.rows(&floor);
         let width = nmos.active.width();
-        let tap = r.tap_height();
 
         // ties
         let vss = tie_row(r, &mut cell, Tie::Substrate, 0, width, 0, "VSS");
         let vdd = tie_row(r, &mut cell, Tie::Well, 0, width, floor.well_tie_bottom, "VDD");
 
         // fingers, sources to the rails
-        let net = |rail: &'static str| move |index: usize| if index % 2 == 0 { rail.to_string() } else { "Y".to_string() };
+        let net = |rail: &'static str| move |index: usize| if index.is_multiple_of(2) { rail.to_string() } else { "Y".to_string() };
         nmos.draw(&mut cell, &net("VSS"));
         pmos.draw(&mut cell, &net("VDD"));
         for strip in nmos.strips.iter().step_by(2) {
@@ -160,13 +153,7 @@ impl Inverter {
         }
         cell.draw("Metal2", output, Some("Y"));
 
-        // implant and well
-        let pmos_gate_edge = r.end_extension() + r.cnt_a + r.cnt_f;
-        let implant_side = r.psd_c.max(r.psd_i - pmos_gate_edge);
-        let implant_end = r.psd_i.max(r.psd_c);
-        cell.draw("pSD", pmos.active.grow_xy(implant_side, implant_end), None);
-        let well_side = r.nw_c.max(r.nw_e);
-        cell.draw("NWell", Rect::new(-well_side, pmos.active.y0 - r.nw_c, width + well_side, floor.well_tie_bottom + tap + r.nw_e), None);
+        pmos_well(r, &mut cell, &pmos, vdd.y1);
 
         // pins
         cell.pin("A", "Metal1", input);

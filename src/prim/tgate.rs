@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::cell::{Cell, Device, Direction, MosKind};
-use crate::draw::{gate_bar, tie_row, via_column, MosRow, Rules, Tie};
+use crate::draw::{gate_bar, pmos_well, tie_row, via_column, MosRow, Rules, Tie};
 use crate::error::Result;
 use crate::geom::{snap_down, um_tag, Length, Nm, Rect};
 use crate::kit::Kit;
@@ -109,26 +109,19 @@ impl Tgate {
         ] {
             cell.port(port, direction);
         }
-        cell.device(Device {
-            name: "MN".into(), kind: MosKind::Nmos, drain: "B".into(), gate: "EN".into(), source: "A".into(),
-            bulk: "VSS".into(), w: self.w, l: self.l, fingers: self.fingers,
-        });
-        cell.device(Device {
-            name: "MP".into(), kind: MosKind::Pmos, drain: "B".into(), gate: "ENB".into(), source: "A".into(),
-            bulk: "VDD".into(), w: self.w, l: self.l, fingers: self.fingers,
-        });
+        cell.device(Device::mos("MN", MosKind::Nmos, ["B", "EN", "A", "VSS"], self.w, self.l, self.fingers));
+        cell.device(Device::mos("MP", MosKind::Pmos, ["B", "ENB", "A", "VDD"], self.w, self.l, self.fingers));
 
         let floor = self.floor();
         let (nmos, pmos) = self.rows(floor.nmos_bottom, floor.pmos_bottom);
         let width = nmos.active.width();
-        let tap = r.tap_height();
 
         // ties
         let vss = tie_row(r, &mut cell, Tie::Substrate, 0, width, 0, "VSS");
         let vdd = tie_row(r, &mut cell, Tie::Well, 0, width, floor.well_tie_bottom, "VDD");
 
         // fingers, each source and drain column shared by both rows
-        let net = |index: usize| if index % 2 == 0 { "A".to_string() } else { "B".to_string() };
+        let net = |index: usize| if index.is_multiple_of(2) { "A".to_string() } else { "B".to_string() };
         nmos.draw(&mut cell, &net);
         pmos.draw(&mut cell, &net);
         let columns: Vec<Rect> = nmos
@@ -164,12 +157,7 @@ impl Tgate {
                 left = left.min(vias[0].x0 - r.m2_c1);
                 right = right.max(vias[0].x1 + r.m2_c1);
             }
-            let length = r.min_length(metal2, r.m2_d);
-            if right - left < length {
-                let grow = r.up((length - (right - left) + 1) / 2);
-                left -= grow;
-                right += grow;
-            }
+            let (left, right) = r.stretch(left, right, r.min_length(metal2, r.m2_d));
             let bar = Rect::new(left, bottom, right, bottom + metal2);
             cell.draw("Metal2", bar, Some(port));
             Ok(bar)
@@ -177,13 +165,7 @@ impl Tgate {
         let side_a = join(0, &nmos, "A")?;
         let side_b = join(1, &pmos, "B")?;
 
-        // implant and well
-        let pmos_gate_edge = r.end_extension() + r.cnt_a + r.cnt_f;
-        let implant_side = r.psd_c.max(r.psd_i - pmos_gate_edge);
-        let implant_end = r.psd_i.max(r.psd_c);
-        cell.draw("pSD", pmos.active.grow_xy(implant_side, implant_end), None);
-        let well_side = r.nw_c.max(r.nw_e);
-        cell.draw("NWell", Rect::new(-well_side, pmos.active.y0 - r.nw_c, width + well_side, floor.well_tie_bottom + tap + r.nw_e), None);
+        pmos_well(r, &mut cell, &pmos, vdd.y1);
 
         // pins
         cell.pin("A", "Metal2", side_a);
