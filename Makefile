@@ -4,11 +4,14 @@
 
 CARGO     ?= cargo
 SIGNOFF   ?= signoff
+PYTHON3   ?= python3
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python
 PITCHBANK := target/release/pitchbank
 PRIM      := build/prim
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views lef test signoff probes clean
+.PHONY: all views lef test signoff probes sizing venv clean
 
 all: views
 
@@ -32,12 +35,31 @@ lef: views
 	cp $(PRIM)/*.lef lef/
 
 # ---------------------------------------------------------- test, signoff --
-test: views
+test: views venv
 	$(CARGO) test --locked
+	$(PYTHON) -m pytest -q sizing/tests
 	$(SIGNOFF) run signoff/pitchbank.toml
 
 signoff: views
 	$(SIGNOFF) run signoff/pitchbank.toml
+
+# ----------------------------------------------------------------- sizing --
+# Python for the sizing study and its tests, in its own environment.
+venv: $(PYTHON)
+
+$(PYTHON): sizing/requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r sizing/requirements.txt
+	touch $(PYTHON)
+
+# Tables, search, switches, confirmation runs and report tables: about 25
+# minutes on 6 workers. The files they write are committed.
+sizing: venv
+	$(PYTHON) -m sizing.optables --workers 6
+	$(PYTHON) -m sizing.search --workers 6
+	$(PYTHON) -m sizing.switches
+	$(PYTHON) -m sizing.confirm --workers 6
+	$(PYTHON) -m sizing.report
 
 # ----------------------------------------------------------------- probes --
 # Device probes behind figures quoted in the design review.

@@ -34,8 +34,10 @@ limit of the specification was eased for any of them.
      - serious
      - 18 nA on CapA at ff, cap bcs and 85 C, with the charge PMOS inflow
        counted
-     - Not built. Step 5: hold bench at ff and 85 C with SW1 and SW2 off,
-       and the per-device table of current into VBANK from the sizing step.
+     - Sizing: the table of each off device's current into VBANK at ff
+       and 85 C, summed against 18 nA (make sizing, sizing report section
+       5). Not built: the hold bench at ff and 85 C with SW1 and SW2 off
+       (step 5).
    * - R2
      - droop_mv could print negative
      - The charge PMOS pushes about 1.8 nA/um into VBANK at ff and 85 C.
@@ -64,8 +66,10 @@ limit of the specification was eased for any of them.
      - serious
      - The hand model adds sensor delay times the bench slew, and each
        size is confirmed by a transient at that slew
-     - Not built. Step 2: slow-ramp sweep against the bench trip at
-       ss -40 C, tt and ff 85 C, held to the 30 mV allowance.
+     - Sizing: delay times the bench slew in the hand model, and
+       ngspice transients at the bench slew at ss -40 C, tt 27 C and
+       ff 85 C against the 30 mV allowance (sizing report section 4).
+       Not built: the slow-ramp sweep of the drawn sensors (step 2).
    * - R5
      - False ChFin when ChSen opens onto a part-charged bank
      - Bank at 0.85 V, line reset: coupling lifts Vref to 0.81 V and ChFin
@@ -91,8 +95,8 @@ limit of the specification was eased for any of them.
      - serious
      - Every PMOS switch gate is driven from VSRC, with a weak VDD-gated
        pull-up to VSRC
-     - Not built. Step 5: unpowered_hold row, and the hold bench at
-       VDD 1.08 V in the crossings study.
+     - Sizing: the off-current table at VDD 1.08 V as well as 1.2 V.
+       Not built: unpowered_hold row and the crossings study (step 5).
    * - R8
      - Sensor energy divided by the event's own bank energy
      - At ss with cap wcs and a 1.08 V trip the divisor is 33.2 pJ, so a
@@ -100,8 +104,8 @@ limit of the specification was eased for any of them.
      - moderate
      - sensor_pct divides by the fixed 25.2 pJ, and bank_pj is held
        against 0.5 C (V_end^2 - V_start^2)
-     - Not built. Step 2: unit cases of the energy figure, 0.95 pJ fails
-       and 0.60 pJ passes.
+     - Sizing tests: 0.95 pJ fails the 3 % row and 0.60 pJ passes, and
+       the event's own bank energy is never the divisor.
    * - R9
      - nref_long could not be caught when first planned
      - The discharge row needs a bank that exists only at step 5, so a
@@ -128,8 +132,9 @@ limit of the specification was eased for any of them.
      - 18 nA shared by device, NMOS halves on VBANK at minimum L and
        stacked where needed, width in the PMOS halves
      - The figures were run again with sizing/probes/off_leakage.sp
-       (make probes, section 3). The per-device table and the hold row come
-       with steps 2 and 5.
+       (make probes, section 3). The sizing keeps every NMOS half on VBANK
+       at 0.13 um and stacked two high, and tables each device's current
+       (sizing report section 5). The hold row comes with step 5.
    * - R12
      - Event times taken from ideal switches
      - With switches sized for 18 nA the discharge takes 122, 157 and 97 ns
@@ -137,8 +142,10 @@ limit of the specification was eased for any of them.
      - serious
      - Per-corner event times, the energy budget held at the slowest event,
        divider and first inverter given W and L
-     - Not built. Step 2: energy rows at every corner, and the sizing
-       report of energy against event time.
+     - Sizing: the hand model's energy at each corner's own event time,
+       and the charge and discharge event times of the hold-sized switches
+       (sizing report sections 4 and 5). Not built: the energy rows
+       (step 2).
    * - R13
      - Hold droop sign, found again from the budget side
      - As R2.
@@ -162,8 +169,9 @@ limit of the specification was eased for any of them.
      - moderate
      - Row 5 is binding and sized first, row 7 is stretch and printed unmet
        with its best figure
-     - Not built. Step 5: the dsw bench at every corner, printed beside the
-       hold row.
+     - Sizing: the drop at 0.5 V that the hold-sized discharge gate gives
+       at tt, ss and ff (sizing report section 5). Not built: the dsw bench
+       (step 5).
 
 2 Cases of the second review
 ============================
@@ -218,6 +226,8 @@ signoff/pending, because the locked pending list takes no new rows.
        60 pF slews. Own charge and discharge cases with SW1 and SW2 off, to
        the same limits. Listed under release1:study:sizing,
        pitchbank:spec:charge_trip* and pitchbank:spec:discharge_trip*.
+       The sizing search holds both windows at both slews (sizing report
+       section 3).
    * - C4
      - The hold budget leaves out SW1 and SW2. Charged from cold with SW1
        and SW2 off, CapA holds 1.0 V while CapB1 and CapB2 sit at 0 V, so
@@ -230,7 +240,9 @@ signoff/pending, because the locked pending list takes no new rows.
        which is still well over a third of the 18 nA budget.
      - The SW1 and SW2 NMOS halves are in the 18 nA budget, stacked where
        needed. The hold bench starts CapB1 and CapB2 at 0 V with VBANK at
-       1.0 V. Listed under pitchbank:spec:hold_droop*.
+       1.0 V. Listed under pitchbank:spec:hold_droop*. The sizing counts
+       both NMOS halves with their far side at 0 V (sizing report
+       section 5).
 
 3 Runs behind the figures
 =========================
