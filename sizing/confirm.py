@@ -93,19 +93,9 @@ def energy_tau(edge, corner):
 def shifter_deck(document, corner, temp, line):
     """pull swept from 0 to the line with push its complement; DsChFin is the
     shifter output through its two VDD inverters."""
-    shifter = {key: netlist.mos_of(value) for key, value in document["shifter"].items()}
     lines = header(corner, temp, "level shifter DC sweep")
     lines += [f"Vline line 0 {line}", "Vdd vdd 0 1.2", "Vpull pull 0 0", f"Bpush push 0 V={line}-v(pull)"]
-    lines.append(shifter["pull"].spice("XPULL", "lsout", "pull", "0", "0", "nmos"))
-    lines.append(shifter["push"].spice("XPUSH", "lsx", "push", "0", "0", "nmos"))
-    lines.append(shifter["mirror_in"].spice("XMIN", "lsx", "lsy", "vdd", "vdd", "pmos"))
-    lines.append(shifter["mirror_diode"].spice("XMDIO", "lsy", "lsy", "vdd", "vdd", "pmos"))
-    lines.append(shifter["mirror_out"].spice("XMOUT", "lsout", "lsx", "lsy", "vdd", "pmos"))
-    lines.append(shifter["default"].spice("XDEF", "lsout", "line", "vdd", "vdd", "pmos"))
-    lines.append(shifter["out_n"].spice("XON1", "lsb", "lsout", "0", "0", "nmos"))
-    lines.append(shifter["out_p"].spice("XOP1", "lsb", "lsout", "vdd", "vdd", "pmos"))
-    lines.append(shifter["out_n"].spice("XON2", "out", "lsb", "0", "0", "nmos"))
-    lines.append(shifter["out_p"].spice("XOP2", "out", "lsb", "vdd", "vdd", "pmos"))
+    lines += netlist.shifter_lines(document, "pull", "push", "0")
     top = max(line, 0.001)
     lines += [".control", "set num_threads=1", f"dc Vpull 0 {top:g} {top / 400:.4g}",
               "meas dc high_v find v(out) at=0"]

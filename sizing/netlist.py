@@ -47,21 +47,29 @@ def sensor(document, name="sensor"):
             lines.append(follower_n.spice("XN3", "out", "o2", "vss", "vss", "nmos"))
             lines.append(follower_p.spice("XP3", "out", "o2", "line", "line", "pmos"))
     else:
-        shifter = {key: mos_of(value) for key, value in document["shifter"].items()}
         # pull is high above the trip, push below it
         above, below = ("o2", "o1") if rises else ("o1", "o2")
-        lines.append(shifter["pull"].spice("XPULL", "lsout", above, "vss", "vss", "nmos"))
-        lines.append(shifter["push"].spice("XPUSH", "lsx", below, "vss", "vss", "nmos"))
-        lines.append(shifter["mirror_in"].spice("XMIN", "lsx", "lsy", "vdd", "vdd", "pmos"))
-        lines.append(shifter["mirror_diode"].spice("XMDIO", "lsy", "lsy", "vdd", "vdd", "pmos"))
-        lines.append(shifter["mirror_out"].spice("XMOUT", "lsout", "lsx", "lsy", "vdd", "pmos"))
-        lines.append(shifter["default"].spice("XDEF", "lsout", "line", "vdd", "vdd", "pmos"))
-        lines.append(shifter["out_n"].spice("XON1", "lsb", "lsout", "vss", "vss", "nmos"))
-        lines.append(shifter["out_p"].spice("XOP1", "lsb", "lsout", "vdd", "vdd", "pmos"))
-        lines.append(shifter["out_n"].spice("XON2", "out", "lsb", "vss", "vss", "nmos"))
-        lines.append(shifter["out_p"].spice("XOP2", "out", "lsb", "vdd", "vdd", "pmos"))
+        lines += shifter_lines(document, above, below, "vss")
     lines.append(f".ends {name}")
     return "\n".join(lines)
+
+
+def shifter_lines(document, pull, push, ground):
+    """The level shifter from its two inputs to out, supplied from vdd, with
+    its dead-line default gated by the node line."""
+    shifter = {key: mos_of(value) for key, value in document["shifter"].items()}
+    return [
+        shifter["pull"].spice("XPULL", "lsout", pull, ground, ground, "nmos"),
+        shifter["push"].spice("XPUSH", "lsx", push, ground, ground, "nmos"),
+        shifter["mirror_in"].spice("XMIN", "lsx", "lsy", "vdd", "vdd", "pmos"),
+        shifter["mirror_diode"].spice("XMDIO", "lsy", "lsy", "vdd", "vdd", "pmos"),
+        shifter["mirror_out"].spice("XMOUT", "lsout", "lsx", "lsy", "vdd", "pmos"),
+        shifter["default"].spice("XDEF", "lsout", "line", "vdd", "vdd", "pmos"),
+        shifter["out_n"].spice("XON1", "lsb", "lsout", ground, ground, "nmos"),
+        shifter["out_p"].spice("XOP1", "lsb", "lsout", "vdd", "vdd", "pmos"),
+        shifter["out_n"].spice("XON2", "out", "lsb", ground, ground, "nmos"),
+        shifter["out_p"].spice("XOP2", "out", "lsb", "vdd", "vdd", "pmos"),
+    ]
 
 
 def core_of(document):
