@@ -138,16 +138,7 @@ class Core:
 
 def vref(core, nmos, pmos, line):
     line = numpy.asarray(line, float)
-
-    def excess(v):
-        down = 0.0
-        if core.nref.fingers:
-            down = down + core.nref.id(nmos, line, v)
-        if core.diode.fingers:
-            down = down + core.diode.id(nmos, v, v)
-        return down - core.pref.id(pmos, line, line - v)
-
-    return bisect(excess, numpy.zeros_like(line), line)
+    return bisect(lambda v: -excess(core, nmos, pmos, line, v), numpy.zeros_like(line), line)
 
 
 def difference(core, nmos, pmos, line):
