@@ -52,12 +52,14 @@ $(PYTHON): sizing/requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r sizing/requirements.txt
 	touch $(PYTHON)
 
-# Tables, search, switches, confirmation runs and report tables: about 25
-# minutes on 6 workers. The files they write are committed.
+# Search tables, search with its ngspice shortlist, switches, the committed
+# design tables, the transistor-level confirmation and the report tables:
+# about 10 minutes on 6 workers. The files they write are committed.
 sizing: venv
-	$(PYTHON) -m sizing.optables --workers 6
+	$(PYTHON) -m sizing.optables --set search --workers 6
 	$(PYTHON) -m sizing.search --workers 6
 	$(PYTHON) -m sizing.switches
+	$(PYTHON) -m sizing.optables --set design --workers 6
 	$(PYTHON) -m sizing.confirm --workers 6
 	$(PYTHON) -m sizing.report
 
@@ -67,6 +69,7 @@ probes:
 	mkdir -p build/probes
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/probes/
 	cd build/probes && PDK=ihp-sg13g2 ngspice -b ../../sizing/probes/off_leakage.sp | grep na_per_um
+	cd build/probes && PDK=ihp-sg13g2 ngspice -b ../../sizing/probes/stack.sp | grep stack_over
 
 clean:
 	rm -rf build target

@@ -35,8 +35,8 @@ limit of the specification was eased for any of them.
      - 18 nA on CapA at ff, cap bcs and 85 C, with the charge PMOS inflow
        counted
      - Sizing: the table of each off device's current into VBANK at ff
-       and 85 C, summed against 18 nA (make sizing, sizing report section
-       5). Not built: the hold bench at ff and 85 C with SW1 and SW2 off
+       and 85 C, summed against 18 nA (make sizing, "pitchbank sensor and switch sizing",
+       section 6). Not built: the hold bench at ff and 85 C with SW1 and SW2 off
        (step 5).
    * - R2
      - droop_mv could print negative
@@ -56,9 +56,12 @@ limit of the specification was eased for any of them.
      - serious
      - Both sensor inverters stay on DsChSL, and a Wilson-type current
        mirror carries true and complement into VDD
-     - Not built. Step 2: shifter DC sweep at ss -40 C and ff 85 C
-       (switching point below 0.25 V, high above 1.0 V), and the discharge
-       rows at every corner.
+     - Closed by the structure of sizing attempt 2: the threshold core and
+       both of its inverters run on VDD, so DsChFin is a full VDD signal and
+       no level shifter is left (pitchbank architecture, section 2.3).
+       Sizing: ngspice transients of the discharge sensor at the nine PVT
+       points with 60 pF and 20 pF ("pitchbank sensor and switch sizing", section 6). Not built:
+       the discharge rows on the drawn sensor (step 2).
    * - R4
      - Sizing aimed at the static trip
      - Two 1 um2 inverters cross 8 to 11 ns late at 2.7 mV/ns, about
@@ -66,10 +69,12 @@ limit of the specification was eased for any of them.
      - serious
      - The hand model adds sensor delay times the bench slew, and each
        size is confirmed by a transient at that slew
-     - Sizing: delay times the bench slew in the hand model, and
-       ngspice transients at the bench slew at ss -40 C, tt 27 C and
-       ff 85 C against the 30 mV allowance (sizing report section 4).
-       Not built: the slow-ramp sweep of the drawn sensors (step 2).
+     - Sizing: the hand model integrates the core's inner node against
+       the input slew and is held to ngspice ramps at tt 27 C by the sizing
+       tests at 4.4 and 13 mV/ns, and every trip is confirmed
+       by a bench transient at 60 pF and 20 pF at the nine PVT points
+       ("pitchbank sensor and switch sizing", section 6). Not built: the slow-ramp sweep of the
+       drawn sensors (step 2).
    * - R5
      - False ChFin when ChSen opens onto a part-charged bank
      - Bank at 0.85 V, line reset: coupling lifts Vref to 0.81 V and ChFin
@@ -132,9 +137,9 @@ limit of the specification was eased for any of them.
      - 18 nA shared by device, NMOS halves on VBANK at minimum L and
        stacked where needed, width in the PMOS halves
      - The figures were run again with sizing/probes/off_leakage.sp
-       (make probes, section 3). The sizing keeps every NMOS half on VBANK
+       (make probes, section 4). The sizing keeps every NMOS half on VBANK
        at 0.13 um and stacked two high, and tables each device's current
-       (sizing report section 5). The hold row comes with step 5.
+       ("pitchbank sensor and switch sizing", section 6). The hold row comes with step 5.
    * - R12
      - Event times taken from ideal switches
      - With switches sized for 18 nA the discharge takes 122, 157 and 97 ns
@@ -144,7 +149,7 @@ limit of the specification was eased for any of them.
        divider and first inverter given W and L
      - Sizing: the hand model's energy at each corner's own event time,
        and the charge and discharge event times of the hold-sized switches
-       (sizing report sections 4 and 5). Not built: the energy rows
+       ("pitchbank sensor and switch sizing", section 6). Not built: the energy rows
        (step 2).
    * - R13
      - Hold droop sign, found again from the budget side
@@ -170,7 +175,7 @@ limit of the specification was eased for any of them.
      - Row 5 is binding and sized first, row 7 is stretch and printed unmet
        with its best figure
      - Sizing: the drop at 0.5 V that the hold-sized discharge gate gives
-       at tt, ss and ff (sizing report section 5). Not built: the dsw bench
+       at tt, ss and ff ("pitchbank sensor and switch sizing", section 6). Not built: the dsw bench
        (step 5).
 
 2 Cases of the second review
@@ -200,10 +205,12 @@ signoff/pending, because the locked pending list takes no new rows.
      - Worked from pitchbank architecture, section 2.3: the table promises
        DsChFin high on a dead line, but no device drives it there. The rows
        start at 1.0 V and 0.35 V, where the inverters still have a supply.
-     - The discharge sensor holds DsChFin high from VDD when both shifter
-       inputs are low (a weak VDD-domain default). Own discharge cases at a
-       0 V bank and at power-up with a dead line. Listed under
-       release1:cell:sensor_fall and pitchbank:spec:discharge_trip*.
+     - Closed by the structure of sizing attempt 2: a dead DsChSL turns
+       nRef off and pRef on, so X and DsChFin are held high from VDD with no
+       stored state. ngspice at the nine PVT points with the line at 0 V,
+       steady and at a 1 us VDD ramp: DsChFin high in all 18 runs ("pitchbank sensor and switch
+       sizing", section 6). Listed under pitchbank:spec:discharge_trip*
+       until the drawn sensor is run.
    * - C2
      - Between the release of DsChSLSet and the rise of DsChSen only the
        line's own capacitance feeds the divider. At 5 uA from 100 fF the
@@ -213,7 +220,13 @@ signoff/pending, because the locked pending list takes no new rows.
        a bench with a 1 ns gap passes every row.
      - DsChSen rises while DsChSLSet is still high, and DsChSLSet is
        released after it, so the interlock turns the set PMOS off. The
-       bench, the datasheet and the controller use this order. Listed under
+       bench, the datasheet and the controller use this order. The core
+       input draws no current, so a preset line keeps its level. The idle
+       pull-down of finding R16 would end that, so it is enabled only while
+       DsChFin is high ("pitchbank sensor and switch sizing",
+       section 8). ngspice with a gap of 200 ns in either
+       order at ss -40 C, tt 27 C and ff 85 C: DsChFin stays below 8 mV
+       ("pitchbank sensor and switch sizing", section 6). Listed under
        pitchbank:spec:discharge_trip*.
    * - C3
      - With SW1 and SW2 off the bank is CapA alone and slews about three
@@ -226,8 +239,7 @@ signoff/pending, because the locked pending list takes no new rows.
        60 pF slews. Own charge and discharge cases with SW1 and SW2 off, to
        the same limits. Listed under release1:study:sizing,
        pitchbank:spec:charge_trip* and pitchbank:spec:discharge_trip*.
-       The sizing search holds both windows at both slews (sizing report
-       section 3).
+       The sizing search holds both windows at both slews ("pitchbank sensor and switch sizing", section 6).
    * - C4
      - The hold budget leaves out SW1 and SW2. Charged from cold with SW1
        and SW2 off, CapA holds 1.0 V while CapB1 and CapB2 sit at 0 V, so
@@ -241,10 +253,84 @@ signoff/pending, because the locked pending list takes no new rows.
      - The SW1 and SW2 NMOS halves are in the 18 nA budget, stacked where
        needed. The hold bench starts CapB1 and CapB2 at 0 V with VBANK at
        1.0 V. Listed under pitchbank:spec:hold_droop*. The sizing counts
-       both NMOS halves with their far side at 0 V (sizing report
-       section 5).
+       both NMOS halves with their far side at 0 V ("pitchbank sensor and switch sizing", section 6).
 
-3 Runs behind the figures
+3 Findings of the second review round
+====================================
+
+The findings below are those of "Design review of the first release",
+section 3, which reviewed the threshold core that replaced the
+line-supplied sensors after sizing attempt 1. No limit was eased for any
+of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 8 22 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Both cores park at their peak current between events
+     - After ChFin rises the tap floats at about 0.43 V and after DsChFin
+       rises DsChSL floats at about 0.38 V, where the cores draw 2.69 uA
+       and 2.48 uA at ff 85 C. A 1 us idle costs the charge sensor 3.6 pJ.
+     - serious
+     - The ChSL reset and tap clamp are on whenever the ChSen gate is
+       closed, an idle pull-down holds DsChSL at VSS while both discharge
+       controls are low, the benches close the gate 5 ns after the output
+       rises and integrate energy over the whole event
+     - Sizing: the mean VDD current over 1 us with the gate closed after
+       an event at ff 85 C, 14.8 nA (charge) and 14.1 nA (discharge)
+       against 50 nA, and the bench energy of every event up to the close
+       ("pitchbank sensor and switch sizing", section 6). Not built: the energy rows on the drawn
+       sensors (steps 2 and 4).
+   * - R17
+     - A short reset leaves the charge divider charged
+     - From a finished event a 5 ns reset gave a next trip of 1.165 V at
+       ss -40 C in the review's probe.
+     - serious
+     - A line reset several times stronger than the clamp and a minimum
+       reset time from an ss -40 C run that starts from a divider charged
+       at 1.05 V
+     - Sizing: resets of 5 to 80 ns against a 500 ns reset at ss -40 C,
+       and the back-to-back event of every charge bench run with the
+       minimum reset rounded up ("pitchbank sensor and switch sizing", section 6). Not built: the
+       second event of the charge bench on the drawn sensor (step 4).
+   * - R18
+     - With VDD up before VSRC every PMOS switch is on
+     - VSRC-supplied drivers hold every PMOS gate at 0 V, and DsChSLSet
+       drives VDD into VBANK through the set PMOS and the DsChSen PMOS half.
+     - serious
+     - Every PMOS switch gate is driven from VHI, the higher of VSRC and
+       VDD
+     - Not built. Step 5: own unpowered case with VDD first and VSRC at
+       0 V, written into the reason of pitchbank:spec:unpowered_hold*.
+   * - R19
+     - Low VDD pulls the charge trip below 0.90 V
+     - At VDD 1.08 V the review's probe tripped at 0.899 V.
+     - moderate
+     - The sensors' supply is 1.2 V within 5 %, the search holds both
+       windows at 1.14 V and 1.26 V and prefers a lower VDD coefficient,
+       and 1.08 V is run and listed
+     - Sizing: the search's VDD checks, and ngspice at 1.14 V, 1.26 V and
+       1.08 V at the PVT points of the lowest and highest trip ("pitchbank sensor and switch
+       sizing", section 6). Not built: the crossing study (step 6).
+   * - R20
+     - The 30 mV delay allowance does not hold at ss -40 C
+     - The probe's static charge trip at ss -40 C was 0.977 V and its
+       dynamic trips 1.012 V and 1.045 V at 6.7 and 20 mV/ns.
+     - moderate
+     - The half window sums the static reach, the delay shift at 20 pF and
+       3 sigma, each reported on each side
+     - Sizing: the search holds the sum within 100 mV on both sides, the
+       report gives each term from the hand model and from ngspice, and the
+       sizing tests fail a sum just over 100 mV.
+
+4 Runs behind the figures
 =========================
 
 The runs named above are listed below with the figures they gave.

@@ -2,150 +2,250 @@
 pitchbank sensor and switch sizing
 ========================================
 
-The threshold sensors and the bank switches are sized by Python code that
-works from operating-point tables of single sg13_lv_nmos and sg13_lv_pmos
-fingers. A hand model of each sensor gives its trip, delay, energy and
-mismatch at every process corner and temperature, a search picks the sizes,
-and ngspice confirms the picks at transistor level. The sizes are written to
-sizing/sensor_rising.toml, sizing/sensor_falling.toml and
-sizing/switches.toml, which the generator reads. In this first attempt
-neither sensor meets its trip window, so both trip rows stay open with the
-figures of section 4.
+Both threshold sensors are built around one threshold core on VDD: pRef,
+a stack of narrow PMOS from VDD to the node X, and nRef, a long NMOS from X
+to VSS, are both gated by the core input, and the first inverter on X
+switches when the input passes about 0.45 V. The discharge sensor applies
+the core to DsChSL and follows it with two inverters. The charge sensor
+applies it to the tap of a cap_cmim divider on ChSL and follows it with
+three. Python code in sizing/ sizes the core, the divider and the bank
+switches from operating-point tables, confirms the sizes in ngspice, and
+writes sizing/sensor_rising.toml, sizing/sensor_falling.toml and
+sizing/switches.toml, which the generator reads. This is the second
+attempt at the sizing. The first, on line-supplied sensors, is kept in
+section 7.
 
 1 Operating points
 ==================
 
-Each table holds the drain current and gm/Id of one finger against gate and
-drain voltage, with the model's threshold and, at a drain voltage of
-0.6 V, the gate capacitance. The tables cover fingers of 0.3 um and 1.0 um,
-lengths from 0.13 um to 10 um, eight drain voltages and gate voltages from
-0 V to 1.2 V in 25 mV steps, at tt, ss and ff and at -40 C, 27 C and 85 C.
-They are written by ``python3 -m sizing.optables`` from ngspice sweeps of
-cornerMOSlv.lib in 5 mV steps, one thread and one folder per run. The
-mismatch coefficients are read from the kit's sg13g2_moslv_mismatch.lib
-(threshold 3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5 %
-um and 0.33 % um).
+Each table holds the drain current of one finger against gate and drain
+voltage (eight drain voltages from 0.05 V to 1.3 V, gate voltages from 0 V
+to 1.3 V in 50 mV steps), the model's threshold, and, at 0.6 V of drain,
+gm/Id, the intrinsic gate capacitance, both overlap capacitances and the
+drain junction. ``python3 -m sizing.optables`` writes them from ngspice
+sweeps of cornerMOSlv.lib in 5 mV steps at tt, ss and ff and at -40 C,
+27 C and 85 C, with one thread and one folder per run. The search set
+covers every finger that the search may pick and stays in
+build/sizing/tables_search. The committed set in sizing/tables holds only
+the fingers of the core and the later inverters of the two sizing files,
+and two longer nRef fingers for the nref_long test. A 25 mV step moved no
+core threshold by more than 0.25 mV against the 50 mV step. The mismatch
+coefficients are read from the kit's sg13g2_moslv_mismatch.lib and the
+cap_cmim values (area and edge capacitance per cap corner, and the unit
+mismatch) from cornerCAP.lib, capacitors_mod.lib and
+capacitors_mod_mismatch.lib.
 
-2 Sensor model
-==============
+2 Core model
+============
 
-Each sensor has a divider of pRef (line to Vref, gate at VSS) and nRef, and
-a first inverter on the sensed line that compares Vref with its own
-switching point. nRef may be gated by the line, diode-connected, or both in
-parallel, which lets the search balance the temperature coefficients of the
-two legs. Later inverters on the line buffer the result. The charge sensor
-gives ChFin directly, the discharge sensor drives the level shifter of
-section 2.1.
+The model finds X for a given input by bisection on the tabulated pRef
+and nRef currents, with the pRef stack taken as one finger that carries
+its current divided by the number of devices in series. The probe
+sizing/probes/stack.sp (``make probes``, 2026-12-22) gave two 0.3/0.4 um
+PMOS in series 0.3 % to 1.3 % below half the current of one, at gate
+voltages of 0.35 V to 0.55 V. The
+static threshold is the input at which X equals the first inverter's
+switching point. Section 6 gives it beside the ngspice trip at every PVT
+point, and the sizing tests hold it to an ngspice DC sweep at tt 27 C
+within 15 mV.
 
-The model finds Vref and the switching point by bisection on the tabulated
-currents, and the static trip where they cross. The delay adds the lag of
-the Vref node, a first inverter whose current grows with its input
-overdrive up to the current of its pulling device, and the later stages,
-which on a falling line run on what is left of the line when they start.
-The dynamic trip is the line after that delay on an exponential event whose
-slew at the target trip is the bench slew. The bench slews are 6.7 mV/ns
-charging and 4.4 mV/ns discharging at tt with 60 pF, scaled to ss and ff by
-the event times with hold-sized switches (46, 62 and 34 ns charging, 122,
-157 and 97 ns discharging), and three times faster with CapA alone. The
-energy is integrated over the event at the corner's own event time, from the
-line and, for the discharge sensor, from VDD, including a 5 ns set phase and
-100 fF of sense line. It is divided by the fixed 25.2 pJ. The trip sigma
-comes from each device's threshold and current-factor mismatch through the
-slope of the crossing.
+The delay is found by integrating X in time with implicit Euler, with the
+input moving at the slew of the bench near the trip. X carries the first
+inverter's gates, the drain junctions and overlaps of pRef and nRef, 1 fF
+of wiring, and the first inverter's Miller capacitance at each X of the
+grid, and the input couples into X through the overlap of pRef and nRef.
+The first inverter switches while X crosses its high-gain band, and each
+later inverter adds one stage delay. The intrinsic gate capacitance that
+the model reports is about a third of the gate load of a short device, so
+both overlaps and the drain junction are tabulated as well. The sizing
+tests hold the delay shift to within 35 % of an ngspice ramp at 4.4 and
+13 mV/ns, and section 6 compares the dynamic trips at every point.
 
-2.1 Level shifter
------------------
+2.1 Charge divider
+------------------
 
-The discharge sensor's shifter is a current-mirror shifter into VDD. The
-line-domain signal that is high above the trip drives a pull-down NMOS on
-the shifter node, and its complement drives an NMOS whose current a
-Wilson-type PMOS mirror copies onto the node. A stack of sixteen weak PMOS
-with their gates on the line holds the node, and so DsChFin, high when the
-line is dead. It is sized for the least VDD current at ff and 85 C among
-the sizes whose switching point lies below 0.25 V and whose high level lies
-above 1.0 V at ss -40 C and ff 85 C. Its ngspice DC sweep is in section 4.
+The charge sensor's gate opens only while the line and the tap are at
+VSS, so the tap holds no charge at the open. The line at which the tap
+reaches the core threshold follows from that charge balance:
+ChSL = V_tap + ((C_bottom + C_tap) V_tap + Q_gate(V_tap)) / C_top, with
+Q_gate the charge of the core's input gates from 0 V, integrated from the
+tabulated gate capacitance, and 3 fF of tap wiring. The capacitors are
+whole units of 5 x 5 um at the cap corner of each process corner (cap_typ
+with tt, cap_wcs with ss, cap_bcs with ff). The tap slew is the line slew
+times the small-signal ratio at the threshold.
+
+2.2 Energy, mismatch and supply
+-------------------------------
+
+The energy per event is integrated at each corner's own event time with
+hold-sized switches (46, 62 and 34 ns charging and 122, 157 and 97 ns
+discharging at tt, ss -40 C and ff 85 C). For the discharge sensor it
+counts the set, which charges the line and the core's gates to VDD, and
+the core's VDD current from 1.0 V down to the trip and on until the gate
+closes 5 ns after DsChFin. For the charge sensor it counts the charge the
+divider and 20 fF of line take from the bank side of the sense gate, from
+the jump at the open onward, and the core's VDD current, from both starts
+(0.4 V and 0.85 V). 10 fF of switched logic is added to each. The energy
+is divided by the fixed 25.2 pJ. The trip sigma comes from the threshold
+and current-factor mismatch of pRef, nRef and the first inverter, and for
+the charge sensor through the divider, with the unit mismatch of both
+capacitors. Thresholds at VDD 1.14 V, 1.26 V and 1.08 V are found the same
+way, and the dynamic trip at those supplies takes the 1.2 V delay shift of
+the same point.
 
 3 Search
 ========
 
-``python3 -m sizing.search`` climbs from 24 fixed seeds over the finger
-widths, lengths and counts of the tables. A design counts as inside only
-when its dynamic trip stays in the window at all nine PVT points with both
-60 pF and 20 pF, its static-to-dynamic difference at 60 pF stays within the
-30 mV allowance, its sigma is at most 20 mV and its energy at most 3 % (charge)
-or 5 % (discharge) at every point. Any design inside beats any outside, and
-among those inside the largest margin wins. The six best designs of the
-climbs are then run in ngspice (DC trip at nine PVT points, transients at
-ss -40 C, tt 27 C and ff 85 C with both banks), and the one with the largest
-transistor-level margin is written. A transient that never trips counts as
-a full window out.
+``python3 -m sizing.search`` first finds the core threshold of every
+combination of pRef length and stack (0.13 to 1.0 um, two to four
+devices of 0.3 um), nRef finger (0.3 to 2 um wide, 0.5 to 10 um long, one
+to three fingers) and first inverter at every PVT point and at VDD 1.14 V,
+1.2 V and 1.26 V. It keeps the 120 cores whose thresholds span the
+smallest fraction of their mean, because a charge divider can centre any
+threshold but cannot narrow its spread. For each of these it evaluates the
+discharge sensor, picks the divider (42 to 56 units of 5 x 5 um) whose
+charge trips fit the window best, and evaluates the charge sensor with it.
+A design is inside when, at both banks and every PVT point, both dynamic
+trips with three sigma on either side stay in their windows, the
+half-window sum of finding R20 stays within 100 mV on both sides, the
+trips at VDD 1.14 V and 1.26 V stay in their windows, the sigma is at most
+20 mV, and the energy is at most 3 % (charge) or 5 % (discharge). Among
+designs inside, the largest of the tightest of those margins wins, then the
+lower VDD coefficient. The six best are run through the charge and
+discharge benches of section 4 at the nine PVT points with 60 pF and 20 pF,
+and the one with the largest ngspice margin is written. One core serves
+both sensors.
 
-``python3 -m sizing.switches`` sizes the switches on VBANK. Every NMOS half
-is at 0.13 um and stacked two high in 2 um fingers, and width goes into the
-PMOS halves. The charge PMOS is the narrowest that charges 60 pF from 0.4 V
-to 1.0 V within 46 ns at tt, and the discharge NMOS is the widest that the
-18 nA budget then leaves. The budget counts inflow and outflow alike, with
-the far side of every gate at 0 V (an empty CapB1 and CapB2, reset sense
-lines, the load).
+4 Transistor-level confirmation
+===============================
 
-4 Results
+``python3 -m sizing.confirm`` runs the sized sensors in bench decks with
+the bench switches of switches.toml, a bench capacitor of 60 pF or 20 pF,
+and a 1.5 kOhm and 1 pF load. Controls are PWL sources, and XSPICE gates
+close the sense gate and the switch 5 ns after the sensor's output rises.
+The charge bench resets the sensor, opens the gate, charges the bank from
+the 1.2 V source, and after a minimum reset runs a second event. The
+discharge bench raises DsChSLSet, raises DsChSen while DsChSLSet is still
+high, releases DsChSLSet and turns on the discharge switch. The trip of
+each event is the bank voltage at the output edge, and the energy is
+integrated over the whole event from the sensor's VDD and from the bank
+side of the sense gate. The cases are: the nine PVT points at both banks
+and both starts, the static trip (a DC sweep for the discharge sensor and a
+0.1 mV/ns ramp for the charge sensor), VDD 1.14 V, 1.26 V and 1.08 V at the
+PVT points of the lowest and highest trip, a dead line steady and during a
+1 us VDD ramp, the discharge handshake with 200 ns gaps in either order,
+ChSen raised 20 ns before ChSLRes falls, the minimum reset at ss -40 C, 40
+fixed mismatch seeds at tt 27 C, the tap drift from the clamp's off
+current at ff 85 C, and the VDD current for 1 us after an event with the
+gate closed at ff 85 C. A run that fails or does not trip is a miss, never
+a pass. The results are written to sizing/confirm.toml.
+
+5 Switches
+==========
+
+``python3 -m sizing.switches`` sizes the switches on VBANK, unchanged
+since attempt 1. Every NMOS half is at 0.13 um and stacked two high in
+2 um fingers, and width goes into the PMOS halves. The charge PMOS is the
+narrowest that charges 60 pF from 0.4 V to 1.0 V within 46 ns at tt, and the
+discharge NMOS is the widest that the 18 nA budget then leaves. The budget
+counts inflow and outflow alike, with the far side of every gate at 0 V.
+
+6 Results
 =========
 
+The figures below come from ``make sizing`` of 2026-12-22, which ran the
+search, the switch sizing and 248 ngspice runs of the confirmation with no
+miss and no failed run. The search kept 120 of 11,411 cores that cross
+once at every point, and the one it wrote had the largest ngspice margin
+of its shortlist (54.0 mV, against 51.2 to 53.4 mV for the other five).
+
+The core is two 0.3/0.4 um PMOS in series for pRef and one 1.0/4.0 um NMOS
+for nRef, with a first inverter of 0.5/0.13 um devices. Its threshold is
+0.454 V to 0.464 V over the nine PVT points in ngspice. The charge divider
+is 24 units from ChSL to the tap and 25 from the tap to VSS, 1,225 um2 of
+MIM without its dummy ring.
+
+Both windows are met in ngspice at every PVT point, with both banks and
+both starts. The charge sensor's static trip runs from 0.947 V to 0.964 V
+and its bench trips from 0.985 V to 1.042 V, so its worst margin is
+47.4 mV, on the static trip at tt 27 C. Its second events trip within
+0.1 mV of the first. The discharge sensor's static trip runs from 0.454 V
+to 0.464 V and its bench trips from full banks from 0.414 V to 0.446 V, a
+worst margin of 35.8 mV on the static trip at ss -40 C. A stale bank at
+0.35 V answers at 0.333 V to 0.353 V. In the sense of the old 30 mV
+allowance the delay shifts are 37 to 81 mV (charge) and 14 to 43 mV
+(discharge), larger at 20 pF, so the half window of finding R20 is what
+the search holds: its largest sum is 69 mV (charge, low side) in ngspice.
+The trip sigma over 40 seeds at tt 27 C is 5.5 mV (charge) and 2.5 mV
+(discharge), against 4.8 mV and 2.3 mV in the hand model. The largest
+energy of any event is 2.31 % (charge, limit 3 %) and 1.01 % (discharge,
+limit 5 %).
+
+At VDD 1.14 V and 1.26 V the charge trips lie between 0.945 V and 1.074 V
+and the discharge trips between 0.389 V and 0.469 V. At 1.08 V, which is
+outside the sensors' supply range, every trip still lies in its window
+(lowest charge trip 0.904 V at ff -40 C with 60 pF), so nothing is listed
+under finding R19. The VDD coefficient of the charge trip is 0.83 V/V at
+tt 27 C in the hand model.
+
+The dead line holds ChFin low and DsChFin high in all 36 runs. During the
+1 us VDD ramp ChFin follows VDD up to 0.37 V while VDD is below about
+0.45 V, where no logic is defined. DsChFin stays below 8 mV through a
+200 ns gap in either order of the discharge handshake, ChSenEn stays below
+2 mV while ChSen is high and ChSLRes is still high, the shortest reset that
+lands within 5 mV of a 500 ns reset is 5 ns (10 ns is used), the clamp's
+off current of 0.71 nA moves the tap by 0.19 mV in 500 ns, and with the
+gate closed the sensors draw 14.8 nA (charge) and 14.1 nA (discharge) from
+VDD at ff 85 C.
+
+The hand model's static trips lie within 11 mV of ngspice at every point
+on the charge sensor and within 1.4 mV on the discharge sensor. Its charge
+trips read 6 to 10 mV low with 60 pF and 12 to 22 mV low with 20 pF,
+because the model leaves out the RC of the sense gate and the bench's own
+charging curve, and its discharge trips lie within 9 mV of ngspice. The
+search works on the hand model and the pick on ngspice, so these errors
+move the ranking of the shortlist, not the figures above.
+
 The tables below are written by ``python3 -m sizing.report`` from the
-sizing files of the runs of 2026-12-22 (``make sizing``).
+sizing files of that run.
 
 .. include:: sizing_tables.rst
 
-4.1 What did not fit
---------------------
+7 Attempt 1
+===========
 
-Neither sensor meets its window, and this search is the first recorded
-attempt at the rows charge_trip, discharge_trip, charge_energy,
-discharge_energy, charge_sigma and discharge_sigma. Nothing was eased.
+The first attempt sized sensors whose divider and inverters ran from the
+sensed line, with a current-mirror level shifter after the discharge
+sensor (runs of 2026-12-22, ``make sizing`` of that commit). Neither
+sensor met its window, and nothing was eased. The charge sensor's best
+transistor-level margin was -263 mV, with its static trip from 0.64 V
+(ff 85 C) to 0.96 V (tt -40 C), falling about 2 mV/K, and delay shifts of
+34 to 52 mV at 60 pF and 67 to 104 mV at 20 pF. The discharge sensor's
+static trip ran from 0.40 V to 0.70 V, its energy was 6.8 % at tt 27 C,
+and three of its six transients never tripped, because the line fell
+faster than the line-supplied inverters could switch. The hand model's
+static trips agreed with ngspice within 10 mV, but its delay called
+discharge transients that never tripped successful. The plan replaced
+both sensors with the threshold core (pitchbank architecture, section 2.3),
+and these sizes were replaced by those of section 6.
 
-The charge sensor's best transistor-level margin is -263 mV. Its static
-trip runs from 0.64 V (ff 85 C) to 0.96 V (tt -40 C), so it falls with
-temperature by about 2 mV/K (0.96 V to 0.70 V from -40 C to 85 C at tt). An early search that weighed static trip
-alone (an exploratory run of the same hand model, not kept in the tree)
-found divider and inverter pairs that hold the trip within 0.07 V
-over all nine points, but only near 0.66 V, or near 1.0 V with the inverted
-sense and several times the energy and sigma budgets. Within 3 % of energy
-and 20 mV of sigma the search found no design inside the window. The
-transients also show 34 to 52 mV of delay shift at 60 pF and 67 to 104 mV
-at 20 pF, over the 30 mV allowance.
+8 Open points
+=============
 
-The discharge sensor's best margin is a full window out. Its static trip
-runs from 0.40 V (ff 85 C) to 0.70 V (ss -40 C), its energy is 6.8 % at
-tt 27 C in ngspice, and three of its six transients never trip. In those
-runs the line falls faster than the first two inverters can switch at a
-few hundred millivolts, the node that drives the shifter's pull-down keeps
-its charge, and DsChFin stays low while the line decays to 0 V. The weak
-default of section 2.1 holds DsChFin high in the shifter's own DC sweep
-with a dead line, but not when the pull-down gate is left charged, so the
-dead-line case of the second review (case 1) is not yet closed by this
-shifter.
+The points below are open after this attempt.
 
-The hold-sized discharge gate drops 26 % at tt, 36 % at ss and 11 % at ff
-at 0.5 V, so row 7 (5 %) is unmet with a best figure of 11 %, as the
-review expected.
-
-4.2 Model against ngspice
--------------------------
-
-The hand model's static trip agrees with the ngspice DC sweep within 10 mV
-at all nine PVT points on both sensors, and the sizing tests hold it to
-50 mV at tt 27 C together with Vref at 0.4 V, 0.7 V and 1.0 V. The delay is the weak part: on the
-discharge sensor the model still expects a trip where the transient never
-gives one. The energy at tt 27 C is 0.73 % in the model and 1.11 % in the
-ngspice transient for the charge sensor, and 9.1 % and 6.8 % for the
-discharge sensor.
-
-5 Next attempts
-===============
-
-The second attempt at the trip rows should change the structure rather
-than the sizes: a divider that sees a fixed fraction of the line through a
-stack of identical diode-connected devices would move the temperature-flat
-crossing from about 0.66 V to 1.0 V, and the discharge sensor needs a
-pull-down gate for its shifter that loses its charge with the line. The
-trimmed sensor of the third release is the fallback.
+* The figures are those of the sensors alone with estimated wiring. The
+  trip, energy and sigma rows stay in signoff/pending until the drawn and
+  extracted sensors are run by ``signoff run``.
+* The idle pull-down of DsChSL is enabled only while DsChFin is high, so
+  that a line preset by DsChSLSet keeps its level when the controller
+  releases DsChSLSet before it raises DsChSen. With both controls low the
+  line then holds either level: from a dead line it is pulled to VSS, and
+  after an aborted set it stays high with DsChFin low until DsChSen is
+  raised. The plan (pitchbank architecture, section 2.4) names only the
+  two controls.
+* The model's gate capacitance in triode reads about 30 % low at 0.8 V on
+  the core input (a listed miss of the sizing tests), which makes the set
+  energy of the discharge sensor read low by a few tens of femtojoules.
+* The nref_long fault lengthens nRef to 24 um, beyond the 10 um range of
+  the other primitives, so the divider primitive has its own range.

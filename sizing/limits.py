@@ -7,8 +7,7 @@ WINDOWS = {"rising": (0.90, 1.10), "falling": (0.30, 0.50)}
 ENERGY_PCT = {"rising": 3.0, "falling": 5.0}
 SIGMA_V = 0.020
 HOLD_NA = 18.0
-SHIFTER_POINT_V = 0.25
-SHIFTER_HIGH_V = 1.0
+IDLE_NA = 50.0
 
 
 def sensor_pct(energy_pj):
@@ -37,11 +36,9 @@ def sigma_met(sigma_v):
     return sigma_v <= SIGMA_V
 
 
-def shifter_met(points, highs):
-    points, highs = list(points), list(highs)
-    if not points or not highs:
-        raise ValueError("no shifter figure to judge")
-    return max(points) < SHIFTER_POINT_V and min(highs) > SHIFTER_HIGH_V
+def idle_met(mean_na):
+    """VDD current of a sensor with its gate closed after an event."""
+    return mean_na <= IDLE_NA
 
 
 def hold_used(currents):
@@ -65,3 +62,26 @@ def best(candidates, key):
     if chosen is None:
         raise ValueError("no candidate to choose from")
     return chosen
+
+
+# ------------------------------------------------------------ half window --
+TARGETS = {"rising": 1.0, "falling": 0.4}
+HALF_WINDOW_V = 0.100
+
+
+def half_window(edge, statics, shifts, sigma):
+    """The three terms on each side of the window (finding R20): how far
+    the static trips reach from the target, the delay shift toward that
+    side at the 20 pF slew, and three sigma of mismatch."""
+    statics, shifts = list(statics), list(shifts)
+    if not statics or not shifts:
+        raise ValueError("no trip or shift to judge")
+    target = TARGETS[edge]
+    return {
+        "high": {"static_v": max(statics) - target, "delay_v": max(0.0, max(shifts)), "sigma_v": 3 * sigma},
+        "low": {"static_v": target - min(statics), "delay_v": max(0.0, -min(shifts)), "sigma_v": 3 * sigma},
+    }
+
+
+def half_window_met(terms):
+    return all(sum(side.values()) <= HALF_WINDOW_V + 1e-12 for side in terms.values())

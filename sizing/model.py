@@ -23,10 +23,18 @@ class Mos:
         return scale * table.id(self.width, self.length, numpy.asarray(vgs) - self.shift, vds)
 
     def gm(self, table, vgs, vds):
-        return self.id(table, vgs, vds) * table.gm_over_id(self.width, self.length, numpy.asarray(vgs) - self.shift, vds)
+        return self.id(table, vgs, vds) * table.gm_over_id(self.width, self.length, numpy.asarray(vgs) - self.shift)
 
     def cgg(self, table, vgs):
         return self.fingers * self.series * table.gate_capacitance(self.width, self.length, vgs)
+
+    def cdd(self, table, vgs):
+        """Capacitance on the drain of the device that ends a stack."""
+        return self.fingers * table.drain_capacitance(self.width, self.length, vgs)
+
+    def cgd(self, table, vgs):
+        """Gate-drain overlap of the device that ends a stack."""
+        return self.fingers * table.overlap(self.width, self.length, vgs)
 
     def area(self):
         return self.width * self.length * self.fingers * self.series

@@ -5,80 +5,151 @@
 from sizing import toml
 from sizing.model import Mos
 
-REQUIRED = ("edge", "trip_v", "sense", "devices.pref", "devices.n1", "devices.p1", "followers.n", "followers.p")
+CORE = ("core.pref", "core.nref", "core.n1", "core.p1", "followers.n", "followers.p", "logic.n", "logic.p")
+REQUIRED = {
+    "falling": ("edge", "trip_v") + CORE + ("control.set", "control.idle"),
+    "rising": ("edge", "trip_v") + CORE + ("control.reset", "control.clamp", "divider.unit_w_um", "divider.unit_l_um",
+                                           "divider.top_units", "divider.bottom_units"),
+}
+PORTS = {
+    "falling": "DsChSL DsChSLSet DsChSen DsChFin VDD VSS",
+    "rising": "ChSL ChSLRes ChSen ChFin ChSenEn VDD VSS",
+}
+NAMES = {"falling": "sensor_fall", "rising": "sensor_rise"}
+
+# nref_long walks nRef through these lengths, um
+NREF_LONG_LENGTHS = (24.0, 40.0)
+
+
+def finger_of(entry):
+    fingers = int(entry["fingers"])
+    return round(float(entry["w_um"]) / fingers, 4), float(entry["l_um"])
 
 
 def mos_of(entry):
-    fingers = int(entry["fingers"])
-    return Mos(round(float(entry["w_um"]) / fingers, 4), float(entry["l_um"]), fingers, int(entry.get("series", 1)))
+    width, length = finger_of(entry)
+    return Mos(width, length, int(entry["fingers"]), int(entry.get("series", 1)))
+
+
+def device_entries(document):
+    """Every MOS entry of a sizing file."""
+    found = []
+    for group in ("core", "followers", "logic", "control"):
+        found += list(document.get(group, {}).values())
+    return found
 
 
 def read_design(path):
-    document = toml.read(path, REQUIRED)
-    if document["edge"] == "falling":
-        toml.read(path, ("shifter.pull", "shifter.push", "shifter.mirror_in", "shifter.mirror_diode",
-                         "shifter.mirror_out", "shifter.default", "shifter.out_n", "shifter.out_p"))
-    return document
+    document = toml.read(path, ("edge",))
+    edge = document["edge"]
+    if edge not in REQUIRED:
+        raise toml.SizingFileError(f"{path}: unknown edge {edge!r}")
+    return toml.read(path, REQUIRED[edge])
 
 
-def sensor(document, name="sensor"):
-    """Subcircuit of the sensor core with its followers, and for the falling
-    sensor the level shifter. Ports: line out vdd vss."""
-    devices = {key: mos_of(value) for key, value in document["devices"].items()}
-    follower_n = mos_of(document["followers"]["n"])
-    follower_p = mos_of(document["followers"]["p"])
-    rises = document["sense"] == "vref_rises_through_switching_point"
-    lines = [f".subckt {name} line out vdd vss"]
-    lines.append(devices["pref"].spice("XPREF", "vref", "vss", "line", "line", "pmos"))
-    if "nref" in devices:
-        lines.append(devices["nref"].spice("XNREF", "vref", "line", "vss", "vss", "nmos"))
-    if "diode" in devices:
-        lines.append(devices["diode"].spice("XNDIO", "vref", "vref", "vss", "vss", "nmos"))
-    lines.append(devices["n1"].spice("XN1", "o1", "vref", "vss", "vss", "nmos"))
-    lines.append(devices["p1"].spice("XP1", "o1", "vref", "line", "line", "pmos"))
-    lines.append(follower_n.spice("XN2", "o2", "o1", "vss", "vss", "nmos"))
-    lines.append(follower_p.spice("XP2", "o2", "o1", "line", "line", "pmos"))
-    if document["edge"] == "rising":
-        # ChFin is high past the trip: o2 where Vref rises through the first
-        # inverter's switching point, else o1 buffered once more
-        if rises:
-            lines.append("Rout o2 out 1")
-        else:
-            lines.append(follower_n.spice("XN3", "out", "o2", "vss", "vss", "nmos"))
-            lines.append(follower_p.spice("XP3", "out", "o2", "line", "line", "pmos"))
+def core_of(document):
+    from sizing import core
+
+    devices = document["core"]
+    return core.Core(pref=mos_of(devices["pref"]), nref=mos_of(devices["nref"]),
+                     n1=mos_of(devices["n1"]), p1=mos_of(devices["p1"]))
+
+
+def divider_of(document):
+    from sizing import core
+
+    entry = document["divider"]
+    return core.Divider(float(entry["unit_w_um"]), float(entry["unit_l_um"]),
+                        int(entry["top_units"]), int(entry["bottom_units"]))
+
+
+# ------------------------------------------------------------------ gates --
+def inverter(name, output, input, n, p):
+    return [n.spice(f"X{name}N", output, input, "VSS", "VSS", "nmos"),
+            p.spice(f"X{name}P", output, input, "VDD", "VDD", "pmos")]
+
+
+def nor2(name, output, first, second, n, p):
+    return [n.spice(f"X{name}NA", output, first, "VSS", "VSS", "nmos"),
+            n.spice(f"X{name}NB", output, second, "VSS", "VSS", "nmos"),
+            p.spice(f"X{name}PA", f"{name.lower()}_mid", first, "VDD", "VDD", "pmos"),
+            p.spice(f"X{name}PB", output, second, f"{name.lower()}_mid", "VDD", "pmos")]
+
+
+def nand2(name, output, first, second, n, p):
+    return [n.spice(f"X{name}NA", output, first, f"{name.lower()}_mid", "VSS", "nmos"),
+            n.spice(f"X{name}NB", f"{name.lower()}_mid", second, "VSS", "VSS", "nmos"),
+            p.spice(f"X{name}PA", output, first, "VDD", "VDD", "pmos"),
+            p.spice(f"X{name}PB", output, second, "VDD", "VDD", "pmos")]
+
+
+def unit_caps(prefix, plus, minus, count, width, length):
+    return [f"X{prefix}{index} {plus} {minus} cap_cmim w={width:g}u l={length:g}u" for index in range(count)]
+
+
+# ---------------------------------------------------------------- sensors --
+def core_lines(document, input):
+    """The core on input: pRef stack from VDD to x, nRef from x to VSS,
+    then the first inverter onto y1."""
+    devices = document["core"]
+    pref, nref = mos_of(devices["pref"]), mos_of(devices["nref"])
+    return [pref.spice("XPREF", "x", input, "VDD", "VDD", "pmos"),
+            nref.spice("XNREF", "x", input, "VSS", "VSS", "nmos")] + inverter(
+                "I1", "y1", "x", mos_of(devices["n1"]), mos_of(devices["p1"]))
+
+
+def sensor(document, name=None):
+    """Subcircuit of a sized sensor with its control logic."""
+    edge = document["edge"]
+    name = name or NAMES[edge]
+    follower_n, follower_p = mos_of(document["followers"]["n"]), mos_of(document["followers"]["p"])
+    logic_n, logic_p = mos_of(document["logic"]["n"]), mos_of(document["logic"]["p"])
+    control = {key: mos_of(value) for key, value in document["control"].items()}
+    lines = [f".subckt {name} {PORTS[edge]}"]
+    if edge == "falling":
+        # core on the line, two inverters: DsChFin follows X
+        lines += core_lines(document, "DsChSL")
+        lines += inverter("I2", "DsChFin", "y1", follower_n, follower_p)
+        # the set PMOS is enabled only while DsChSen is low
+        lines += inverter("LSEN", "senb", "DsChSen", logic_n, logic_p)
+        lines += nand2("LSET", "setb", "DsChSLSet", "senb", logic_n, logic_p)
+        lines.append(control["set"].spice("XSET", "DsChSL", "setb", "VDD", "VDD", "pmos"))
+        # idle pull-down: both controls low, and only once DsChFin reads
+        # discharged, so a line preset by DsChSLSet keeps its level
+        lines += nor2("LIDLE", "idle", "DsChSen", "DsChSLSet", logic_n, logic_p)
+        idle = control["idle"]
+        lines.append(Mos(idle.width, idle.length, idle.fingers).spice("XIDLEA", "DsChSL", "idle", "idle_mid", "VSS", "nmos"))
+        lines.append(Mos(idle.width, idle.length, idle.fingers).spice("XIDLEB", "idle_mid", "DsChFin", "VSS", "VSS", "nmos"))
     else:
-        # pull is high above the trip, push below it
-        above, below = ("o2", "o1") if rises else ("o1", "o2")
-        lines += shifter_lines(document, above, below, "vss")
+        divider = document["divider"]
+        width, length = float(divider["unit_w_um"]), float(divider["unit_l_um"])
+        # the gate opens only while ChSen is high and ChSLRes is low
+        lines += inverter("LSEN", "senb", "ChSen", logic_n, logic_p)
+        lines += nor2("LEN", "ChSenEn", "senb", "ChSLRes", logic_n, logic_p)
+        lines += inverter("LENB", "enb", "ChSenEn", logic_n, logic_p)
+        lines.append(control["reset"].spice("XRES", "ChSL", "enb", "VSS", "VSS", "nmos"))
+        lines.append(control["clamp"].spice("XCLAMP", "tap", "enb", "VSS", "VSS", "nmos"))
+        # top plates on the tap, so no bottom-plate parasitic loads it
+        lines += unit_caps("CTOP", "tap", "ChSL", int(divider["top_units"]), width, length)
+        lines += unit_caps("CBOT", "tap", "VSS", int(divider["bottom_units"]), width, length)
+        # core on the tap, three inverters: ChFin is the complement of X
+        lines += core_lines(document, "tap")
+        lines += inverter("I2", "y2", "y1", follower_n, follower_p)
+        lines += inverter("I3", "ChFin", "y2", follower_n, follower_p)
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
 
-def shifter_lines(document, pull, push, ground):
-    """The level shifter from its two inputs to out, supplied from vdd, with
-    its dead-line default gated by the node line."""
-    shifter = {key: mos_of(value) for key, value in document["shifter"].items()}
-    return [
-        shifter["pull"].spice("XPULL", "lsout", pull, ground, ground, "nmos"),
-        shifter["push"].spice("XPUSH", "lsx", push, ground, ground, "nmos"),
-        shifter["mirror_in"].spice("XMIN", "lsx", "lsy", "vdd", "vdd", "pmos"),
-        shifter["mirror_diode"].spice("XMDIO", "lsy", "lsy", "vdd", "vdd", "pmos"),
-        shifter["mirror_out"].spice("XMOUT", "lsout", "lsx", "lsy", "vdd", "pmos"),
-        shifter["default"].spice("XDEF", "lsout", "line", "vdd", "vdd", "pmos"),
-        shifter["out_n"].spice("XON1", "lsb", "lsout", ground, ground, "nmos"),
-        shifter["out_p"].spice("XOP1", "lsb", "lsout", "vdd", "vdd", "pmos"),
-        shifter["out_n"].spice("XON2", "out", "lsb", ground, ground, "nmos"),
-        shifter["out_p"].spice("XOP2", "out", "lsb", "vdd", "vdd", "pmos"),
-    ]
-
-
-def core_of(document):
-    """The hand model's Core and Shifter of a sizing file."""
-    from sizing import sensors
-
-    devices = {key: mos_of(value) for key, value in document["devices"].items()}
-    absent = Mos(0.3, 0.13, 0)
-    core = sensors.Core(pref=devices["pref"], nref=devices.get("nref", absent), diode=devices.get("diode", absent),
-                        n1=devices["n1"], p1=devices["p1"], follower=mos_of(document["followers"]["n"]).fingers)
-    shifter = sensors.Shifter(**{key: mos_of(value) for key, value in document.get("shifter", {}).items()})
-    return core, shifter
+def core_only(document, name="core"):
+    """The core with the sensor's own inverters, for ramp and DC runs.
+    Ports: in out VDD VSS."""
+    edge = document["edge"]
+    follower_n, follower_p = mos_of(document["followers"]["n"]), mos_of(document["followers"]["p"])
+    lines = [f".subckt {name} in out VDD VSS"] + core_lines(document, "in")
+    if edge == "falling":
+        lines += inverter("I2", "out", "y1", follower_n, follower_p)
+    else:
+        lines += inverter("I2", "y2", "y1", follower_n, follower_p)
+        lines += inverter("I3", "out", "y2", follower_n, follower_p)
+    lines.append(f".ends {name}")
+    return "\n".join(lines)

@@ -6,9 +6,10 @@ switches.toml and confirm.toml. Run: python3 -m sizing.report"""
 
 import sys
 
-from sizing import limits, spice, toml
+from sizing import core, limits, spice, toml
 
 OUT = spice.ROOT / "doc" / "sizing_tables.rst"
+LABELS = {"rising": "charge", "falling": "discharge"}
 
 
 def table(caption, header, rows):
@@ -25,34 +26,132 @@ def number(value, digits=3):
     return f"{value:.{digits}f}"
 
 
-def sizes(design):
+def millivolts(value):
+    return f"{value * 1000:.1f}"
+
+
+def pvt(row):
+    return f"{row['corner']} {row['temp_c']} C"
+
+
+# ------------------------------------------------------------------ sizes --
+def sizes(rising, falling):
     rows = []
-    for name, entry in design["devices"].items():
-        rows.append([entry["role"], entry["model"], entry["w_um"], entry["l_um"], entry["fingers"]])
-    for name, entry in design.get("followers", {}).items():
-        rows.append([entry["role"] + f" ({name})", entry["model"], entry["w_um"], entry["l_um"], entry["fingers"]])
-    for name, entry in design.get("shifter", {}).items():
-        series = f", {entry['series']} in series" if entry.get("series") else ""
-        rows.append([f"shifter {entry['role']}{series}", entry["model"], entry["w_um"], entry["l_um"], entry["fingers"]])
+    groups = [("core", rising), ("followers", rising), ("logic", rising), ("control", rising), ("control", falling)]
+    seen = set()
+    for group, design in groups:
+        for name, entry in design[group].items():
+            key = (group, name, design["edge"] if group == "control" else "")
+            if key in seen:
+                continue
+            seen.add(key)
+            rows.append([entry["role"], entry["model"], f"{entry['w_um']:g}", f"{entry['l_um']:g}", entry["fingers"],
+                         entry.get("series", 1)])
     return rows
 
 
-def trips(design, confirmed):
-    spiced = {(row["corner"], row["temp_c"]): row.get("trip_v") for row in confirmed["static"]}
+def divider_rows(rising):
+    divider = rising["divider"]
+    unit = f"{divider['unit_w_um']:g} x {divider['unit_l_um']:g}"
+    return [["ChSL to tap", divider["top_units"], unit], ["tap to VSS", divider["bottom_units"], unit],
+            ["MIM area without the dummy ring (um2)", f"{divider['mim_area_um2']:g}", ""]]
+
+
+# ------------------------------------------------------------------ trips --
+def by_point(rows, **match):
+    return {(row["corner"], row["temp_c"]): row for row in rows
+            if all(row.get(key) == value for key, value in match.items())}
+
+
+def trip_rows(edge, design, checked):
+    first = core.EDGES[edge]["starts"][0]
+    statics = by_point(checked["static"])
+    at60 = by_point(checked["dynamic"], bank_pf=60.0, start_v=first)
+    at20 = by_point(checked["dynamic"], bank_pf=20.0, start_v=first)
     rows = []
     for point in design["points"]:
         key = (point["corner"], point["temp_c"])
-        rows.append([f"{key[0]} {key[1]} C", number(point["static_v"]), number(spiced[key]),
-                     number(point["dynamic_60pf_v"]), number(point["dynamic_20pf_v"]), number(point["energy_pj"])])
+        trip = lambda rows: rows[key].get("trip_v") if key in rows else None
+        rows.append([pvt(point), number(point["core_v"]), number(point["static_v"]), number(trip(statics)),
+                     number(point["dynamic_60pf_v"]), number(trip(at60)), number(point["dynamic_20pf_v"]),
+                     number(trip(at20))])
     return rows
 
 
-def transients(confirmed):
+def second_rows(edge, checked):
+    second = core.EDGES[edge]["starts"][1]
     rows = []
-    for row in confirmed["dynamic"]:
-        shift = f"{row['shift_mv']:.1f}" if "shift_mv" in row else "none"
-        rows.append([f"{row['corner']} {row['temp_c']} C", f"{row['bank_pf']:g}", number(row.get("trip_v")), shift,
-                     "yes" if row["within_allowance"] else "no", "yes" if row["within_window"] else "no"])
+    for row in checked["dynamic"]:
+        if row["start_v"] != second and edge == "falling":
+            continue
+        cells = [pvt(row), f"{row['bank_pf']:g}", f"{row['start_v']:g}", number(row.get("trip_v"))]
+        if edge == "rising":
+            cells.append(number(row.get("trip2_v")))
+        cells.append(f"{row['sensor_pct']:.2f}" if row.get("tripped") else "")
+        rows.append(cells)
+    return rows
+
+
+def budget_rows(edge, design, checked):
+    """The half-window terms of the hand model and of ngspice."""
+    model = design["model"]
+    statics = [row["trip_v"] for row in checked["static"] if row["tripped"]]
+    first = core.EDGES[edge]["starts"][0]
+    shifts = [row["shift_mv"] / 1000 for row in checked["dynamic"]
+              if row["bank_pf"] == 20.0 and row["start_v"] == first and "shift_mv" in row]
+    measured = limits.half_window(edge, statics, shifts, checked["mismatch"]["sigma_v"])
+    rows = []
+    for side in ("low", "high"):
+        hand = [model[f"half_window_{side}_{name}"] for name in ("static_v", "delay_v", "sigma_v")]
+        spiced = [measured[side][name] for name in ("static_v", "delay_v", "sigma_v")]
+        rows.append([side, "hand model"] + [millivolts(value) for value in hand] + [millivolts(sum(hand))])
+        rows.append([side, "ngspice"] + [millivolts(value) for value in spiced] + [millivolts(sum(spiced))])
+    return rows
+
+
+def supply_rows(checked):
+    return [[pvt(row), f"{row['bank_pf']:g}", f"{row['vdd_v']:g}", number(row.get("trip_v")),
+             "yes" if row["judged"] else "listed only"] for row in checked["supply"]]
+
+
+def check_rows(rising_checked, falling_checked, design_rising):
+    rows = []
+    for edge, checked in (("rising", rising_checked), ("falling", falling_checked)):
+        dead = checked["dead_line"]
+        passed = sum(row["passed"] for row in dead)
+        rows.append([f"{LABELS[edge]}: dead line, steady and power-up, nine PVT points", f"{passed} of {len(dead)} pass"])
+        idle = checked["idle"]
+        rows.append([f"{LABELS[edge]}: mean VDD current, gate closed for 1 us after an event, {pvt(idle)}",
+                     f"{idle['mean_na']:.1f} nA (limit {limits.IDLE_NA:g} nA)"])
+    for row in falling_checked["handshake"]:
+        rows.append([f"discharge: {row['order'].replace('_', ' ')} with a {row['gap_ns']:g} ns gap, {pvt(row)}",
+                     f"highest DsChFin {row['highest_fin_v']:.3f} V"])
+    for row in rising_checked["interlock"]:
+        rows.append([f"charge: ChSen raised {row['early_ns']:g} ns before ChSLRes falls, {pvt(row)}",
+                     f"ChSenEn at most {row['enable_before_release_v']:.3f} V, trip {number(row.get('trip_v'))} V"])
+    reset = rising_checked["reset"]
+    rows.append([f"charge: minimum reset at {reset['corner']} {reset['temp_c']} C from a divider charged at "
+                 f"{reset['finished_v']:g} V", f"{reset.get('minimum_ns', 'none')} ns, bench uses "
+                 f"{reset['bench_reset_ns']:g} ns"])
+    clamp = rising_checked["clamp"]
+    rows.append([f"charge: tap drift from the clamp's off current over {clamp['drift_ns']:g} ns, {pvt(clamp)}",
+                 f"{clamp['out_of_tap_na']:.3f} nA, {clamp['drift_mv']:.3f} mV"])
+    return rows
+
+
+def reset_table(rising_checked):
+    return [[f"{row['reset_ns']:g}", number(row.get("trip_v"), 4), f"{row['difference_mv']:.1f}"
+             if "difference_mv" in row else ""] for row in rising_checked["resets"]]
+
+
+# --------------------------------------------------------------- switches --
+def switch_rows(switches):
+    rows = []
+    for name in ("discharge", "sw1", "sw2", "charge_sense", "discharge_sense"):
+        gate = switches[name]
+        rows.append([name.replace("_", " "), f"{gate['nmos_w_um']:g} x {gate['nmos_stack']} stacked",
+                     f"{gate['pmos_w_um']:g}", f"{gate['l_um']:g}"])
+    rows.append(["charge PMOS", "", f"{switches['charge']['pmos_w_um']:g}", f"{switches['charge']['l_um']:g}"])
     return rows
 
 
@@ -60,43 +159,49 @@ def render():
     designs = {edge: toml.read(spice.ROOT / "sizing" / f"sensor_{edge}.toml") for edge in ("rising", "falling")}
     switches = toml.read(spice.ROOT / "sizing" / "switches.toml")
     confirmed = toml.read(spice.ROOT / "sizing" / "confirm.toml")
+    rising, falling = designs["rising"], designs["falling"]
     parts = [".. generated by sizing/report.py from the sizing files; do not edit", ""]
-    for edge, label in (("rising", "charge"), ("falling", "discharge")):
+    parts.append(table("Sizes of the threshold core and the sensor devices (um)",
+                       ["Device", "Model", "W", "L", "Fingers", "In series"], sizes(rising, falling)))
+    parts.append(table("cap_cmim divider of the charge sensor", ["Capacitor", "Units", "Unit (um)"],
+                       divider_rows(rising)))
+    for edge in ("rising", "falling"):
         design, checked = designs[edge], confirmed[edge]
-        parts.append(table(f"Sizes of the {label} sensor", ["Device", "Model", "W (um)", "L (um)", "Fingers"], sizes(design)))
-        parts.append(table(f"Trip of the {label} sensor (V) and event energy (pJ), hand model and ngspice",
-                           ["PVT", "Static, hand", "Static, ngspice", "Dynamic 60 pF, hand", "Dynamic 20 pF, hand",
-                            "Energy, hand"], trips(design, checked)))
-        parts.append(table(f"Transients of the {label} sensor at the bench slew (ngspice)",
-                           ["PVT", "Bank (pF)", "Trip (V)", "Shift from static (mV)", "Within 30 mV", "Within window"],
-                           transients(checked)))
+        label = LABELS[edge]
+        start = core.EDGES[edge]["starts"][0]
+        parts.append(table(f"Trip of the {label} sensor at the line (V): core threshold and static trip of the hand "
+                           f"model, static trip of ngspice, and dynamic trips from {start:g} V with 60 pF and 20 pF",
+                           ["PVT", "Core, hand", "Static, hand", "Static, ngspice", "60 pF, hand", "60 pF, ngspice",
+                            "20 pF, hand", "20 pF, ngspice"], trip_rows(edge, design, checked)))
+        header = ["PVT", "Bank (pF)", "Start (V)", "Trip (V)"] + (["Second event (V)"] if edge == "rising" else [])
+        parts.append(table(f"Bench events of the {label} sensor in ngspice, and their energy (% of 25.2 pJ)",
+                           header + ["Energy (%)"], second_rows(edge, checked)))
+        parts.append(table(f"Half-window budget of the {label} sensor (mV): static reach from the target, delay "
+                           "shift at 20 pF and 3 sigma",
+                           ["Side", "From", "Static", "Delay", "3 sigma", "Sum"], budget_rows(edge, design, checked)))
+        parts.append(table(f"{label.capitalize()} sensor at other supplies (ngspice, first start)",
+                           ["PVT", "Bank (pF)", "VDD (V)", "Trip (V)", "Judged"], supply_rows(checked)))
         model = design["model"]
-        energy = checked["energy_tt_27"]
-        parts.append(table(f"Budgets of the {label} sensor",
-                           ["Figure", "Hand model", "ngspice", "Limit"],
-                           [["Worst trip margin over every PVT point and bank (V)", number(model["worst_margin_v"], 4),
-                             number(checked["worst_margin_v"], 4), "0 or more"],
-                            ["Trip sigma at tt 27 C (V)", number(model["sigma_v"], 4), "not run", f"{limits.SIGMA_V}"],
-                            ["Energy, worst PVT point (% of 25.2 pJ)", f"{model['energy_pct']:.2f}", "", ""],
-                            ["Energy at tt 27 C (% of 25.2 pJ)",
-                             f"{limits.sensor_pct(next(p['energy_pj'] for p in design['points'] if p['corner'] == 'tt' and p['temp_c'] == 27)):.2f}",
-                             f"{energy['sensor_pct']:.2f}", f"{limits.ENERGY_PCT[edge]}"]]))
-    shifter = confirmed["falling"]["shifter"]
-    parts.append(table("Level shifter DC sweep (ngspice)", ["PVT", "Line (V)", "Switching point (V)", "High level (V)"],
-                       [[f"{row['corner']} {row['temp_c']} C", row["line_v"], number(row.get("point_v")) if "point_v" in row else "dead line",
-                         number(row["high_v"])] for row in shifter]))
-    gate_rows = []
-    for name in ("discharge", "sw1", "sw2", "charge_sense", "discharge_sense"):
-        gate = switches[name]
-        gate_rows.append([name.replace("_", " "), f"{gate['nmos_w_um']:g} x {gate['nmos_stack']} stacked",
-                          f"{gate['pmos_w_um']:g}", f"{gate['l_um']:g}"])
-    gate_rows.append(["charge PMOS", "", f"{switches['charge']['pmos_w_um']:g}", f"{switches['charge']['l_um']:g}"])
-    parts.append(table("Switch sizes", ["Switch", "NMOS W (um)", "PMOS W (um)", "L (um)"], gate_rows))
-    parts.append(table("Current into VBANK at ff and 85 C with every switch off (nA, out of VBANK positive)",
+        mismatch = checked["mismatch"]
+        parts.append(table(f"Budgets of the {label} sensor", ["Figure", "Hand model", "ngspice", "Limit"], [
+            ["Worst window margin at 1.2 V (mV)", millivolts(model["worst_margin_v"]),
+             millivolts(checked["worst_margin_v"]), "0 or more"],
+            ["Trip sigma at tt 27 C (mV)", millivolts(model["sigma_v"]),
+             f"{millivolts(mismatch['sigma_v'])} (40 seeds)", millivolts(limits.SIGMA_V)],
+            ["Largest energy (% of 25.2 pJ)", f"{model['energy_pct']:.2f}", f"{checked['largest_energy_pct']:.2f}",
+             f"{limits.ENERGY_PCT[edge]:g}"],
+            ["VDD coefficient at the line, tt 27 C (V/V)", f"{model['vdd_coefficient']:.3f}", "", ""]]))
+    parts.append(table("Transistor-level checks (ngspice)", ["Case", "Result"],
+                       check_rows(confirmed["rising"], confirmed["falling"], rising)))
+    parts.append(table("Reset time of the charge sensor against the next trip, ss -40 C (ngspice)",
+                       ["Reset (ns)", "Trip (V)", "From the 500 ns reset (mV)"], reset_table(confirmed["rising"])))
+    parts.append(table("Switch sizes", ["Switch", "NMOS W (um)", "PMOS W (um)", "L (um)"], switch_rows(switches)))
+    leak = switches["leakage_ff_85c_na"]
+    parts.append(table("Current out of VBANK with every switch off, ff 85 C (nA; negative flows in)",
                        ["Device", "VDD 1.2 V", "VDD 1.08 V"],
-                       [[name, f"{value:.3f}", f"{switches['leakage_ff_85c_vdd_1p08_na'][name]:.3f}"]
-                        for name, value in switches["leakage_ff_85c_na"].items()]
-                       + [["budget used, inflow and outflow", f"{switches['budget_used_na']:.2f}",
+                       [[name, f"{value:.2f}", f"{switches['leakage_ff_85c_vdd_1p08_na'][name]:.2f}"]
+                        for name, value in leak.items()]
+                       + [["budget used", f"{switches['budget_used_na']:.2f}",
                            f"{switches['budget_used_vdd_1p08_na']:.2f}"]]))
     parts.append(table("Event times with these switches, 60 pF (ns)", ["Event", "ns"],
                        [[name.replace("_", " "), f"{value:.1f}"] for name, value in switches["event_ns"].items()]))

@@ -1,182 +1,217 @@
 # ============================================================================
-# sizing/search.py         size search of the sensors, written as TOML
+# sizing/search.py         size search of the threshold core and both sensors
 # ============================================================================
-"""Searches the divider, first inverter and level shifter over the finger
-sizes of the tables with the hand model, and writes sensor_rising.toml and
-sensor_falling.toml. Run: python3 -m sizing.search"""
+"""Searches one threshold core for both sensors, and the charge sensor's
+divider, with the hand model, runs ngspice on a shortlist, and writes
+sensor_rising.toml and sensor_falling.toml.
+Run: python3 -m sizing.search"""
 
 import argparse
 import itertools
+import math
 import multiprocessing
-import random
 import sys
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
-from sizing import limits, mismatch, sensors, spice, tables, toml
-from sizing.model import Mos
+import numpy
 
-WIDTHS = (0.3, 1.0)
-LENGTHS = (0.13, 0.3, 0.6, 1.2, 2.5, 5.0, 10.0)
-FINGERS = (1, 2, 3, 4, 6, 8, 12, 16)
-FOLLOWERS = (1, 2, 4, 8)
-SEEDS = 24
-STEPS = 60
+from sizing import core, limits, mismatch, optables, spice, tables, toml
+from sizing.model import Mos, switching_point
+
+# ------------------------------------------------------------------- grid --
+PREF_LENGTHS = (0.13, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0)
+PREF_SERIES = (2, 3, 4)
+NREF_WIDTHS = (0.3, 0.5, 1.0, 2.0)
+NREF_LENGTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
+NREF_FINGERS = (1, 2, 3)
+N1_WIDTHS = (0.3, 0.5, 1.0)
+P1_WIDTHS = (0.3, 0.5, 1.0, 2.0)
+
+# cap_cmim units of 5 x 5 um, in grids that fill a rectangle
+UNIT_UM = 5.0
+UNIT_TOTALS = (42, 45, 48, 49, 54, 56)
+SUPPLIES = (core.VDD_V,) + core.SUPPLY_CHECKS
+KEPT = 120
 SHORTLIST = 6
 
-# ---------------------------------------------------------------- shifter --
-def shifter_check(shifter, table_set):
-    """(switching points, high levels) at ss -40 C with a 0.30 V line and at
-    ff 85 C with a 0.40 V line, and the high level of a dead line."""
-    slow = table_set[("ss", -40)]
-    fast = table_set[("ff", 85)]
-    highs = {"ss_-40": shifter.high_level(*slow, 0.30), "ff_85": shifter.high_level(*fast, 0.40),
-             "ff_85_dead": shifter.high_level(*fast, 0.0)}
-    if min(highs.values()) <= limits.SHIFTER_HIGH_V:
-        # a shifter that loses its high level fails whatever its switching point
-        return {"ss_-40": 1.0, "ff_85": 1.0}, highs
-    points = {"ss_-40": shifter.switching_point(*slow, 0.30), "ff_85": shifter.switching_point(*fast, 0.40)}
-    return points, highs
+
+def pairs():
+    for length, series, width, nref_length, fingers in itertools.product(
+            PREF_LENGTHS, PREF_SERIES, NREF_WIDTHS, NREF_LENGTHS, NREF_FINGERS):
+        yield Mos(0.3, length, 1, series=series), Mos(width, nref_length, fingers)
 
 
-def shifter_search(table_set):
-    """The shifter that meets both limits with the least VDD current at
-    ff 85 C, then the quickest rise at ss -40 C."""
-    passing = []
-    for pull_l, pull_f, push_l, push_f, ratio, series in itertools.product(
-            (0.6, 1.2, 2.5, 5.0), (1, 2, 4, 8), (0.6, 1.2, 2.5, 5.0), (1, 2, 4), (1, 2, 4), (8, 16)):
-        shifter = sensors.Shifter(pull=Mos(1.0, pull_l, pull_f), push=Mos(1.0, push_l, push_f),
-                                  mirror_diode=Mos(1.0, 0.3, ratio), mirror_out=Mos(1.0, 0.3, ratio),
-                                  default=Mos(0.3, 10.0, 1, series=series))
-        points, highs = shifter_check(shifter, table_set)
-        if limits.shifter_met(points.values(), highs.values()):
-            current = shifter.current_low(*table_set[("ff", 85)], 1.0)
-            gates = shifter.pull.area() + shifter.push.area()
-            passing.append(((round(current * 1e9), gates), shifter))
-    if not passing:
-        raise RuntimeError("no level shifter meets the switching point and high level limits")
-    # least VDD current to the nearest nA, then the least input gate area,
-    # which the slow line-domain inverters must drive at ss and -40 C
-    return limits.best(passing, key=lambda one: (-one[0][0], -one[0][1]))[1]
+def inverters():
+    for n_width, p_width in itertools.product(N1_WIDTHS, P1_WIDTHS):
+        yield Mos(n_width, 0.13, 1), Mos(p_width, 0.13, 1)
 
 
-# ------------------------------------------------------------------- core --
-def violation(verdict, edge):
-    if verdict is None:
-        return None
-    excess = max(0.0, -verdict.margin_v) / 0.1
-    shift = max(abs(point.dynamic[60.0] - point.static) for point in verdict.points)
-    excess += max(0.0, shift / sensors.ALLOWANCE_V - 1)
-    excess += max(0.0, verdict.sigma_v / limits.SIGMA_V - 1)
-    excess += max(0.0, verdict.energy_pct / limits.ENERGY_PCT[edge] - 1)
-    return excess
+# ---------------------------------------------------------------- stage 1 --
+def relative_range(thresholds):
+    """Half the range of the thresholds over their mean: the part of a
+    window that the static spread and the VDD checks use at any ratio."""
+    values = numpy.asarray(thresholds)
+    return float((values.max() - values.min()) / (values.max() + values.min()))
 
 
-def score(verdict, edge):
-    """Any design inside the window, the 30 mV delay allowance at 60 pF and
-    both budgets beats any outside; among the former the larger trip margin
-    wins."""
-    excess = violation(verdict, edge)
-    if excess is None:
-        return -1e9
-    return verdict.margin_v if excess == 0 else -1 - excess
+_switching = {}
 
 
-def random_mos(rng, optional=False):
-    fingers = rng.choice(((0,) if optional else ()) + FINGERS)
-    return Mos(rng.choice(WIDTHS), rng.choice(LENGTHS), fingers)
+def switching_points(table_set):
+    """First-inverter switching points, the same for every pair."""
+    if not _switching:
+        for (corner, temp), (nmos, pmos) in table_set.items():
+            for supply in SUPPLIES:
+                for n1, p1 in inverters():
+                    _switching[(n1, p1, corner, temp, supply)] = float(switching_point(n1, p1, nmos, pmos, supply))
+    return _switching
 
 
-def random_core(rng):
-    core = sensors.Core(pref=random_mos(rng), nref=random_mos(rng, True), diode=random_mos(rng, True),
-                        n1=random_mos(rng), p1=random_mos(rng))
-    if not core.nref.fingers and not core.diode.fingers:
-        core = core.replace(nref=replace(core.nref, fingers=1))
-    return core
-
-
-def neighbours(core):
+def statics_of_pair(job):
+    """Core thresholds at every PVT point and supply, for every first
+    inverter, of one pRef and nRef pair."""
+    pref, nref, folder = job
+    table_set = tables.pvt_tables(folder)
+    switching = switching_points(table_set)
+    curves = {}
+    for (corner, temp), (nmos, pmos) in table_set.items():
+        for supply in SUPPLIES:
+            curves[(corner, temp, supply)] = core.x_node(pref, nref, nmos, pmos, core.VIN_GRID, supply)
     found = []
-    for name, device in core.devices().items():
-        optional = name in ("nref", "diode")
-        for width in WIDTHS:
-            if width != device.width:
-                found.append(core.replace(**{name: replace(device, width=width)}))
-        at = LENGTHS.index(device.length)
-        for step in (-1, 1):
-            if 0 <= at + step < len(LENGTHS):
-                found.append(core.replace(**{name: replace(device, length=LENGTHS[at + step])}))
-        choices = ((0,) if optional else ()) + FINGERS
-        at = choices.index(device.fingers)
-        for step in (-1, 1):
-            if 0 <= at + step < len(choices):
-                found.append(core.replace(**{name: replace(device, fingers=choices[at + step])}))
-    for follower in (core.follower // 2, core.follower * 2):
-        if follower in FOLLOWERS:
-            found.append(core.replace(follower=follower))
-    # joint moves keep the divider's ratio while its current or area changes
-    divider = ("pref", "nref", "diode")
-    for factor in (0.5, 2.0):
-        moved = {}
-        for name in divider:
-            device = getattr(core, name)
-            fingers = device.fingers * factor
-            if device.fingers and fingers in FINGERS:
-                moved[name] = replace(device, fingers=int(fingers))
-            elif device.fingers:
+    for n1, p1 in inverters():
+        values = {}
+        for key, curve in curves.items():
+            crossing = core.crossing(curve, switching[(n1, p1) + key])
+            if crossing is None:
                 break
+            values[key] = crossing.vth
         else:
-            found.append(core.replace(**moved))
-    for step in (-1, 1):
-        moved = {}
-        for name, device in core.devices().items():
-            at = LENGTHS.index(device.length) + step
-            if not 0 <= at < len(LENGTHS):
-                break
-            moved[name] = replace(device, length=LENGTHS[at])
-        else:
-            found.append(core.replace(**moved))
-    return [one for one in found if one.nref.fingers or one.diode.fingers]
+            nominal = [value for (corner, temp, supply), value in values.items() if supply == core.VDD_V]
+            if 0.33 <= min(nominal) and max(nominal) <= 0.47:
+                found.append((relative_range(list(values.values())), core.Core(pref, nref, n1, p1)))
+    return found
 
 
-def climb(job):
-    edge, seed, shifter = job
-    table_set = tables.pvt_tables()
-    pelgrom = mismatch.read()
-    rng = random.Random(seed)
-    evaluate = lambda core: sensors.evaluate(core, edge, table_set, shifter, pelgrom)
-    for _ in range(400):
-        core = random_core(rng)
-        rough = sensors.evaluate(core, edge, table_set, shifter, pelgrom, detail=False)
-        if rough is not None and rough.margin_v > -0.3:
-            break
-    else:
-        return None
-    best = score(evaluate(core), edge)
-    for _ in range(STEPS):
-        moved = False
-        candidates = neighbours(core)
-        rng.shuffle(candidates)
-        for candidate in candidates:
-            rough = sensors.evaluate(candidate, edge, table_set, shifter, pelgrom, detail=False)
-            if rough is None or rough.margin_v < -0.3:
-                continue
-            value = score(evaluate(candidate), edge)
-            if value > best + 1e-5:
-                core, best, moved = candidate, value, True
-                break
-        if not moved:
-            break
-    return best, seed, core
-
-
-def search(edge, shifter, seeds=SEEDS, workers=4):
-    jobs = [(edge, seed, shifter) for seed in range(seeds)]
+def stage_one(folder, workers):
+    jobs = [(pref, nref, folder) for pref, nref in pairs()]
     with multiprocessing.Pool(workers) as pool:
-        found = [one for one in pool.map(climb, jobs) if one is not None]
+        found = [one for part in pool.map(statics_of_pair, jobs, chunksize=8) for one in part]
+    found.sort(key=lambda one: one[0])
+    return found
+
+
+# ---------------------------------------------------------------- stage 2 --
+@dataclass
+class Candidate:
+    core: core.Core
+    divider: core.Divider
+    falling: core.Verdict
+    rising: core.Verdict
+
+    def margins(self):
+        return {edge: verdict.budget_margin() for edge, verdict in (("falling", self.falling), ("rising", self.rising))}
+
+    def violation(self):
+        """Zero when both sensors meet every limit of the search."""
+        excess = 0.0
+        for edge, verdict in (("falling", self.falling), ("rising", self.rising)):
+            excess += max(0.0, -verdict.budget_margin()) / 0.1
+            excess += max(0.0, -half_window_slack(verdict)) / 0.1
+            excess += max(0.0, -verdict.supply_margin()) / 0.1
+            excess += max(0.0, verdict.sigma_v / limits.SIGMA_V - 1)
+            excess += max(0.0, verdict.energy_pct / limits.ENERGY_PCT[edge] - 1)
+        return excess
+
+    def least_margin(self):
+        """The tightest of both sensors' margins: with three sigma at 1.2 V,
+        and at the VDD checks."""
+        return min(list(self.margins().values()) + [self.falling.supply_margin(), self.rising.supply_margin(),
+                                                    half_window_slack(self.falling), half_window_slack(self.rising)])
+
+    def score(self):
+        """Any candidate inside every limit beats any outside; among those
+        inside, the larger least margin wins, then the lower VDD
+        coefficient of the charge trip."""
+        excess = self.violation()
+        if excess > 0:
+            return (-1.0 - excess, 0.0)
+        return (round(self.least_margin(), 4), -vdd_coefficient(self.rising))
+
+
+def half_window_slack(verdict):
+    """What the larger side of the half-window sum leaves of 100 mV."""
+    return limits.HALF_WINDOW_V - max(sum(side.values()) for side in verdict.half_window().values())
+
+
+def vdd_coefficient(verdict):
+    """Trip change per volt of VDD at tt 27 C, at the line."""
+    point = next(one for one in verdict.points if (one.corner, one.temp) == ("tt", 27))
+    high, low = core.SUPPLY_CHECKS[1], core.SUPPLY_CHECKS[0]
+    return (point.supplies[high] - point.supplies[low]) / (high - low)
+
+
+def dividers():
+    for total in UNIT_TOTALS:
+        for top in range(12, total - 12):
+            yield core.Divider(UNIT_UM, UNIT_UM, top, total - top)
+
+
+def divider_margin(chosen, divider, table_set, delays, core_sigma):
+    """Least of the charge window margins with three sigma and at the VDD
+    checks, for a divider, with the delays of another divider of nearly
+    the same ratio."""
+    dynamic, supplies = [], []
+    nmos, pmos = table_set[("tt", 27)]
+    for (corner, temp), (vth, moved, times) in delays.items():
+        nmos, pmos = table_set[(corner, temp)]
+        static = core.line_of_tap(chosen, divider, nmos, pmos, corner, vth)
+        for bank, delay in times.items():
+            tau = core.line_tau("rising", core.line_slew("rising", corner, bank))
+            trip = core.line_after("rising", static, tau, delay)
+            dynamic.append(trip)
+            for supply, supply_vth in moved.items():
+                supply_static = core.line_of_tap(chosen, divider, nmos, pmos, corner, supply_vth, supply)
+                supplies.append(supply_static + trip - static)
+    nmos, pmos = table_set[("tt", 27)]
+    sigma = core.line_sigma(chosen, divider, nmos, pmos, "tt", delays[("tt", 27)][0], core_sigma)
+    low, high = limits.WINDOWS["rising"]
+    with_sigma = min(min(dynamic) - 3 * sigma - low, high - max(dynamic) - 3 * sigma)
+    return min(with_sigma, limits.worst_margin("rising", supplies))
+
+
+def evaluate(job):
+    """Both sensors of one core, with its best divider, or None."""
+    chosen, folder = job
+    table_set = tables.pvt_tables(folder)
+    pelgrom = mismatch.read()
+    falling = core.evaluate(chosen, "falling", table_set, pelgrom=pelgrom)
+    if falling is None:
+        return None
+    first = core.Divider(UNIT_UM, UNIT_UM, 23, 25)
+    rising = core.evaluate(chosen, "rising", table_set, first, pelgrom)
+    if rising is None:
+        return None
+    nmos, pmos = table_set[("tt", 27)]
+    core_sigma = core.input_sigma(chosen, nmos, pmos, pelgrom)
+    delays = {}
+    for point in rising.points:
+        nmos, pmos = table_set[(point.corner, point.temp)]
+        moved = {supply: core.threshold(chosen, nmos, pmos, supply).vth for supply in core.SUPPLY_CHECKS}
+        delays[(point.corner, point.temp)] = (point.vth, moved, {bank: ns * 1e-9 for bank, ns in point.delay_ns.items()})
+    divider = limits.best(list(dividers()), key=lambda one: divider_margin(chosen, one, table_set, delays, core_sigma))
+    if divider != first:
+        rising = core.evaluate(chosen, "rising", table_set, divider, pelgrom)
+        if rising is None:
+            return None
+    return Candidate(chosen, divider, falling, rising)
+
+
+def stage_two(cores, folder, workers):
+    with multiprocessing.Pool(workers) as pool:
+        found = [one for one in pool.map(evaluate, [(chosen, folder) for chosen in cores]) if one is not None]
     if not found:
-        raise RuntimeError(f"no {edge} design trips once in the search range")
-    found.sort(key=lambda one: one[1])
-    return limits.best(found, key=lambda one: one[0])[2], found
+        raise RuntimeError("no core of the search trips once at every PVT point")
+    return sorted(found, key=lambda one: one.score(), reverse=True)
 
 
 # ----------------------------------------------------------------- output --
@@ -188,84 +223,97 @@ def device_table(device, kind, role):
     return table
 
 
-def design_file(edge, core, verdict, shifter, seeds):
-    roles = {"pref": ("pmos", "pRef, line to Vref, gate at VSS"),
-             "nref": ("nmos", "nRef, Vref to VSS, gate on the line"),
-             "diode": ("nmos", "nRef, Vref to VSS, gate on Vref"),
-             "n1": ("nmos", "first inverter, on the line"), "p1": ("pmos", "first inverter, on the line")}
-    sense = verdict.points[0].sense
+CONTROL = {
+    "falling": {"set": (Mos(1.0, 0.13, 1), "pmos", "set PMOS, VDD to DsChSL"),
+                "idle": (Mos(0.3, 0.13, 1, series=2), "nmos", "idle pull-down of DsChSL, two in series")},
+    "rising": {"reset": (Mos(2.0, 0.13, 2), "nmos", "ChSL reset"),
+               "clamp": (Mos(2.0, 0.13, 1, series=2), "nmos", "tap clamp, two in series")},
+}
+
+
+def design_file(edge, candidate, notes):
+    verdict = candidate.falling if edge == "falling" else candidate.rising
+    chosen = candidate.core
+    roles = {"pref": ("pmos", "pRef, VDD to X, gates on the core input"),
+             "nref": ("nmos", "nRef, X to VSS, gate on the core input"),
+             "n1": ("nmos", "first inverter, on X"), "p1": ("pmos", "first inverter, on X")}
     document = {
         "edge": edge,
-        "trip_v": sensors.EDGES[edge]["target"],
-        "sense": "vref_rises_through_switching_point" if sense > 0 else "vref_falls_through_switching_point",
-        "search": {"seeds": seeds, "steps": STEPS, "met": violation(verdict, edge) == 0},
-        "devices": {name: device_table(device, *roles[name]) for name, device in core.devices().items() if device.fingers},
-        "followers": dict(zip(("n", "p"), (device_table(device, kind, "later inverters, on the line")
-                                           for device, kind in zip(sensors.followers(core), ("nmos", "pmos"))))),
-        "model": {"worst_margin_v": round(verdict.margin_v, 4), "sigma_v": round(verdict.sigma_v, 4),
-                  "energy_pj": round(verdict.energy_pj, 4), "energy_pct": round(verdict.energy_pct, 3)},
-        "points": [{"corner": point.corner, "temp_c": point.temp, "static_v": round(point.static, 4),
-                    "dynamic_60pf_v": round(point.dynamic[60.0], 4), "dynamic_20pf_v": round(point.dynamic[20.0], 4),
-                    "delay_60pf_ns": round(point.delay_ns[60.0], 3), "energy_pj": round(point.energy_pj, 4)}
-                   for point in verdict.points],
+        "trip_v": core.EDGES[edge]["target"],
+        "search": dict(notes),
+        "core": {name: device_table(device, *roles[name]) for name, device in chosen.devices().items()},
+        "followers": {"n": device_table(core.FOLLOWER_N, "nmos", "later inverters"),
+                      "p": device_table(core.FOLLOWER_P, "pmos", "later inverters")},
+        "logic": {"n": device_table(core.FOLLOWER_N, "nmos", "control gates"),
+                  "p": device_table(core.FOLLOWER_P, "pmos", "control gates")},
+        "control": {name: device_table(device, kind, role) for name, (device, kind, role) in CONTROL[edge].items()},
     }
-    if edge == "falling":
-        kinds = {"pull": "nmos", "push": "nmos", "mirror_in": "pmos", "mirror_diode": "pmos", "mirror_out": "pmos",
-                 "default": "pmos", "out_n": "nmos", "out_p": "pmos"}
-        document["shifter"] = {name: device_table(device, kinds[name], name.replace("_", " "))
-                               for name, device in shifter.devices().items()}
+    if edge == "rising":
+        divider = candidate.divider
+        document["divider"] = {"unit_w_um": divider.unit_w, "unit_l_um": divider.unit_l,
+                               "top_units": divider.top, "bottom_units": divider.bottom,
+                               "mim_area_um2": divider.area()}
+    document["model"] = {
+        "worst_margin_v": round(verdict.margin(), 4),
+        "budget_margin_v": round(verdict.budget_margin(), 4),
+        "supply_margin_v": round(verdict.supply_margin(), 4),
+        "static_spread_v": round(verdict.spread(), 4),
+        "largest_shift_v": round(max(verdict.shifts(), key=abs), 4),
+        "sigma_v": round(verdict.sigma_v, 4),
+        "energy_pj": round(verdict.energy_pj, 4),
+        "energy_pct": round(verdict.energy_pct, 3),
+        "vdd_coefficient": round(vdd_coefficient(verdict), 3),
+    }
+    for side, terms in verdict.half_window().items():
+        document["model"].update({f"half_window_{side}_{name}": round(value, 4) for name, value in terms.items()})
+    document["points"] = [{
+        "corner": point.corner, "temp_c": point.temp, "core_v": round(point.vth, 4), "static_v": round(point.static, 4),
+        "static_vdd_1p14_v": round(point.supplies[1.14], 4), "static_vdd_1p26_v": round(point.supplies[1.26], 4),
+        "static_vdd_1p08_v": round(point.supplies[1.08], 4),
+        "dynamic_60pf_v": round(point.dynamic[60.0], 4), "dynamic_20pf_v": round(point.dynamic[20.0], 4),
+        "delay_60pf_ns": round(point.delay_ns[60.0], 3), "delay_20pf_ns": round(point.delay_ns[20.0], 3),
+        "energy_pj": round(point.energy_pj, 4), "peak_ua": round(point.peak_ua, 3)} for point in verdict.points]
     return document
 
 
-def shortlist(found, count):
-    """The best distinct designs of the climbs, best first."""
-    ranked = sorted(found, key=lambda one: (-one[0], one[1]))
-    chosen = []
-    for value, seed, core in ranked:
-        if all(core != other for _, _, other in chosen):
-            chosen.append((value, seed, core))
-        if len(chosen) == count:
-            break
-    return chosen
+def write(candidate, notes):
+    for edge in ("rising", "falling"):
+        path = spice.ROOT / "sizing" / f"sensor_{edge}.toml"
+        toml.write(path, design_file(edge, candidate, notes), "sizing/search.py")
 
 
-def pick_by_ngspice(edge, chosen, shifter, table_set, workers):
-    """Runs the transistor-level DC and transient checks on each shortlisted
-    design and keeps the one with the largest real margin. The hand model
-    ranks the shortlist only, because its delay is an estimate."""
-    from sizing import confirm
-
-    measured = []
-    for rank, (value, seed, core) in enumerate(chosen):
-        verdict = sensors.evaluate(core, edge, table_set, shifter)
-        document = design_file(edge, core, verdict, shifter, 0)
-        report = confirm.measure(document, spice.BUILD / "search" / edge / f"rank{rank}", workers, energy=False)
-        measured.append((confirm.real_margin(report), -rank, core, verdict))
-    best = limits.best(measured, key=lambda one: (one[0], one[1]))
-    return best[2], best[3], best[0], [round(one[0], 4) for one in measured]
+def summary(candidate):
+    words = []
+    for edge, verdict in (("charge", candidate.rising), ("discharge", candidate.falling)):
+        trips = verdict.trips()
+        words.append(f"{edge}: dynamic {min(trips):.3f} to {max(trips):.3f} V, sigma {verdict.sigma_v * 1000:.1f} mV, "
+                     f"margin with 3 sigma {verdict.budget_margin() * 1000:.1f} mV, VDD checks "
+                     f"{verdict.supply_margin() * 1000:.1f} mV, energy {verdict.energy_pct:.2f} %")
+    return "; ".join(words)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--workers", type=int, default=4)
-    parser.add_argument("--edge", choices=("rising", "falling", "both"), default="both")
+    parser.add_argument("--kept", type=int, default=KEPT)
     arguments = parser.parse_args(argv)
-    table_set = tables.pvt_tables()
-    shifter = shifter_search(table_set)
-    for edge in (("rising", "falling") if arguments.edge == "both" else (arguments.edge,)):
-        _, found = search(edge, shifter, arguments.seeds, arguments.workers)
-        chosen = shortlist(found, SHORTLIST)
-        core, verdict, real, margins = pick_by_ngspice(edge, chosen, shifter, table_set, arguments.workers)
-        document = design_file(edge, core, verdict, shifter, arguments.seeds)
-        document["search"]["shortlist_ngspice_margins_v"] = ", ".join(f"{value:g}" for value in margins)
-        document["search"]["ngspice_margin_v"] = round(real, 4)
-        path = spice.ROOT / "sizing" / f"sensor_{edge}.toml"
-        toml.write(path, document, "sizing/search.py")
-        state = "meets" if violation(verdict, edge) == 0 else "does not meet"
-        print(f"{edge}: the hand model {state} the window and budgets; hand margin {verdict.margin_v * 1000:.1f} mV, "
-              f"ngspice margin {real * 1000:.1f} mV, sigma {verdict.sigma_v * 1000:.1f} mV, "
-              f"energy {verdict.energy_pct:.2f} %; {path.name}")
+    folder = optables.SEARCH_TABLES
+    tables.pvt_tables(folder)
+    ranked = stage_one(folder, arguments.workers)
+    print(f"stage 1: {len(ranked)} cores cross once at every point; best relative range {ranked[0][0]:.4f}")
+    cores = [chosen for _, chosen in ranked[:arguments.kept]]
+    candidates = stage_two(cores, folder, arguments.workers)
+    from sizing import confirm
+    shortlist = candidates[:SHORTLIST]
+    measured = confirm.pick(shortlist, arguments.workers)
+    chosen, real = measured[0]
+    notes = {"cores_crossing_once": len(ranked), "cores_modelled": len(cores), "shortlist": len(shortlist),
+             "met_in_hand_model": chosen.violation() == 0,
+             "shortlist_ngspice_margins_v": ", ".join(f"{value:.4f}" for _, value in measured),
+             "ngspice_margin_v": round(real, 4)}
+    write(chosen, notes)
+    print(summary(chosen))
+    print(f"ngspice margin of the pick {real * 1000:.1f} mV")
     return 0
 
 

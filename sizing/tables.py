@@ -9,12 +9,26 @@ import numpy
 from sizing import optables, spice
 
 
+SIDES = ("gm_id",) + optables.CAPACITANCES
+
+
 class TableError(ValueError):
     pass
 
 
+class Finger:
+    """Curves of one finger: current against drain and gate voltage, and
+    gm/Id and gate capacitance against gate voltage at one drain voltage."""
+
+    def __init__(self, drains, current, vth, sides):
+        self.drains = numpy.array(drains)
+        self.log_current = numpy.log(numpy.array(current))
+        self.vth = numpy.array(vth)
+        self.sides = {name: numpy.array(values) for name, values in sides.items()}
+
+
 class Table:
-    """Drain current of one finger against source-referred vgs and vds."""
+    """Every finger of one device at one corner and temperature."""
 
     def __init__(self, path):
         path = Path(path)
@@ -26,69 +40,66 @@ class Table:
         header = lines[2].split("\t")
         if header[:5] != ["w_um", "l_um", "vds_v", "vth_v", "quantity"]:
             raise TableError(f"{path}: unknown header")
+        collected = {}
         try:
             self.gates = numpy.array([float(word) for word in header[5:]])
-            rows = [line.split("\t") for line in lines[3:] if line.strip()]
-            keys = [(float(row[0]), float(row[1]), float(row[2])) for row in rows]
-            self.widths = sorted({key[0] for key in keys})
-            self.lengths = sorted({key[1] for key in keys})
-            self.drains = numpy.array(sorted({key[2] for key in keys}))
-            shape = (len(self.widths), len(self.lengths), len(self.drains))
-            self.current = numpy.full(shape + (len(self.gates),), numpy.nan)
-            self.gm_id = numpy.full(shape + (len(self.gates),), numpy.nan)
-            self.vth = numpy.full(shape, numpy.nan)
-            self.cgg = numpy.full(shape[:2] + (len(self.gates),), numpy.nan)
-            for (width, length, drain), row in zip(keys, rows):
+            for line in lines[3:]:
+                if not line.strip():
+                    continue
+                row = line.split("\t")
                 values = [float(word) for word in row[5:]]
                 if len(values) != len(self.gates):
                     raise TableError(f"{path}: a row has {len(values)} values, not {len(self.gates)}")
-                at = (self.widths.index(width), self.lengths.index(length), int(numpy.argmin(abs(self.drains - drain))))
-                if row[4] == "cgg":
-                    self.cgg[at[:2]] = values
-                    continue
-                target = {"id": self.current, "gm_id": self.gm_id}.get(row[4])
-                if target is None:
+                key = (float(row[0]), float(row[1]))
+                entry = collected.setdefault(key, {"id": {}, "vth": {}})
+                drain = float(row[2])
+                if row[4] == "id":
+                    entry["id"][drain] = values
+                    entry["vth"][drain] = float(row[3])
+                elif row[4] in SIDES:
+                    entry[row[4]] = values
+                else:
                     raise TableError(f"{path}: unknown quantity {row[4]}")
-                target[at] = values
-                self.vth[at] = float(row[3])
         except (ValueError, IndexError) as error:
             raise TableError(f"{path}: {error}") from error
-        if numpy.isnan(self.current).any() or numpy.isnan(self.gm_id).any() or numpy.isnan(self.cgg).any():
-            raise TableError(f"{path}: the table has holes")
-        if (self.current <= 0).any():
-            raise TableError(f"{path}: a drain current is not positive")
-        self.log_current = numpy.log(self.current)
+        if not collected:
+            raise TableError(f"{path} holds no finger")
+        self.fingers = {}
+        for key, entry in collected.items():
+            drains = sorted(entry["id"])
+            if drains != sorted(optables.DRAINS) or any(name not in entry for name in SIDES):
+                raise TableError(f"{path}: the table has holes at the finger {key[0]:g} x {key[1]:g} um")
+            current = [entry["id"][drain] for drain in drains]
+            if (numpy.array(current) <= 0).any():
+                raise TableError(f"{path}: a drain current is not positive")
+            self.fingers[key] = Finger(drains, current, [entry["vth"][drain] for drain in drains],
+                                       {name: entry[name] for name in SIDES})
+        self.step = self.gates[1] - self.gates[0]
         self.path = path
 
-    def index(self, width, length):
+    def finger(self, width, length):
         try:
-            return self.widths.index(width), self.lengths.index(length)
-        except ValueError as error:
-            raise TableError(f"{self.path}: no finger of {width} x {length} um in the table") from error
+            return self.fingers[(float(width), float(length))]
+        except KeyError as error:
+            raise TableError(f"{self.path}: no finger of {width:g} x {length:g} um in the table") from error
 
-    def _along_gate(self, grid, vgs):
-        vgs = numpy.clip(vgs, self.gates[0], self.gates[-1])
-        step = self.gates[1] - self.gates[0]
-        position = numpy.clip((vgs - self.gates[0]) / step, 0, len(self.gates) - 1 - 1e-9)
+    def _position(self, vgs):
+        position = numpy.clip((numpy.asarray(vgs, float) - self.gates[0]) / self.step, 0, len(self.gates) - 1 - 1e-9)
         low = numpy.floor(position).astype(int)
-        part = position - low
-        return grid[..., low] * (1 - part) + grid[..., low + 1] * part
+        return low, position - low
 
     def id(self, width, length, vgs, vds):
         """Current of one finger, in A: log-linear along vgs, linear along
-        vds, and zero at vds = 0."""
+        vds, and zero at vds = 0. A negative vds gives a negative current."""
+        finger = self.finger(width, length)
         vgs, vds = numpy.broadcast_arrays(numpy.asarray(vgs, float), numpy.asarray(vds, float))
-        w, l = self.index(width, length)
-        grid = self.log_current[w, l]
-        step = self.gates[1] - self.gates[0]
-        position = numpy.clip((vgs - self.gates[0]) / step, 0, len(self.gates) - 1 - 1e-9)
-        low = numpy.floor(position).astype(int)
-        part = position - low
-        magnitude = numpy.clip(numpy.abs(vds), 0, self.drains[-1])
-        upper = numpy.clip(numpy.searchsorted(self.drains, magnitude, side="left"), 0, len(self.drains) - 1)
+        low, part = self._position(vgs)
+        magnitude = numpy.clip(numpy.abs(vds), 0, finger.drains[-1])
+        upper = numpy.clip(numpy.searchsorted(finger.drains, magnitude, side="left"), 0, len(finger.drains) - 1)
         lower = upper - 1
-        below = numpy.where(lower >= 0, self.drains[numpy.maximum(lower, 0)], 0.0)
-        share = (magnitude - below) / (self.drains[upper] - below)
+        below = numpy.where(lower >= 0, finger.drains[numpy.maximum(lower, 0)], 0.0)
+        share = (magnitude - below) / (finger.drains[upper] - below)
+        grid = finger.log_current
 
         def curve(row):
             return numpy.exp(grid[row, low] * (1 - part) + grid[row, low + 1] * part)
@@ -97,19 +108,29 @@ class Table:
         low_value = numpy.where(lower >= 0, curve(numpy.maximum(lower, 0)), 0.0)
         return numpy.sign(vds) * (low_value * (1 - share) + high_value * share)
 
-    def gm_over_id(self, width, length, vgs, vds):
-        w, l = self.index(width, length)
-        drain = int(numpy.argmin(abs(self.drains - vds)))
-        return self._along_gate(self.gm_id[w, l, drain], numpy.asarray(vgs, float))
+    def side(self, name, width, length, vgs):
+        """A quantity tabulated at the side drain voltage, against vgs."""
+        curve = self.finger(width, length).sides[name]
+        low, part = self._position(vgs)
+        return curve[low] * (1 - part) + curve[low + 1] * part
+
+    def gm_over_id(self, width, length, vgs):
+        return self.side("gm_id", width, length, vgs)
 
     def gate_capacitance(self, width, length, vgs):
-        """Gate capacitance of one finger, in F."""
-        w, l = self.index(width, length)
-        return self._along_gate(self.cgg[w, l], numpy.asarray(vgs, float))
+        """Gate capacitance of one finger with both overlaps, in F."""
+        return sum(self.side(name, width, length, vgs) for name in ("cgg", "cgsol", "cgdol"))
+
+    def drain_capacitance(self, width, length, vgs):
+        """Gate-drain overlap and drain junction of one finger, in F."""
+        return self.side("cgdol", width, length, vgs) + self.side("cjd", width, length, vgs)
+
+    def overlap(self, width, length, vgs):
+        return self.side("cgdol", width, length, vgs)
 
     def threshold(self, width, length, vds):
-        w, l = self.index(width, length)
-        return float(numpy.interp(vds, self.drains, self.vth[w, l]))
+        finger = self.finger(width, length)
+        return float(numpy.interp(vds, finger.drains, finger.vth))
 
 
 _cache = {}

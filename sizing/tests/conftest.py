@@ -17,11 +17,11 @@ def pelgrom():
     return mismatch.read()
 
 
-@pytest.fixture(scope="session", params=("rising", "falling"))
-def design(request):
-    return netlist.read_design(spice.ROOT / "sizing" / f"sensor_{request.param}.toml")
-
-
 @pytest.fixture(scope="session")
 def falling():
     return netlist.read_design(spice.ROOT / "sizing" / "sensor_falling.toml")
+
+
+@pytest.fixture(scope="session")
+def rising():
+    return netlist.read_design(spice.ROOT / "sizing" / "sensor_rising.toml")

@@ -21,12 +21,14 @@ def test_table_reads_back_its_grid_points():
     row = [line for line in optables.table_path("nmos", "tt", 27).read_text().splitlines()
            if line.startswith("0.3\t0.13\t0.6\t")][0].split("\t")
     assert row[4] == "id"
-    assert table.id(0.3, 0.13, 0.6, 0.6) == pytest.approx(float(row[5 + 24]), rel=1e-9)
+    column = list(table.gates).index(0.6)
+    assert table.id(0.3, 0.13, 0.6, 0.6) == pytest.approx(float(row[5 + column]), rel=1e-9)
 
 
 def test_table_current_rises_with_gate_voltage():
     table = tables.load("pmos", "ss", -40)
-    values = [float(table.id(1.0, 1.2, gate / 100, 0.6)) for gate in range(0, 121, 5)]
+    width, length = sorted(table.fingers)[0]
+    values = [float(table.id(width, length, gate / 100, 0.6)) for gate in range(0, 121, 5)]
     assert values == sorted(values)
 
 
@@ -85,8 +87,8 @@ def test_a_garbled_sizing_file_fails(tmp_path):
 def test_a_sizing_file_without_a_device_fails(tmp_path):
     text = (spice.ROOT / "sizing" / "sensor_rising.toml").read_text()
     path = tmp_path / "sensor_rising.toml"
-    path.write_text(text.replace("[devices.n1]", "[devices.n1_gone]"))
-    with pytest.raises(toml.SizingFileError, match="devices.n1"):
+    path.write_text(text.replace("[core.n1]", "[core.n1_gone]"))
+    with pytest.raises(toml.SizingFileError, match="core.n1"):
         netlist.read_design(path)
 
 

@@ -57,25 +57,6 @@ def test_sigma_just_past_the_limit():
     assert not limits.sigma_met(0.0201)
 
 
-# ---------------------------------------------------------------- shifter --
-def test_shifter_limits_just_past_each():
-    assert limits.shifter_met([0.249], [1.001])
-    assert not limits.shifter_met([0.25], [1.1])
-    assert not limits.shifter_met([0.2], [1.0])
-
-
-def test_shifter_judges_its_worst_in_both_orders():
-    assert not limits.shifter_met([0.1, 0.26], [1.1, 1.2])
-    assert not limits.shifter_met([0.26, 0.1], [1.2, 1.1])
-    assert not limits.shifter_met([0.1, 0.2], [1.1, 0.99])
-    assert not limits.shifter_met([0.2, 0.1], [0.99, 1.1])
-
-
-def test_shifter_needs_figures():
-    with pytest.raises(ValueError):
-        limits.shifter_met([], [1.1])
-
-
 # ------------------------------------------------------------------- hold --
 def test_hold_budget_counts_inflow_and_outflow():
     assert limits.hold_used([-8.0, 5.0, 1.0]) == pytest.approx(14.0)
@@ -99,3 +80,39 @@ def test_best_picks_the_greatest_in_both_orders():
 def test_best_needs_a_candidate():
     with pytest.raises(ValueError):
         limits.best([], key=lambda value: value)
+
+
+# ------------------------------------------------------------ half window --
+def test_half_window_sum_just_past_one_side():
+    # high side: 40 mV of static reach, 45 mV of delay shift, 3 x 5 mV
+    inside = limits.half_window("rising", [0.98, 1.04], [0.010, 0.045], 0.005)
+    assert sum(inside["high"].values()) == pytest.approx(0.100)
+    assert limits.half_window_met(inside)
+    outside = limits.half_window("rising", [0.98, 1.04], [0.010, 0.0451], 0.005)
+    assert not limits.half_window_met(outside)
+
+
+def test_half_window_low_side_of_a_falling_trip():
+    # a falling line trips late, so the delay pushes the trip down
+    terms = limits.half_window("falling", [0.36, 0.41], [-0.030, -0.0451], 0.005)
+    assert terms["low"]["delay_v"] == pytest.approx(0.0451)
+    assert not limits.half_window_met(terms)
+    assert limits.half_window_met(limits.half_window("falling", [0.36, 0.41], [-0.030, -0.045], 0.005))
+
+
+def test_half_window_takes_the_extremes_in_both_orders():
+    first = limits.half_window("rising", [0.97, 1.03], [0.02, 0.05], 0.0)
+    second = limits.half_window("rising", [1.03, 0.97], [0.05, 0.02], 0.0)
+    assert first == second
+    assert first["high"]["static_v"] == pytest.approx(0.03)
+    assert first["low"]["static_v"] == pytest.approx(0.03)
+
+
+def test_half_window_needs_trips():
+    with pytest.raises(ValueError):
+        limits.half_window("rising", [], [0.01], 0.0)
+
+
+def test_idle_current_just_past_its_limit():
+    assert limits.idle_met(50.0)
+    assert not limits.idle_met(50.01)
