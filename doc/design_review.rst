@@ -58,10 +58,9 @@ limit of the specification was eased for any of them.
        mirror carries true and complement into VDD
      - Closed by the structure of sizing attempt 2: the threshold core and
        both of its inverters run on VDD, so DsChFin is a full VDD signal and
-       no level shifter is left (pitchbank architecture, section 2.3).
-       Sizing: ngspice transients of the discharge sensor at the nine PVT
-       points with 60 pF and 20 pF ("pitchbank sensor and switch sizing", section 6). Not built:
-       the discharge rows on the drawn sensor (step 2).
+       no level shifter is left. Sign-off: discharge_trip on the extracted
+       sensor_fall at every corner and temperature, 0.351 to 0.441 V
+       ("pitchbank threshold sensors", section 3).
    * - R4
      - Sizing aimed at the static trip
      - Two 1 um2 inverters cross 8 to 11 ns late at 2.7 mV/ns, about
@@ -71,10 +70,11 @@ limit of the specification was eased for any of them.
        size is confirmed by a transient at that slew
      - Sizing: the hand model integrates the core's inner node against
        the input slew and is held to ngspice ramps at tt 27 C by the sizing
-       tests at 4.4 and 13 mV/ns, and every trip is confirmed
-       by a bench transient at 60 pF and 20 pF at the nine PVT points
-       ("pitchbank sensor and switch sizing", section 6). Not built: the slow-ramp sweep of the
-       drawn sensors (step 2).
+       tests at 4.4 and 13 mV/ns. The slow-ramp sweep of the extracted
+       sensor_fall against its bench trip at ss -40 C, tt 27 C and ff 85 C
+       gives 20 to 22 mV of shift with 60 pF and 44 to 47 mV with 20 pF,
+       inside the half-window budget of R20 ("pitchbank threshold sensors",
+       section 4). The charge sensor's sweep comes with step 4.
    * - R5
      - False ChFin when ChSen opens onto a part-charged bank
      - Bank at 0.85 V, line reset: coupling lifts Vref to 0.81 V and ChFin
@@ -91,8 +91,10 @@ limit of the specification was eased for any of them.
      - serious
      - DsChSLSet pulls DsChSL to VDD while DsChSen is low, so DsChFin falls
        and then rises at once on a stale bank
-     - Not built. Step 2: discharge_trip row at vstart 0.35 V as well as
-       1.0 V.
+     - Sign-off: discharge_trip at vstart 0.35 V as well as 1.0 V on the
+       extracted sensor_fall. The stale bank answers at 0.351 V at worst
+       (ss -40 C), inside the window ("pitchbank threshold sensors",
+       section 3).
    * - R7
      - PMOS switch gates driven from VDD
      - At VDD 1.08 V a 5.8 um charge PMOS leaks 117 nA into the bank at
@@ -110,15 +112,28 @@ limit of the specification was eased for any of them.
      - sensor_pct divides by the fixed 25.2 pJ, and bank_pj is held
        against 0.5 C (V_end^2 - V_start^2)
      - Sizing tests: 0.95 pJ fails the 3 % row and 0.60 pJ passes, and
-       the event's own bank energy is never the divisor.
+       the event's own bank energy is never the divisor. The discharge
+       bench prints sensor_pct over the fixed 25.2 pJ and bank_pj beside
+       it. At tt 27 C the extracted sensor gave bank_pj = -24.80 pJ
+       (signoff sim, 2026-12-22) against -24.96 pJ by hand from
+       0.5 x 60 pF x (0.41^2 - 1.0^2), where 0.41 V is the bank about
+       5 ns after its 0.433 V trip at 4.4 mV/ns.
    * - R9
      - nref_long could not be caught when first planned
      - The discharge row needs a bank that exists only at step 5, so a
        fault at step 2 would have no passing item to break.
      - moderate
      - Step-2 benches drive the sensor from a bench bank
-     - Not built. Step 2: faults check of the sign-off run, caught by
-       spec:discharge_trip.
+     - The step-2 bench drives sensor_fall from a bench bank, and the
+       discharge rows pass on it, so a fault has a passing item to break.
+       The fault itself is out of reach with the threshold core: a longer
+       nRef raises the static trip (0.582 V at 24 um) but the bench trip of
+       the extracted sensor peaks at 0.495 to 0.497 V for nRef of 11 to
+       16 um at ff 85 C and falls again beyond, because the long channel
+       couples the falling line into X. The patch (14 um) stays in
+       tests/faults and runs outside CI (make fault-nref-long), and
+       release1:fault:nref_long stays open in signoff/pending with these
+       figures.
    * - R10
      - mim_spacing as a spacing-parameter patch is a crash
      - The capgrid constructor refuses a spacing below Mim.b, so the build
@@ -148,9 +163,11 @@ limit of the specification was eased for any of them.
      - Per-corner event times, the energy budget held at the slowest event,
        divider and first inverter given W and L
      - Sizing: the hand model's energy at each corner's own event time,
-       and the charge and discharge event times of the hold-sized switches
-       ("pitchbank sensor and switch sizing", section 6). Not built: the energy rows
-       (step 2).
+       and the event times of the hold-sized switches ("pitchbank sensor
+       and switch sizing", section 6). Sign-off: discharge_energy on the
+       extracted sensor_fall over the whole event at every corner and
+       temperature, at most 1.10 % at ff 85 C ("pitchbank threshold
+       sensors", section 3). The charge energy row comes with step 4.
    * - R13
      - Hold droop sign, found again from the budget side
      - As R2.

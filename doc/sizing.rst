@@ -247,5 +247,14 @@ The points below are open after this attempt.
 * The model's gate capacitance in triode reads about 30 % low at 0.8 V on
   the core input (a listed miss of the sizing tests), which makes the set
   energy of the discharge sensor read low by a few tens of femtojoules.
-* The nref_long fault lengthens nRef to 24 um, beyond the 10 um range of
-  the other primitives, so the divider primitive has its own range.
+* A longer nRef raises the static discharge trip (0.455 V, 0.582 V and
+  0.618 V at 4, 24 and 40 um, tt 27 C) but not the bench trip, which
+  peaks at 0.504 V (14 um, ff 85 C) and falls to 0.41 V at 40 um. In
+  triode the long channel couples the falling line into X, which the
+  narrow pRef stack cannot follow (X reached -0.19 V at 40 um). The hand
+  model counts only the overlap between the input and X, so it misses this
+  for long nRef. These figures come from ngspice runs of the sizing
+  netlist in the discharge bench (2026-12-22), and they set the length of
+  the nref_long fault at 14 um.
+* The divider primitive takes nRef up to 40 um, beyond the 10 um range of
+  the other primitives, so that such lengths can be drawn.

@@ -56,6 +56,26 @@ impl Device {
         let [drain, gate, source, bulk] = terminals.map(str::to_string);
         Device { name: name.to_string(), kind, drain, gate, source, bulk, w, l, fingers }
     }
+
+    // Devices of one size in series from drain to source on one gate, named
+    // NAME_0, NAME_1 ... with inner nodes name_s1, name_s2 ... A stack of one
+    // is the plain device. Returns the devices and the inner nodes.
+    pub fn stack(name: &str, kind: MosKind, terminals: [&str; 4], w: Nm, l: Nm, fingers: u32, series: u32) -> (Vec<Device>, Vec<String>) {
+        let [drain, gate, source, bulk] = terminals;
+        if series <= 1 {
+            return (vec![Device::mos(name, kind, terminals, w, l, fingers)], Vec::new());
+        }
+        let inner: Vec<String> = (1..series).map(|index| format!("{}_s{index}", name.to_lowercase())).collect();
+        let mut nodes = vec![drain.to_string()];
+        nodes.extend(inner.iter().cloned());
+        nodes.push(source.to_string());
+        let devices = (0..series as usize)
+            .map(|index| {
+                Device::mos(&format!("{name}_{index}"), kind, [&nodes[index], gate, &nodes[index + 1], bulk], w, l, fingers)
+            })
+            .collect();
+        (devices, inner)
+    }
 }
 
 // Layers by the kit's names, without purpose: Activ, GatPoly, Metal1 ...
@@ -73,7 +93,7 @@ pub struct Pin {
     pub rect: Rect,
 }
 
-pub const METALS: &[&str] = &["Metal1", "Metal2"];
+pub const METALS: &[&str] = &["Metal1", "Metal2", "Metal3"];
 
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
@@ -114,6 +134,17 @@ impl Cell {
 
     pub fn pin(&mut self, port: &str, layer: &'static str, rect: Rect) {
         self.pins.push(Pin { port: port.to_string(), layer, rect });
+    }
+
+    // Every shape and pin of another cell, moved by (dx, dy). The nets keep
+    // their names, so the caller declares them first.
+    pub fn copy_drawing(&mut self, other: &Cell, dx: Nm, dy: Nm) {
+        for shape in &other.shapes {
+            self.shapes.push(Shape { layer: shape.layer, rect: shape.rect.shift(dx, dy), net: shape.net.clone() });
+        }
+        for pin in &other.pins {
+            self.pins.push(Pin { port: pin.port.clone(), layer: pin.layer, rect: pin.rect.shift(dx, dy) });
+        }
     }
 
     pub fn bbox(&self) -> Option<Rect> {

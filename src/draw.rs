@@ -13,6 +13,7 @@ use crate::kit::Kit;
 pub struct Rules {
     pub grid: Nm,
     pub nw_a: Nm,
+    pub nw_b: Nm,
     pub nw_c: Nm,
     pub nw_d: Nm,
     pub nw_e: Nm,
@@ -25,12 +26,14 @@ pub struct Rules {
     pub gat_c: Nm,
     pub gat_d: Nm,
     pub psd_a: Nm,
+    pub psd_b: Nm,
     pub psd_c: Nm,
     pub psd_c1: Nm,
     pub psd_d: Nm,
     pub psd_d1: Nm,
     pub psd_i: Nm,
     pub psd_j: Nm,
+    pub psd_l: i128,
     pub cnt_a: Nm,
     pub cnt_b: Nm,
     pub cnt_c: Nm,
@@ -43,6 +46,7 @@ pub struct Rules {
     pub m1_b: Nm,
     pub m1_c1: Nm,
     pub m1_d: i128,
+    pub m1_e: Nm,
     pub v1_a: Nm,
     pub v1_b: Nm,
     pub v1_c: Nm,
@@ -52,6 +56,15 @@ pub struct Rules {
     pub m2_c: Nm,
     pub m2_c1: Nm,
     pub m2_d: i128,
+    pub v2_a: Nm,
+    pub v2_b: Nm,
+    pub v2_c: Nm,
+    pub v2_c1: Nm,
+    pub m3_a: Nm,
+    pub m3_b: Nm,
+    pub m3_c: Nm,
+    pub m3_c1: Nm,
+    pub m3_d: i128,
     pub lu_a: Nm,
     pub lu_b: Nm,
 }
@@ -61,6 +74,7 @@ impl Rules {
         Ok(Rules {
             grid: kit.grid(),
             nw_a: kit.rule("NW_a")?,
+            nw_b: kit.rule("NW_b")?,
             nw_c: kit.rule("NW_c")?,
             nw_d: kit.rule("NW_d")?,
             nw_e: kit.rule("NW_e")?,
@@ -73,12 +87,14 @@ impl Rules {
             gat_c: kit.rule("Gat_c")?,
             gat_d: kit.rule("Gat_d")?,
             psd_a: kit.rule("pSD_a")?,
+            psd_b: kit.rule("pSD_b")?,
             psd_c: kit.rule("pSD_c")?,
             psd_c1: kit.rule("pSD_c1")?,
             psd_d: kit.rule("pSD_d")?,
             psd_d1: kit.rule("pSD_d1")?,
             psd_i: kit.rule("pSD_i")?,
             psd_j: kit.rule("pSD_j")?,
+            psd_l: kit.area_rule("pSD_l")?,
             cnt_a: kit.rule("Cnt_a")?,
             cnt_b: kit.rule("Cnt_b")?,
             cnt_c: kit.rule("Cnt_c")?,
@@ -91,6 +107,7 @@ impl Rules {
             m1_b: kit.rule("M1_b")?,
             m1_c1: kit.rule("M1_c1")?,
             m1_d: kit.area_rule("M1_d")?,
+            m1_e: kit.rule("M1_e")?,
             v1_a: kit.rule("V1_a")?,
             v1_b: kit.rule("V1_b")?,
             v1_c: kit.rule("V1_c")?,
@@ -100,6 +117,15 @@ impl Rules {
             m2_c: kit.rule("Mn_c")?,
             m2_c1: kit.rule("Mn_c1")?,
             m2_d: kit.area_rule("Mn_d")?,
+            v2_a: kit.rule("Vn_a")?,
+            v2_b: kit.rule("Vn_b")?,
+            v2_c: kit.rule("Vn_c")?,
+            v2_c1: kit.rule("Vn_c1")?,
+            m3_a: kit.rule("Mn_a")?,
+            m3_b: kit.rule("Mn_b")?,
+            m3_c: kit.rule("Mn_c")?,
+            m3_c1: kit.rule("Mn_c1")?,
+            m3_d: kit.area_rule("Mn_d")?,
             lu_a: kit.rule("LU_a")?,
             lu_b: kit.rule("LU_b")?,
         })
@@ -139,7 +165,26 @@ impl Rules {
     }
 
     pub fn metal2_width(&self) -> Nm {
-        self.m2_a.max(self.v1_a + 2 * self.m2_c)
+        self.m2_a.max(self.v1_a + 2 * self.m2_c).max(self.v2_a + 2 * self.v2_c)
+    }
+
+    pub fn metal3_width(&self) -> Nm {
+        self.m3_a.max(self.v2_a + 2 * self.m3_c)
+    }
+
+    // Metal1 under a Via1 that is not on a strip: a gate pad.
+    pub fn landing_width(&self) -> Nm {
+        self.m1_a.max(self.cnt_a).max(self.v1_a + 2 * self.v1_c)
+    }
+
+    // Pitch of the routing columns: one Metal2 wire, Metal3 wire, landing,
+    // Via1 or Via2, with its space.
+    pub fn column_pitch(&self) -> Nm {
+        let metal2 = self.metal2_width() + self.m2_b;
+        let metal3 = self.metal3_width() + self.m3_b;
+        let landing = self.landing_width() + self.m1_b;
+        let vias = (self.v1_a + self.v1_b).max(self.v2_a + self.v2_b);
+        self.up(metal2.max(metal3).max(landing).max(vias))
     }
 
     // Shortest piece of a wire of this width that meets the area rule.
@@ -198,12 +243,20 @@ pub struct MosRow {
 
 impl MosRow {
     pub fn new(r: &Rules, kind: MosKind, finger_width: Nm, l: Nm, fingers: u32, x: Nm, y: Nm) -> MosRow {
-        let pitch = r.finger_pitch(l);
+        MosRow::spaced(r, kind, finger_width, l, fingers, x, y, r.finger_pitch(l))
+    }
+
+    // As new, with the strips pitch apart and each gate centred between its
+    // two strips. pitch is at least finger_pitch(l).
+    #[allow(clippy::too_many_arguments)]
+    pub fn spaced(r: &Rules, kind: MosKind, finger_width: Nm, l: Nm, fingers: u32, x: Nm, y: Nm, pitch: Nm) -> MosRow {
         let end = r.end_extension();
-        let active = Rect::new(x, y, x + r.active_width(l, fingers), y + finger_width);
+        let span = 2 * end + fingers as Nm * pitch + r.cnt_a;
+        let active = Rect::new(x, y, x + span, y + finger_width);
+        let offset = snap_down((pitch - r.cnt_a - l) / 2, r.grid);
         let gates = (0..fingers as Nm)
             .map(|index| {
-                let left = x + end + r.cnt_a + r.cnt_f + index * pitch;
+                let left = x + end + r.cnt_a + offset + index * pitch;
                 Rect::new(left, y, left + l, y + finger_width)
             })
             .collect();

@@ -36,6 +36,9 @@ pub enum Error {
         limit: String,
     },
 
+    #[error("rule {rule}: {what} is {value} um2, below {limit} um2")]
+    AreaRule { rule: String, what: String, value: String, limit: String },
+
     #[error("{what} is {value} um, which is off the {grid} nm grid")]
     OffGrid { what: String, value: String, grid: i64 },
 
@@ -51,6 +54,9 @@ pub enum Error {
 
     #[error("{path}: {reason}")]
     View { path: PathBuf, reason: String },
+
+    #[error("sizing file {path} {reason}; `make sizing` writes it")]
+    Sizing { path: PathBuf, reason: String },
 }
 
 pub type Result<T> = std::result::Result<T, Error>;

@@ -55,6 +55,11 @@ impl Rect {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
+    // At least space apart along x or along y.
+    pub fn clear_of(&self, other: &Rect, space: Nm) -> bool {
+        self.x1 + space <= other.x0 || other.x1 + space <= self.x0 || self.y1 + space <= other.y0 || other.y1 + space <= self.y0
+    }
+
     pub fn on_grid(&self, grid: Nm) -> bool {
         [self.x0, self.y0, self.x1, self.y1].iter().all(|value| value.rem_euclid(grid) == 0)
     }
@@ -88,6 +93,17 @@ pub fn um_tag(nm: Nm) -> String {
         text.replace('.', "p")
     } else {
         format!("{text}p0")
+    }
+}
+
+// Square micrometres from square nanometres: 250000 -> "0.25".
+pub fn um2(nm2: i128) -> String {
+    let whole = nm2 / 1_000_000;
+    let part = nm2 % 1_000_000;
+    if part == 0 {
+        format!("{whole}")
+    } else {
+        format!("{whole}.{}", format!("{part:06}").trim_end_matches('0'))
     }
 }
 

@@ -26,15 +26,18 @@ pub const LAYERS: &[&str] = &[
     "Via1.drawing",
     "Metal2.drawing",
     "Metal2.pin",
+    "Via2.drawing",
+    "Metal3.drawing",
+    "Metal3.pin",
     "prBoundary.drawing",
 ];
 
 pub const RULES: &[&str] = &[
-    "grid", "NW_a", "NW_c", "NW_d", "NW_e", "NW_f", "Act_a", "Act_b", "Act_c", "Gat_a", "Gat_b",
-    "Gat_c", "Gat_d", "pSD_a", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j", "Cnt_a",
-    "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2", "M1_a", "M1_b", "M1_c1",
-    "M1_d", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b", "Mn_c", "Mn_c1", "Mn_d", "LU_a",
-    "LU_b",
+    "grid", "NW_a", "NW_b", "NW_c", "NW_d", "NW_e", "NW_f", "Act_a", "Act_b", "Act_c", "Gat_a",
+    "Gat_b", "Gat_c", "Gat_d", "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i",
+    "pSD_j", "pSD_l", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
+    "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b",
+    "Mn_c", "Mn_c1", "Mn_d", "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "LU_a", "LU_b",
 ];
 
 #[derive(Clone, Debug)]

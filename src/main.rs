@@ -7,9 +7,12 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use pitchbank::block::Sensor;
 use pitchbank::geom::Length;
 use pitchbank::kit::{Kit, KIT_NAME};
-use pitchbank::prim::{Inverter, InverterSize, Tgate, TgateSize};
+use pitchbank::draw::Tie;
+use pitchbank::prim::{Divider, DividerSize, GuardRing, GuardRingSize, Inverter, InverterSize, Tgate, TgateSize};
+use pitchbank::sizing::{sizing_file, Edge, FallingSizing};
 use pitchbank::views;
 
 #[derive(Parser)]
@@ -26,6 +29,34 @@ enum Command {
         #[command(subcommand)]
         primitive: Primitive,
     },
+    /// Draw one block from its sizing file and write its SPICE, GDS and LEF views
+    Block {
+        #[command(subcommand)]
+        block: Block,
+    },
+}
+
+#[derive(Subcommand)]
+enum Block {
+    /// Threshold sensor with its control gates, in a substrate guard ring
+    Sensor {
+        #[arg(long, value_enum)]
+        edge: EdgeKind,
+        /// Trip voltage of the sized design, V
+        #[arg(long)]
+        trip: f64,
+        /// Folder of the sizing files
+        #[arg(long, default_value = "sizing")]
+        sizing: PathBuf,
+        #[command(flatten)]
+        common: Common,
+    },
+}
+
+#[derive(Clone, Copy, clap::ValueEnum)]
+enum EdgeKind {
+    /// Discharge sensor, sensor_fall
+    Falling,
 }
 
 #[derive(clap::Args)]
@@ -69,10 +100,63 @@ enum Primitive {
         #[command(flatten)]
         common: Common,
     },
+    /// Ratioed divider: pRef stack from VDD to X, nRef from X to VSS, gates on IN
+    Divider {
+        /// Width of each pRef device, one finger, um
+        #[arg(long, default_value = "0.3")]
+        wp: Length,
+        /// pRef channel length, um
+        #[arg(long, default_value = "0.4")]
+        lp: Length,
+        /// pRef devices in series
+        #[arg(long, default_value_t = 2)]
+        series: u32,
+        /// nRef width over all fingers, um
+        #[arg(long, default_value = "1.0")]
+        wn: Length,
+        /// nRef channel length, um
+        #[arg(long, default_value = "4.0")]
+        ln: Length,
+        /// nRef fingers
+        #[arg(long, default_value_t = 1)]
+        fingers: u32,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Closed ring of contacted taps around a clear area
+    Guardring {
+        /// Width of the clear area, um
+        #[arg(long, default_value = "10")]
+        width: Length,
+        /// Height of the clear area, um
+        #[arg(long, default_value = "10")]
+        height: Length,
+        #[arg(long, value_enum, default_value_t = TieKind::Substrate)]
+        tie: TieKind,
+        #[command(flatten)]
+        common: Common,
+    },
+}
+
+#[derive(Clone, Copy, clap::ValueEnum)]
+enum TieKind {
+    /// P+ taps in pSD on VSS
+    Substrate,
+    /// N+ taps in NWell on VDD
+    Well,
 }
 
 fn run(arguments: Arguments) -> pitchbank::Result<Vec<PathBuf>> {
     match arguments.command {
+        Command::Block { block: Block::Sensor { edge, trip, sizing, common } } => {
+            let edge = match edge {
+                EdgeKind::Falling => Edge::Falling,
+            };
+            let kit = Kit::open(&common.kit)?;
+            let design = FallingSizing::read(&sizing_file(&sizing, edge), trip)?;
+            let cell = Sensor::new(&kit, design)?.build()?;
+            views::write_all(&kit, &cell, &common.out)
+        }
         Command::Prim { primitive } => match primitive {
             Primitive::Inverter { wn, wp, l, fingers, common } => {
                 let kit = Kit::open(&common.kit)?;
@@ -82,6 +166,20 @@ fn run(arguments: Arguments) -> pitchbank::Result<Vec<PathBuf>> {
             Primitive::Tgate { w, l, fingers, common } => {
                 let kit = Kit::open(&common.kit)?;
                 let cell = Tgate::new(&kit, TgateSize { w, l, fingers })?.build()?;
+                views::write_all(&kit, &cell, &common.out)
+            }
+            Primitive::Divider { wp, lp, series, wn, ln, fingers, common } => {
+                let kit = Kit::open(&common.kit)?;
+                let cell = Divider::new(&kit, DividerSize { wp, lp, series, wn, ln, fingers })?.build()?;
+                views::write_all(&kit, &cell, &common.out)
+            }
+            Primitive::Guardring { width, height, tie, common } => {
+                let kit = Kit::open(&common.kit)?;
+                let tie = match tie {
+                    TieKind::Substrate => Tie::Substrate,
+                    TieKind::Well => Tie::Well,
+                };
+                let cell = GuardRing::new(&kit, GuardRingSize { width, height, tie })?.build()?;
                 views::write_all(&kit, &cell, &common.out)
             }
         },

@@ -113,3 +113,84 @@ fn a_size_off_the_grid_writes_nothing() {
     assert!(stderr(&output).contains("grid"), "{}", stderr(&output));
     assert!(!out.exists());
 }
+
+#[test]
+fn divider_and_guard_ring_write_three_views_named_by_size() {
+    let folder = tempfile::tempdir().unwrap();
+    let out = folder.path().join("prim");
+    let output = pitchbank(&["prim", "divider", "--ln", "40"], &out);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let output = pitchbank(&["prim", "guardring", "--width", "10", "--height", "10", "--tie", "well"], &out);
+    assert!(output.status.success(), "{}", stderr(&output));
+    for name in ["divider_wp0p3_lp0p4_s2_wn1p0_ln40p0_f1", "guardring_well_w10p0_h10p0"] {
+        for extension in ["spice", "gds", "lef"] {
+            assert!(out.join(format!("{name}.{extension}")).is_file(), "{name}.{extension}");
+        }
+    }
+}
+
+#[test]
+fn a_long_nref_names_its_range_and_writes_nothing() {
+    let folder = tempfile::tempdir().unwrap();
+    let out = folder.path().join("prim");
+    let output = pitchbank(&["prim", "divider", "--ln", "40.005"], &out);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("pitchbank nRef length range"), "{}", stderr(&output));
+    assert!(!out.exists());
+}
+
+fn sensor(arguments: &[&str], sizing: &Path, out: &Path) -> Output {
+    let mut all = vec!["block", "sensor", "--edge", "falling"];
+    all.extend_from_slice(arguments);
+    Command::new(env!("CARGO_BIN_EXE_pitchbank")).args(all).arg("--sizing").arg(sizing).arg("--out").arg(out).output().unwrap()
+}
+
+fn sizing_folder() -> std::path::PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("sizing")
+}
+
+#[test]
+fn sensor_writes_three_views() {
+    let folder = tempfile::tempdir().unwrap();
+    let out = folder.path().join("prim");
+    let output = sensor(&["--trip", "0.4"], &sizing_folder(), &out);
+    assert!(output.status.success(), "{}", stderr(&output));
+    for extension in ["spice", "gds", "lef"] {
+        assert!(out.join(format!("sensor_fall.{extension}")).is_file(), "{extension}");
+    }
+}
+
+#[test]
+fn sensor_without_its_sizing_file_names_make_sizing_and_writes_nothing() {
+    let folder = tempfile::tempdir().unwrap();
+    let out = folder.path().join("prim");
+    let output = sensor(&["--trip", "0.4"], folder.path(), &out);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("make sizing"), "{}", stderr(&output));
+    assert!(!out.exists());
+}
+
+#[test]
+fn sensor_at_a_trip_with_no_sized_design_writes_nothing() {
+    let folder = tempfile::tempdir().unwrap();
+    let out = folder.path().join("prim");
+    let output = sensor(&["--trip", "0.45"], &sizing_folder(), &out);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("no design is sized for 0.45 V"), "{}", stderr(&output));
+    assert!(!out.exists());
+}
+
+#[test]
+fn nokit_writes_nothing_for_the_new_cells() {
+    let folder = tempfile::tempdir().unwrap();
+    let out = folder.path().join("prim");
+    for arguments in [&["prim", "divider", "--kit", "nokit"][..], &["prim", "guardring", "--kit", "nokit"][..]] {
+        let output = pitchbank(arguments, &out);
+        assert!(!output.status.success());
+        assert!(stderr(&output).contains("nokit"), "{}", stderr(&output));
+    }
+    let output = sensor(&["--trip", "0.4", "--kit", "nokit"], &sizing_folder(), &out);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("nokit"), "{}", stderr(&output));
+    assert!(!out.exists());
+}

@@ -20,6 +20,30 @@ fn reads_layers_and_rules_of_the_kit() {
 }
 
 #[test]
+fn reads_via2_and_metal3_of_the_kit() {
+    let kit = common::kit();
+    assert_eq!(kit.layer("Via2.drawing").unwrap(), (29, 0));
+    assert_eq!(kit.layer("Metal3.drawing").unwrap(), (30, 0));
+    assert_eq!(kit.layer("Metal3.pin").unwrap(), (30, 2));
+    assert_eq!(kit.rule("Vn_a").unwrap(), 190);
+    assert_eq!(kit.rule("Vn_b").unwrap(), 220);
+    assert_eq!(kit.rule("Vn_c").unwrap(), 5);
+    assert_eq!(kit.rule("Vn_c1").unwrap(), 50);
+    assert_eq!(kit.area_rule("pSD_l").unwrap(), 250_000);
+}
+
+#[test]
+fn a_rule_file_that_lacks_a_via2_rule_is_refused_by_name() {
+    let root = tempfile::tempdir().unwrap();
+    let kit = common::copy_kit(root.path());
+    let path = kit.join(common::RULE_FILE);
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(&path, text.replace("\"Vn_c1\"", "\"Vn_c1_gone\"")).unwrap();
+    let error = Kit::open_at(root.path(), "ihp-sg13g2").unwrap_err();
+    assert!(error.to_string().contains("Vn_c1"), "{error}");
+}
+
+#[test]
 fn nokit_is_refused() {
     let error = Kit::open_at(&common::pdk_root(), "nokit").unwrap_err();
     assert!(matches!(error, Error::NoKit { .. }), "{error}");

@@ -7,7 +7,9 @@ mod common;
 use gds21::{GdsElement, GdsLibrary};
 use lef21::LefLibrary;
 use pitchbank::geom::Length;
+use pitchbank::block::Sensor;
 use pitchbank::prim::{Inverter, InverterSize, Tgate, TgateSize};
+use pitchbank::sizing::FallingSizing;
 use pitchbank::views;
 
 fn tgate() -> pitchbank::cell::Cell {
@@ -83,4 +85,37 @@ fn write_all_writes_the_three_files() {
     let written = views::write_all(&kit, &tgate(), folder.path()).unwrap();
     assert_eq!(written.len(), 3);
     assert!(written.iter().all(|path| path.is_file()));
+}
+
+#[test]
+fn sensor_pins_its_signals_on_metal3_in_port_order() {
+    let kit = common::kit();
+    let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("sizing/sensor_falling.toml");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let trip = text.parse::<toml::Table>().unwrap()["trip_v"].as_float().unwrap();
+    let cell = Sensor::new(&kit, FallingSizing::read(&path, trip).unwrap()).unwrap().build().unwrap();
+
+    let lef = views::lef::render(&cell).unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let lef_path = folder.path().join("cell.lef");
+    std::fs::write(&lef_path, &lef).unwrap();
+    let library = LefLibrary::open(&lef_path).unwrap();
+    let names: Vec<&str> = library.macros[0].pins.iter().map(|pin| pin.name.as_str()).collect();
+    assert_eq!(names, ["DsChSL", "DsChSLSet", "DsChSen", "DsChFin", "VDD", "VSS"]);
+    let obstructed: usize = library.macros[0].obs.iter().map(|layer| layer.geometries.len()).sum();
+    let metal = cell.shapes.iter().filter(|shape| shape.layer.starts_with("Metal")).count();
+    assert_eq!(obstructed + cell.pins.len(), metal);
+
+    let gds = GdsLibrary::from_bytes(views::gds::render(&kit, &cell).unwrap()).unwrap();
+    let mut labels: Vec<(String, i16, i16)> = gds.structs[0]
+        .elems
+        .iter()
+        .filter_map(|element| match element {
+            GdsElement::GdsTextElem(text) => Some((text.string.clone(), text.layer, text.texttype)),
+            _ => None,
+        })
+        .collect();
+    labels.sort();
+    let expected = [("DsChFin", 30), ("DsChSL", 30), ("DsChSLSet", 30), ("DsChSen", 30), ("VDD", 8), ("VSS", 8)];
+    assert_eq!(labels, expected.iter().map(|(name, layer)| (name.to_string(), *layer, 2)).collect::<Vec<_>>());
 }

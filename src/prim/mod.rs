@@ -2,9 +2,13 @@
 // prim/mod.rs              primitives and the size checks they share
 // ============================================================================
 
+pub mod divider;
+pub mod guardring;
 pub mod inverter;
 pub mod tgate;
 
+pub use divider::{Divider, DividerSize};
+pub use guardring::{GuardRing, GuardRingSize};
 pub use inverter::{Inverter, InverterSize};
 pub use tgate::{Tgate, TgateSize};
 
@@ -17,16 +21,22 @@ use crate::geom::{um, Length, Nm};
 pub const FINGERS_MAX: u32 = 16;
 pub const FINGER_WIDTH_MAX: Nm = 10_000;
 pub const LENGTH_MAX: Nm = 10_000;
+pub const SERIES_MAX: u32 = 8;
+pub const RING_SIDE_MAX: Nm = 500_000;
 
-fn below(rule: &str, what: &str, value: Nm, limit: Nm) -> Error {
+// nRef of the divider may be 40 um long, past LENGTH_MAX, because the
+// nref_long fault lengthens it past 10 um and that cell must still be drawn.
+pub const NREF_LENGTH_MAX: Nm = 40_000;
+
+pub(crate) fn below(rule: &str, what: &str, value: Nm, limit: Nm) -> Error {
     Error::Rule { rule: rule.to_string(), what: what.to_string(), value: um(value), relation: "below", limit: um(limit) }
 }
 
-fn above(rule: &str, what: &str, value: Nm, limit: Nm) -> Error {
+pub(crate) fn above(rule: &str, what: &str, value: Nm, limit: Nm) -> Error {
     Error::Rule { rule: rule.to_string(), what: what.to_string(), value: um(value), relation: "above", limit: um(limit) }
 }
 
-fn on_grid(r: &Rules, what: &str, value: Nm) -> Result<()> {
+pub(crate) fn on_grid(r: &Rules, what: &str, value: Nm) -> Result<()> {
     if value % r.grid != 0 {
         return Err(Error::OffGrid { what: what.to_string(), value: um(value), grid: r.grid });
     }
@@ -42,6 +52,31 @@ pub fn check_length(r: &Rules, what: &str, l: Length) -> Result<Nm> {
         return Err(above("pitchbank length range", what, l.0, LENGTH_MAX));
     }
     Ok(l.0)
+}
+
+// nRef's own range: Gat.a up to NREF_LENGTH_MAX instead of LENGTH_MAX.
+pub fn check_nref_length(r: &Rules, what: &str, l: Length) -> Result<Nm> {
+    on_grid(r, what, l.0)?;
+    if l.0 < r.gat_a {
+        return Err(below("Gat.a", what, l.0, r.gat_a));
+    }
+    if l.0 > NREF_LENGTH_MAX {
+        return Err(above("pitchbank nRef length range", what, l.0, NREF_LENGTH_MAX));
+    }
+    Ok(l.0)
+}
+
+pub fn check_series(what: &str, series: u32) -> Result<u32> {
+    if series == 0 || series > SERIES_MAX {
+        return Err(Error::Rule {
+            rule: "pitchbank series range".to_string(),
+            what: what.to_string(),
+            value: series.to_string(),
+            relation: "outside",
+            limit: format!("1 to {SERIES_MAX}"),
+        });
+    }
+    Ok(series)
 }
 
 pub fn check_fingers(what: &str, fingers: u32) -> Result<u32> {
