@@ -9,9 +9,10 @@ VENV      := build/venv
 PYTHON    := $(VENV)/bin/python
 PITCHBANK := target/release/pitchbank
 PRIM      := build/prim
+BANK_GRID := capgrid_r18_c14_d1_s14p38
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views lef test signoff check-structure fault-nref-long trip-sweep probes sizing venv clean
+.PHONY: all views lef test signoff check-structure check-capacitance fault-nref-long trip-sweep probes sizing venv clean
 
 all: views
 
@@ -19,8 +20,8 @@ $(PITCHBANK): $(SOURCES)
 	$(CARGO) build --release --locked
 
 # ------------------------------------------------------------------ views --
-# Default sizes, then the small and large ends of each range, then the
-# sensor from its sizing file.
+# Default sizes, then the small and large ends of each range, the sensor
+# from its sizing file, and the bank's cap grid with the smallest grid.
 views: $(PITCHBANK)
 	rm -rf $(PRIM)
 	$(PITCHBANK) prim inverter --wn 1.0 --wp 2.0 --l 0.13 --fingers 2 --out $(PRIM)
@@ -33,6 +34,8 @@ views: $(PITCHBANK)
 	$(PITCHBANK) prim divider --wp 0.3 --lp 0.4 --series 2 --wn 1.0 --ln 40 --fingers 1 --out $(PRIM)
 	$(PITCHBANK) prim guardring --width 10 --height 10 --tie substrate --out $(PRIM)
 	$(PITCHBANK) block sensor --edge falling --trip 0.4 --out $(PRIM)
+	$(PITCHBANK) prim capgrid --unit cap_cmim --rows 18 --cols 14 --dummies 1 --unit-um 14.38 --out $(PRIM)
+	$(PITCHBANK) prim capgrid --unit cap_cmim --rows 3 --cols 3 --dummies 1 --unit-um 1.145 --caps Cap --out $(PRIM)
 
 # Renews the committed LEF views after a drawing change.
 lef: views
@@ -44,15 +47,24 @@ test: views venv
 	$(CARGO) test --locked
 	$(PYTHON) -m pytest -q sizing/tests
 	$(PYTHON) -m pytest -q checks/tests
+	$(MAKE) check-structure check-capacitance
 	$(SIGNOFF) run signoff/pitchbank.toml
 
 signoff: views
 	$(SIGNOFF) run signoff/pitchbank.toml
 
-# -------------------------------------------------------------- structure --
-# Guard ring of the falling sensor, as last drawn into build/prim.
+# ----------------------------------------------------------------- checks --
+# Guard ring of the falling sensor and dummy ring of the bank grid, as last
+# drawn into build/prim, and the bank grid's extracted capacitance against
+# 64 units of 14.38 um for each capacitor.
 check-structure: venv
 	$(PYTHON) checks/structure.py guard --gds $(PRIM)/sensor_fall.gds --cell sensor_fall
+	$(PYTHON) checks/structure.py dummy --gds $(PRIM)/$(BANK_GRID).gds --cell $(BANK_GRID)
+
+check-capacitance: venv
+	$(SIGNOFF) extract signoff/pitchbank.toml $(BANK_GRID)
+	$(PYTHON) checks/capacitance.py --netlist build/extracted/$(BANK_GRID).spice --cell $(BANK_GRID) \
+	    --unit-um 14.38 --caps CapA:64,CapB1:64,CapB2:64
 
 # ----------------------------------------------------------------- faults --
 # nref_long is out of reach of spec:discharge_trip (signoff/pending), so it

@@ -7,6 +7,7 @@ import json
 import os
 import sys
 import xml.etree.ElementTree as ElementTree
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -17,6 +18,7 @@ RULE_FILE  = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 
 GUARD_LAYERS = ("Activ.drawing", "GatPoly.drawing", "pSD.drawing", "Cont.drawing", "Metal1.drawing")
 WELL_LAYER   = "NWell.drawing"
+GRID_LAYERS  = ("MIM.drawing", "Vmim.drawing", "TopMetal1.drawing", "TopVia1.drawing", "Metal5.drawing")
 
 
 class Failure(Exception):
@@ -140,6 +142,10 @@ def at(layout, box):
     return f"({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f})"
 
 
+def um(layout, units):
+    return f"{units * layout.dbu:.3f}"
+
+
 # ------------------------------------------------------------- guard ring --
 def guard(layout, cell, kit):
     active, poly, implant, contacts, metal = (flat(layout, cell, kit, name) for name in GUARD_LAYERS)
@@ -213,10 +219,117 @@ def ring_fault(layout, loop, contacts, metal, limit):
     return None
 
 
+# ------------------------------------------------------------- dummy ring --
+def dummy(layout, cell, kit, rings):
+    mim, vmim, top, ties, sheet = (flat(layout, cell, kit, name) for name in GRID_LAYERS)
+    grid = Grid(layout, unit_boxes(layout, mim))
+    if min(grid.rows, grid.columns) <= 2 * rings:
+        raise Failure(f"the {grid.columns} x {grid.rows} unit grid of {cell.name} leaves no active unit "
+                      f"inside {rings} ring{'s' if rings > 1 else ''}")
+
+    # bottom row first, left to right
+    active = 0
+    for row in range(grid.rows):
+        for column in range(grid.columns):
+            place = f"row {row + 1}, column {column + 1} {at(layout, grid.box(row, column))} of {cell.name}"
+            box = grid.units.get((row, column))
+            if box is None:
+                raise Failure(f"no MIM unit at {place}")
+            kind, reason = unit_kind(box, mim, vmim, top, ties, sheet)
+            if kind is None:
+                raise Failure(f"unit at {place} {reason}")
+
+            depth = min(row, column, grid.rows - 1 - row, grid.columns - 1 - column)
+            if depth < rings and kind == "active":
+                raise Failure(f"unit at {place} is active, where ring {depth + 1} needs a dummy")
+            if depth >= rings and kind == "dummy":
+                raise Failure(f"unit at {place} is a dummy inside ring {rings}, where an active unit belongs")
+            active += kind == "active"
+
+    return f"dummy ring of {rings} complete around {active} active units in {cell.name}"
+
+
+def unit_boxes(layout, mim):
+    polygons = sorted(mim.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    boxes = [polygon.bbox() for polygon in polygons]
+    for box, polygon in zip(boxes, polygons):
+        if not polygon.is_box():
+            raise Failure(f"MIM at {at(layout, box)} is not a rectangle")
+        if box.width() != box.height():
+            raise Failure(f"MIM unit at {at(layout, box)} is {um(layout, box.width())} x "
+                          f"{um(layout, box.height())} um, not square")
+
+    size, count = Counter(box.width() for box in boxes).most_common(1)[0]
+    for box in boxes:
+        if box.width() != size:
+            raise Failure(f"MIM unit at {at(layout, box)} is {um(layout, box.width())} um square, "
+                          f"unlike the {um(layout, size)} um of {count} other units")
+    return boxes
+
+
+# The pitch on each axis is the commonest step between neighbouring unit
+# columns (or rows), and the lattice is anchored on the line holding the
+# most units. A single stray unit then shows up as off the pitch instead of
+# shrinking the pitch down to its own offset.
+class Grid:
+    def __init__(self, layout, boxes):
+        self.layout = layout
+        self.size = boxes[0].width()
+        self.left, self.pitch_x, self.columns = self.axis(boxes, "x", lambda box: box.left)
+        self.bottom, self.pitch_y, self.rows = self.axis(boxes, "y", lambda box: box.bottom)
+        self.units = {((box.bottom - self.bottom) // self.pitch_y, (box.left - self.left) // self.pitch_x): box
+                      for box in boxes}
+
+    def axis(self, boxes, name, corner):
+        held = Counter(corner(box) for box in boxes)
+        lines = sorted(held)
+        if len(lines) == 1:
+            return lines[0], 1, 1
+
+        steps = Counter(upper - lower for lower, upper in zip(lines, lines[1:]))
+        pitch = max(steps, key=lambda step: (steps[step], step))
+        anchor = max(lines, key=lambda line: (held[line], -line))
+        for box in boxes:
+            if (corner(box) - anchor) % pitch:
+                raise Failure(f"MIM unit at {at(self.layout, box)} is off the {um(self.layout, pitch)} um "
+                              f"pitch in {name} of the other units")
+        return lines[0], pitch, (lines[-1] - lines[0]) // pitch + 1
+
+    def box(self, row, column):
+        left = self.left + column * self.pitch_x
+        bottom = self.bottom + row * self.pitch_y
+        return db.Box(left, bottom, left + self.size, bottom + self.size)
+
+
+# Active: Vmim up to TopMetal1 and no TopVia1 on that TopMetal1. Dummy: the
+# same TopMetal1 also carries TopVia1 off the MIM down to the unit's own
+# Metal5, so both plates sit on one net. Anything else is neither.
+def unit_kind(box, mim, vmim, top, ties, sheet):
+    unit = db.Region(box)
+    if not unit.not_inside(sheet).is_empty():
+        return None, "is not over the Metal5 sheet"
+    cuts = vmim.interacting(unit)
+    if cuts.is_empty():
+        return None, "has no Vmim cut"
+    plate = top.interacting(cuts)
+    if plate.is_empty():
+        return None, "has Vmim that reaches no TopMetal1"
+
+    touching = ties.interacting(plate)
+    if touching.is_empty():
+        return "active", None
+    landed = touching.not_interacting(mim).inside(sheet.interacting(unit))
+    if landed.is_empty():
+        return None, "has TopVia1 on its TopMetal1, but none off the MIM and on its Metal5"
+    return "dummy", None
+
+
 # ------------------------------------------------------------------ modes --
-# Each mode takes the loaded cell and the kit and returns its pass line.
+# Each mode takes the loaded cell, the kit and its own options, and returns
+# its pass line.
 MODES = {
     "guard": guard,
+    "dummy": dummy,
 }
 
 
@@ -225,12 +338,26 @@ class Parser(argparse.ArgumentParser):
         raise Failure(message)
 
 
+def ring_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of rings")
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} rings, at least 1 is needed")
+    return count
+
+
 def parser():
     top = Parser(prog="structure", description="Structural checks of a drawn cell.")
     modes = top.add_subparsers(dest="mode", metavar="MODE", required=True)
     ring = modes.add_parser("guard", help="closed substrate guard ring around every MOS")
     ring.add_argument("--gds", required=True)
     ring.add_argument("--cell", required=True)
+    grid = modes.add_parser("dummy", help="complete dummy ring around a cap_cmim unit grid")
+    grid.add_argument("--gds", required=True)
+    grid.add_argument("--cell", required=True)
+    grid.add_argument("--rings", type=ring_count, default=1)
     return top
 
 
@@ -239,7 +366,8 @@ def main(argv=None):
         arguments = parser().parse_args(argv)
         kit = Kit.open()
         layout, cell = load(arguments.gds, arguments.cell)
-        line = MODES[arguments.mode](layout, cell, kit)
+        options = {key: value for key, value in vars(arguments).items() if key not in ("mode", "gds", "cell")}
+        line = MODES[arguments.mode](layout, cell, kit, **options)
     except Failure as failure:
         print(f"structure: FAIL {one_line(failure)}", file=sys.stderr)
         return 1

@@ -141,8 +141,10 @@ limit of the specification was eased for any of them.
      - moderate
      - The patch moves one drawn unit by 0.1 um and leaves the size check
        whole
-     - Not built. Step 3: faults check of the sign-off run, caught by drc
-       rule Mim.b.
+     - Sign-off faults check: tests/faults/mim_spacing.patch moves the
+       unit in column 1, row 1 of every grid 0.1 um toward its neighbour
+       after the size checks, and drc reports MIM.b (min. MIM space 0.60 um)
+       on the bank array ("pitchbank capacitor bank array", section 3).
    * - R11
      - Off-leakage figure was half the kit's, and long L was the planned
        cure
@@ -182,8 +184,13 @@ limit of the specification was eased for any of them.
      - moderate
      - Units of about 14 um in a 16 x 12 active grid, the tile listed once
        with its fault, the CI time budget
-     - Not built. Step 3: the grid area in the capgrid report, and the CI
-       time in each closing note.
+     - The bank array has 16 x 12 active units of 14.38 um in an 18 x 14
+       grid, 57,850 um2 (212.42 x 272.34 um), 96.4 % of the 60,000 um2
+       stretch figure for the tile ("pitchbank capacitor bank array",
+       section 2). Magic extracted its 252 units in 0.46 s in the sign-off
+       run of 2026-12-22, far below the 2 to 3 minutes per 256 units that
+       the finding assumed, and the whole sign-off took 72 s with its three
+       faults. The tile's area comes with step 5.
    * - R15
      - Rows 5 and 7 cannot both be met with lv devices
      - A discharge gate sized for 18 nA drops 23 to 31 % at 0.5 V into

@@ -78,6 +78,24 @@ impl Device {
     }
 }
 
+// One cap_cmim: plus is the top plate, minus the bottom plate.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Capacitor {
+    pub name: String,
+    pub plus: String,
+    pub minus: String,
+    pub w: Nm,
+    pub l: Nm,
+}
+
+impl Capacitor {
+    pub const MODEL: &'static str = "cap_cmim";
+
+    pub fn cmim(name: &str, plus: &str, minus: &str, w: Nm, l: Nm) -> Capacitor {
+        Capacitor { name: name.to_string(), plus: plus.to_string(), minus: minus.to_string(), w, l }
+    }
+}
+
 // Layers by the kit's names, without purpose: Activ, GatPoly, Metal1 ...
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Shape {
@@ -93,7 +111,7 @@ pub struct Pin {
     pub rect: Rect,
 }
 
-pub const METALS: &[&str] = &["Metal1", "Metal2", "Metal3"];
+pub const METALS: &[&str] = &["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"];
 
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
@@ -101,6 +119,7 @@ pub struct Cell {
     pub ports: Vec<Port>,
     pub nets: Vec<String>,
     pub devices: Vec<Device>,
+    pub capacitors: Vec<Capacitor>,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub boundary: Option<Rect>,
@@ -125,6 +144,10 @@ impl Cell {
 
     pub fn device(&mut self, device: Device) {
         self.devices.push(device);
+    }
+
+    pub fn capacitor(&mut self, capacitor: Capacitor) {
+        self.capacitors.push(capacitor);
     }
 
     // ------------------------------------------------------------- drawing --
@@ -172,6 +195,13 @@ impl Cell {
             for net in [&device.drain, &device.gate, &device.source, &device.bulk] {
                 if !self.nets.contains(net) {
                     return Err(self.fault(&format!("device {} names undeclared net {net}", device.name)));
+                }
+            }
+        }
+        for capacitor in &self.capacitors {
+            for net in [&capacitor.plus, &capacitor.minus] {
+                if !self.nets.contains(net) {
+                    return Err(self.fault(&format!("capacitor {} names undeclared net {net}", capacitor.name)));
                 }
             }
         }

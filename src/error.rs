@@ -36,8 +36,11 @@ pub enum Error {
         limit: String,
     },
 
-    #[error("rule {rule}: {what} is {value} um2, below {limit} um2")]
-    AreaRule { rule: String, what: String, value: String, limit: String },
+    #[error("rule {rule}: {what} is {value} um2, {relation} {limit} um2")]
+    AreaRule { rule: String, what: String, value: String, relation: &'static str, limit: String },
+
+    #[error("rule {rule}: {what} is {value}, {relation} {limit}")]
+    CountRule { rule: String, what: String, value: String, relation: &'static str, limit: String },
 
     #[error("{what} is {value} um, which is off the {grid} nm grid")]
     OffGrid { what: String, value: String, grid: i64 },

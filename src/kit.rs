@@ -12,6 +12,8 @@ pub const KIT_NAME: &str = "ihp-sg13g2";
 
 const LAYER_FILE: &str = "libs.tech/klayout/tech/sg13g2.lyp";
 const RULE_FILE: &str = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
+pub const CORNER_FILE: &str = "libs.tech/ngspice/models/cornerCAP.lib";
+pub const CAPACITOR_FILE: &str = "libs.tech/ngspice/models/capacitors_mod.lib";
 
 // Layers and rules that the primitives draw with. A kit file that lacks one
 // is refused when it is read, so nothing is drawn from half a kit.
@@ -29,6 +31,16 @@ pub const LAYERS: &[&str] = &[
     "Via2.drawing",
     "Metal3.drawing",
     "Metal3.pin",
+    "Metal5.drawing",
+    "Metal5.pin",
+    "MIM.drawing",
+    "Vmim.drawing",
+    "TopVia1.drawing",
+    "TopMetal1.drawing",
+    "TopMetal1.pin",
+    "TopVia2.drawing",
+    "TopMetal2.drawing",
+    "TopMetal2.pin",
     "prBoundary.drawing",
 ];
 
@@ -37,7 +49,9 @@ pub const RULES: &[&str] = &[
     "Gat_b", "Gat_c", "Gat_d", "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i",
     "pSD_j", "pSD_l", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b",
-    "Mn_c", "Mn_c1", "Mn_d", "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "LU_a", "LU_b",
+    "Mn_c", "Mn_c1", "Mn_d", "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "LU_a", "LU_b", "Mim_a", "Mim_b",
+    "Mim_c", "Mim_d", "Mim_e", "Mim_f", "Mim_g", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b",
+    "TV2_a", "TV2_b", "TV2_c", "TV2_d", "TM2_a", "TM2_b",
 ];
 
 #[derive(Clone, Debug)]
@@ -119,6 +133,10 @@ impl Kit {
     pub fn grid(&self) -> Nm {
         to_nm(self.params["grid"]).unwrap_or(1)
     }
+
+    pub fn cmim(&self) -> Result<Cmim> {
+        Cmim::read(&self.dir.join(CORNER_FILE), &self.dir.join(CAPACITOR_FILE))
+    }
 }
 
 // The kit's rule manual writes Gat.a where techParams has Gat_a.
@@ -191,4 +209,81 @@ fn read_rules(path: &Path) -> Result<BTreeMap<String, f64>> {
         .iter()
         .filter_map(|(key, value)| value.as_f64().map(|number| (key.clone(), number)))
         .collect())
+}
+
+// --------------------------------------------------------------- cap_cmim --
+// cap_cmim at cap_typ. The kit's subcircuit divides w and l by sf = 1e-6
+// before they reach cmim_core, so CJ acts per um2 and CJSW per um.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Cmim {
+    pub area: f64, // F/um2, cap_carea
+    pub edge: f64, // F/um, CJSW
+}
+
+impl Cmim {
+    pub fn read(corner_file: &Path, model_file: &Path) -> Result<Cmim> {
+        let corner = spice_lines(&read_text(corner_file)?);
+        let start = corner
+            .iter()
+            .position(|line| words(line).eq(["lib", "cap_typ"]))
+            .ok_or_else(|| garbled(corner_file, "no section cap_typ"))?;
+        let area = corner[start + 1..]
+            .iter()
+            .take_while(|line| !line.to_lowercase().starts_with(".endl"))
+            .find_map(|line| {
+                let (key, value) = line.split_once('=')?;
+                let key: Vec<String> = key.split_whitespace().map(str::to_lowercase).collect();
+                (key == [".param", "cap_carea"]).then(|| value.trim().to_string())
+            })
+            .ok_or_else(|| garbled(corner_file, "cap_typ sets no cap_carea"))?;
+        let area = positive(&area).ok_or_else(|| garbled(corner_file, &format!("cap_carea of cap_typ is '{area}'")))?;
+
+        let models = spice_lines(&read_text(model_file)?);
+        let model = models
+            .iter()
+            .find(|line| words(line).take(2).eq(["model", "cmim_core"]))
+            .ok_or_else(|| garbled(model_file, "no model cmim_core"))?;
+        let spaced = model.replace(['(', ')'], " ").replace('=', " = ");
+        let tokens: Vec<&str> = spaced.split_whitespace().collect();
+        let edge = tokens
+            .windows(3)
+            .find(|three| three[0].eq_ignore_ascii_case("cjsw") && three[1] == "=")
+            .map(|three| three[2])
+            .ok_or_else(|| garbled(model_file, "cmim_core has no CJSW"))?;
+        let edge = positive(edge).ok_or_else(|| garbled(model_file, &format!("CJSW of cmim_core is '{edge}'")))?;
+        Ok(Cmim { area, edge })
+    }
+
+    // One unit of w by l, in farads.
+    pub fn unit(&self, w: Nm, l: Nm) -> f64 {
+        let (w, l) = (w as f64 / 1000.0, l as f64 / 1000.0);
+        self.area * w * l + self.edge * 2.0 * (w + l)
+    }
+}
+
+// Lines of a deck with comments dropped and continuations joined.
+fn spice_lines(text: &str) -> Vec<String> {
+    let mut lines: Vec<String> = Vec::new();
+    for line in text.lines().map(str::trim) {
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match (line.strip_prefix('+'), lines.last_mut()) {
+            (Some(rest), Some(last)) => {
+                last.push(' ');
+                last.push_str(rest);
+            }
+            _ => lines.push(line.to_string()),
+        }
+    }
+    lines
+}
+
+// Lower-case words of a dot card, without its dot: ".LIB cap_typ" -> lib cap_typ.
+fn words(line: &str) -> impl Iterator<Item = String> + '_ {
+    line.strip_prefix('.').unwrap_or("").split_whitespace().map(str::to_lowercase)
+}
+
+fn positive(text: &str) -> Option<f64> {
+    text.parse::<f64>().ok().filter(|value| value.is_finite() && *value > 0.0)
 }

@@ -11,7 +11,9 @@ use pitchbank::block::Sensor;
 use pitchbank::geom::Length;
 use pitchbank::kit::{Kit, KIT_NAME};
 use pitchbank::draw::Tie;
-use pitchbank::prim::{Divider, DividerSize, GuardRing, GuardRingSize, Inverter, InverterSize, Tgate, TgateSize};
+use pitchbank::prim::{
+    CapGrid, CapGridSize, Divider, DividerSize, GuardRing, GuardRingSize, Inverter, InverterSize, Tgate, TgateSize,
+};
 use pitchbank::sizing::{sizing_file, Edge, FallingSizing};
 use pitchbank::views;
 
@@ -136,6 +138,33 @@ enum Primitive {
         #[command(flatten)]
         common: Common,
     },
+    /// Grid of square cap_cmim units, outer rings dummies, split into capacitors
+    Capgrid {
+        #[arg(long, value_enum)]
+        unit: UnitKind,
+        #[arg(long)]
+        rows: u32,
+        #[arg(long)]
+        cols: u32,
+        /// Dummy rings around the active units
+        #[arg(long)]
+        dummies: u32,
+        /// Side of one unit, um
+        #[arg(long = "unit-um")]
+        unit_um: Length,
+        /// Capacitor names, in port order
+        #[arg(long, default_value = "CapA,CapB1,CapB2")]
+        caps: String,
+        #[command(flatten)]
+        common: Common,
+    },
+}
+
+#[derive(Clone, Copy, clap::ValueEnum)]
+enum UnitKind {
+    /// MIM capacitor between Metal5 and TopMetal1
+    #[value(name = "cap_cmim")]
+    CapCmim,
 }
 
 #[derive(Clone, Copy, clap::ValueEnum)]
@@ -180,6 +209,13 @@ fn run(arguments: Arguments) -> pitchbank::Result<Vec<PathBuf>> {
                     TieKind::Well => Tie::Well,
                 };
                 let cell = GuardRing::new(&kit, GuardRingSize { width, height, tie })?.build()?;
+                views::write_all(&kit, &cell, &common.out)
+            }
+            Primitive::Capgrid { unit: UnitKind::CapCmim, rows, cols, dummies, unit_um, caps, common } => {
+                let kit = Kit::open(&common.kit)?;
+                let caps = caps.split(',').map(|name| name.trim().to_string()).collect();
+                let size = CapGridSize { rows, columns: cols, dummies, side: unit_um, caps };
+                let cell = CapGrid::new(&kit, size)?.build()?;
                 views::write_all(&kit, &cell, &common.out)
             }
         },

@@ -4,7 +4,7 @@
 
 mod common;
 
-use pitchbank::kit::Kit;
+use pitchbank::kit::{Cmim, Kit};
 use pitchbank::Error;
 
 #[test]
@@ -135,4 +135,91 @@ fn a_truncated_layer_file_is_refused() {
 fn a_layer_source_that_is_no_number_is_refused() {
     let error = with_layer_file("kit/bad_source.lyp");
     assert!(error.to_string().contains("one/zero"), "{error}");
+}
+
+// --------------------------------------------------------------- cap_cmim --
+fn model_copies(root: &std::path::Path) -> (std::path::PathBuf, std::path::PathBuf) {
+    let source = common::pdk_root().join("ihp-sg13g2");
+    let corner = root.join("cornerCAP.lib");
+    let model = root.join("capacitors_mod.lib");
+    std::fs::copy(source.join(pitchbank::kit::CORNER_FILE), &corner).unwrap();
+    std::fs::copy(source.join(pitchbank::kit::CAPACITOR_FILE), &model).unwrap();
+    (corner, model)
+}
+
+fn edit(path: &std::path::Path, from: &str, to: &str) {
+    let text = std::fs::read_to_string(path).unwrap();
+    assert!(text.contains(from), "{from} is not in {}", path.display());
+    std::fs::write(path, text.replacen(from, to, 1)).unwrap();
+}
+
+#[test]
+fn reads_cap_cmim_at_cap_typ() {
+    let cmim = common::kit().cmim().unwrap();
+    assert_eq!(cmim.area, 1.5e-15);
+    assert_eq!(cmim.edge, 40e-18);
+    // 1.5 x 100 + 0.04 x 40 fF
+    assert!((cmim.unit(10_000, 10_000) - 151.6e-15).abs() < 1e-24);
+}
+
+#[test]
+fn a_kit_without_its_models_gives_no_cap_cmim() {
+    let root = tempfile::tempdir().unwrap();
+    common::copy_kit(root.path());
+    let kit = Kit::open_at(root.path(), "ihp-sg13g2").unwrap();
+    let error = kit.cmim().unwrap_err();
+    assert!(matches!(error, Error::MissingKitFile { .. }), "{error}");
+    assert!(error.to_string().contains("cornerCAP.lib"), "{error}");
+}
+
+#[test]
+fn a_missing_capacitor_model_file_is_named() {
+    let root = tempfile::tempdir().unwrap();
+    let (corner, model) = model_copies(root.path());
+    std::fs::remove_file(&model).unwrap();
+    let error = Cmim::read(&corner, &model).unwrap_err();
+    assert!(matches!(error, Error::MissingKitFile { .. }), "{error}");
+    assert!(error.to_string().contains("capacitors_mod.lib"), "{error}");
+}
+
+#[test]
+fn a_corner_file_without_cap_typ_is_refused() {
+    let root = tempfile::tempdir().unwrap();
+    let (corner, model) = model_copies(root.path());
+    edit(&corner, ".LIB cap_typ\n", ".LIB cap_gone\n");
+    let error = Cmim::read(&corner, &model).unwrap_err();
+    assert!(matches!(error, Error::GarbledKitFile { .. }), "{error}");
+    assert!(error.to_string().contains("no section cap_typ"), "{error}");
+}
+
+#[test]
+fn a_garbled_cap_carea_is_refused() {
+    let root = tempfile::tempdir().unwrap();
+    let (corner, model) = model_copies(root.path());
+    edit(&corner, "cap_carea = 1.5E-15", "cap_carea = 1.5E-15fF");
+    let error = Cmim::read(&corner, &model).unwrap_err();
+    assert!(error.to_string().contains("cap_carea of cap_typ is '1.5E-15fF'"), "{error}");
+}
+
+#[test]
+fn a_cap_typ_cut_short_is_refused() {
+    let root = tempfile::tempdir().unwrap();
+    let (corner, model) = model_copies(root.path());
+    let text = std::fs::read_to_string(&corner).unwrap();
+    let end = text.find(".param cap_carea").unwrap();
+    std::fs::write(&corner, &text[..end]).unwrap();
+    let error = Cmim::read(&corner, &model).unwrap_err();
+    assert!(error.to_string().contains("cap_typ sets no cap_carea"), "{error}");
+}
+
+#[test]
+fn a_cmim_core_without_cjsw_is_refused() {
+    let root = tempfile::tempdir().unwrap();
+    let (corner, model) = model_copies(root.path());
+    edit(&model, "CJSW=40E-18", "CJSX=40E-18");
+    let error = Cmim::read(&corner, &model).unwrap_err();
+    assert!(error.to_string().contains("cmim_core has no CJSW"), "{error}");
+    edit(&model, "CJSX=40E-18", "CJSW=-40E-18");
+    let error = Cmim::read(&corner, &model).unwrap_err();
+    assert!(error.to_string().contains("CJSW of cmim_core is '-40E-18'"), "{error}");
 }

@@ -55,6 +55,7 @@ impl GuardRing {
                 rule: "pSD.l".to_string(),
                 what: "guard ring clear area".to_string(),
                 value: um2(area),
+                relation: "below",
                 limit: um2(rules.psd_l),
             });
         }
@@ -169,6 +170,9 @@ pub fn wrap(r: &Rules, child: &Cell) -> Result<Cell> {
     }
     for device in &child.devices {
         cell.device(device.clone());
+    }
+    for capacitor in &child.capacitors {
+        cell.capacitor(capacitor.clone());
     }
     cell.copy_drawing(child, 0, 0);
 

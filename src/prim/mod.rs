@@ -2,11 +2,13 @@
 // prim/mod.rs              primitives and the size checks they share
 // ============================================================================
 
+pub mod capgrid;
 pub mod divider;
 pub mod guardring;
 pub mod inverter;
 pub mod tgate;
 
+pub use capgrid::{CapGrid, CapGridSize};
 pub use divider::{Divider, DividerSize};
 pub use guardring::{GuardRing, GuardRingSize};
 pub use inverter::{Inverter, InverterSize};

@@ -2,7 +2,7 @@
 // views/spice.rs           subcircuit from the cell declaration
 // ============================================================================
 
-use crate::cell::Cell;
+use crate::cell::{Capacitor, Cell};
 use crate::geom::um;
 
 // Written from the declared ports and devices alone, never from the drawing.
@@ -23,6 +23,17 @@ pub fn render(cell: &Cell) -> String {
             um(device.w),
             um(device.l),
             device.fingers
+        );
+    }
+    for capacitor in &cell.capacitors {
+        text += &format!(
+            "X{} {} {} {} w={}u l={}u\n",
+            capacitor.name,
+            capacitor.plus,
+            capacitor.minus,
+            Capacitor::MODEL,
+            um(capacitor.w),
+            um(capacitor.l)
         );
     }
     text += &format!(".ends {}\n", cell.name);

@@ -18,11 +18,13 @@ whole sign-off.
 
 `make` writes the SPICE, GDS and LEF views of the signed-off cells into
 build/prim. `make test` runs `cargo test`, the pytest suites of the sizing
-(sizing/tests) and of the structure check (checks/tests), and then
-`signoff run signoff/pitchbank.toml`. `make signoff` runs the sign-off alone,
+(sizing/tests) and of the own checks (checks/tests), the structure and
+capacitance checks below, and then `signoff run signoff/pitchbank.toml`. `make signoff` runs the sign-off alone,
 `make lef` renews the committed LEF views in lef/ after a drawing change,
 `make check-structure` looks for the guard ring around every MOS of
-sensor_fall, `make sizing` reruns the sizing study (about 10 minutes), and
+sensor_fall and for the full dummy ring of the bank's cap grid,
+`make check-capacitance` holds the grid's extracted capacitors to their
+hand value within 2 %, `make sizing` reruns the sizing study (about 10 minutes), and
 `make probes` reruns the device probes quoted in the design review
 findings, section 4. The Python of the sizing and the checks runs in
 build/venv, which `make test` makes from sizing/requirements.txt (numpy,
@@ -61,10 +63,13 @@ them, and every size is in micrometres on the kit's 5 nm grid.
 | `pitchbank prim divider --wp W --lp L --series N --wn W --ln L --fingers N` | IN X VDD VSS | 0.3, 0.4, 2, 1.0, 4.0, 1 |
 | `pitchbank prim guardring --width W --height H --tie substrate\|well` | VSS, or VDD for a well ring | 10, 10, substrate |
 | `pitchbank block sensor --edge falling --trip V` | DsChSL DsChSLSet DsChSen DsChFin VDD VSS | sizes from sizing/sensor_falling.toml |
+| `pitchbank prim capgrid --unit cap_cmim --rows R --cols C --dummies D --unit-um S --caps NAMES` | the capacitors of --caps, then VSS | CapA,CapB1,CapB2 for --caps, none for the others |
 
 Each command writes NAME.spice, NAME.gds and NAME.lef into build/prim (or
 `--out DIR`), where NAME encodes the sizes, for example
-tgate_w2p0_l0p13_f4. The sensor is named sensor_fall. A size that breaks a
+tgate_w2p0_l0p13_f4. The sensor is named sensor_fall. A cap grid is named
+capgrid_rR_cC_dD_sS, followed by its capacitor names when they are not the
+default ones, for example capgrid_r3_c3_d1_s1p145_Cap. A size that breaks a
 rule is refused with the rule's name and nothing is written:
 
     $ pitchbank prim tgate --w 0.1 --l 0.13 --fingers 4
@@ -79,7 +84,8 @@ NWell on VDD.
 
 The generator's own ranges are given in the table below. They are not kit
 rules. A cell at each end of the first three ranges is signed off, and so is
-the divider with a 40 um nRef.
+the divider with a 40 um nRef. The cap grid is signed off with the smallest
+unit in the smallest grid that holds an active unit, and as the bank's grid.
 
 | Size | Smallest | Largest |
 |---|---|---|
@@ -89,6 +95,10 @@ the divider with a 40 um nRef.
 | Channel length of the divider's nRef | Gat.a (0.13 um) | 40 um |
 | Devices in a series stack | 1 | 8 |
 | Side of a guard ring's clear area | pSD.b (0.31 um) and pSD.l (0.25 um2), or NW.b (0.62 um) for a well ring | 500 um |
+| Side of a cap_cmim unit | Mim.a (1.14 um) and Mim.f (1.3 um2), so 1.145 um | Mim.g (5625 um2), so 75 um |
+| Rows or columns of a cap grid | 2 D + 1, which holds D dummy rings on each side and one active unit | 32 |
+| Dummy rings of a cap grid | 0 | 4 |
+| Capacitors of a cap grid | 1 | 8 |
 
 nRef has its own range because the nref_long fault lengthens it past
 10 um, and that cell must still be drawn.
@@ -101,9 +111,53 @@ devices in series. The gates stand side by side on one row between shared
 tie rails, their inner nets run on Metal2 and Metal3, and the row is placed
 inside a substrate guard ring on VSS.
 
+A cap grid is R rows by C columns of square cap_cmim units of side S. Each
+unit is a MIM square on one Metal5 sheet on VSS, which is the bottom plate
+of every unit, with an array of Vmim cuts up to its TopMetal1 top plate.
+The cuts are TV1.a square, inside the MIM by Mim.d and inside the plate by
+TV1.d, and 0.84 um apart as in the kit's cmim PCell. Units stand Mim.b
+apart, and the plates are inset so that plates of different nets are TM1.b
+apart. Units under 3.4 um stand on a pitch of TM2.a + TM2.b (4 um), so
+that TopMetal2 strips in neighbouring columns keep TM2.b, and units under
+2.94 um get a plate of TV2.a + 2 TV2.c (1.9 um), which holds a TopVia2.
+
+The outer D rings are dummies, with both plates on VSS. Their plates are
+one TopMetal1 band over every ring, which runs 1.65 um past the outer MIM
+edge onto a row of TopVia1 down to the sheet. The TopMetal1 of an active
+unit carries no TopVia1, and this is how the structure check tells the two
+apart.
+
+The active units are shared equally among the capacitors of --caps, and a
+count that does not divide is refused. They are taken up the first active
+column, down the next and so on, so a share that is a multiple of the
+active rows is a group of whole columns, and any other share is a
+column-major run of abutting units. Each capacitor joins its plates across
+the gaps on TopMetal1, and leaves the grid on a TopMetal2 strip from its top
+unit in a column of its own to a pin on the top edge. A capacitor that has
+no column of its own left is refused. VSS is pinned on the margin of the
+sheet along the bottom edge.
+
+The SPICE view holds one `XCn PLUS MINUS cap_cmim w=S l=S` for every unit,
+numbered up each column from the lower left, with the top plate first.
+Dummies are written with both plates on VSS, and signoff's LVS drops them
+from both sides as shorted dummies.
+
+The signed-off grids are listed below, with each capacitor at cap_typ
+(1.5 fF/um2 of area and 0.04 fF/um of perimeter, read from the kit's
+models).
+
+| Cell | Outline (um) | Area (um2) | Capacitors |
+|---|---|---|---|
+| capgrid_r18_c14_d1_s14p38 | 212.42 x 272.34 | 57,850 | CapA, CapB1 and CapB2, 64 units and 19.999 pF each |
+| capgrid_r3_c3_d1_s1p145_Cap | 12.445 x 12.445 | 154.9 | Cap, 1 unit and 2.150 fF |
+
+The bank's grid has 16 by 12 active units of 14.38 um, the side on the grid
+that brings each capacitor closest to 20 pF, and 39,703 um2 of active MIM.
+
 Every cell with transistors ties its own substrate (a pSD tap row under the
 NMOS row, on VSS) and its own well (an N+ tap row over the PMOS row, on
-VDD). Ports are labelled on Metal1, Metal2 or Metal3 in the top cell.
+VDD). Ports are labelled on Metal1, Metal2 or Metal3 in the top cell, and
+those of a cap grid on TopMetal2 and Metal5.
 
 ## 4 Crates
 
