@@ -20,8 +20,8 @@ $(PITCHBANK): $(SOURCES)
 	$(CARGO) build --release --locked
 
 # ------------------------------------------------------------------ views --
-# Default sizes, then the small and large ends of each range, the sensor
-# from its sizing file, and the bank's cap grid with the smallest grid.
+# Default sizes, then the small and large ends of each range, both sensors
+# from their sizing files, and the bank's cap grid with the smallest grid.
 views: $(PITCHBANK)
 	rm -rf $(PRIM)
 	$(PITCHBANK) prim inverter --wn 1.0 --wp 2.0 --l 0.13 --fingers 2 --out $(PRIM)
@@ -34,6 +34,7 @@ views: $(PITCHBANK)
 	$(PITCHBANK) prim divider --wp 0.3 --lp 0.4 --series 2 --wn 1.0 --ln 40 --fingers 1 --out $(PRIM)
 	$(PITCHBANK) prim guardring --width 10 --height 10 --tie substrate --out $(PRIM)
 	$(PITCHBANK) block sensor --edge falling --trip 0.4 --out $(PRIM)
+	$(PITCHBANK) block sensor --edge rising --reset yes --trip 1.0 --out $(PRIM)
 	$(PITCHBANK) prim capgrid --unit cap_cmim --rows 18 --cols 14 --dummies 1 --unit-um 14.38 --out $(PRIM)
 	$(PITCHBANK) prim capgrid --unit cap_cmim --rows 3 --cols 3 --dummies 1 --unit-um 1.145 --caps Cap --out $(PRIM)
 
@@ -54,11 +55,13 @@ signoff: views
 	$(SIGNOFF) run signoff/pitchbank.toml
 
 # ----------------------------------------------------------------- checks --
-# Guard ring of the falling sensor and dummy ring of the bank grid, as last
-# drawn into build/prim, and the bank grid's extracted capacitance against
-# 64 units of 14.38 um for each capacitor.
+# Guard rings of both sensors and dummy rings of the charge divider and of
+# the bank grid, as last drawn into build/prim, and the bank grid's
+# extracted capacitance against 64 units of 14.38 um for each capacitor.
 check-structure: venv
 	$(PYTHON) checks/structure.py guard --gds $(PRIM)/sensor_fall.gds --cell sensor_fall
+	$(PYTHON) checks/structure.py guard --gds $(PRIM)/sensor_rise.gds --cell sensor_rise
+	$(PYTHON) checks/structure.py dummy --gds $(PRIM)/sensor_rise.gds --cell sensor_rise
 	$(PYTHON) checks/structure.py dummy --gds $(PRIM)/$(BANK_GRID).gds --cell $(BANK_GRID)
 
 check-capacitance: venv
@@ -80,11 +83,12 @@ fault-nref-long: venv
 	cd $(FAULT_COPY) && $(SIGNOFF) sim signoff/pitchbank.toml discharge --corner ff | grep '^row discharge_trip'
 
 # ------------------------------------------------------------- trip sweep --
-# Slow-ramp trip of the extracted sensor against its bench trip, a study
-# outside CI; writes doc/trip_sweep_falling.rst.
+# Slow-ramp trip of each extracted sensor against its bench trip, a study
+# outside CI; writes doc/trip_sweep_falling.rst and doc/trip_sweep_rising.rst.
 trip-sweep: views venv
-	$(SIGNOFF) extract signoff/pitchbank.toml sensor_fall
+	$(SIGNOFF) extract signoff/pitchbank.toml sensor_fall sensor_rise
 	$(PYTHON) -m sizing.trip_sweep --edge falling --workers 6
+	$(PYTHON) -m sizing.trip_sweep --edge rising --workers 6
 
 # ----------------------------------------------------------------- sizing --
 # Python for the sizing study and its tests, in its own environment.

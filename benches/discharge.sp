@@ -43,7 +43,8 @@ Xdut line dschslset dschsen fin vdds 0 sensor_fall
 * DsChSLSet from 10 ns, DsChSen from 30 ns while DsChSLSet is still high,
 * DsChSLSet released at 35 ns and the discharge switch on at 40 ns. The
 * latch closes DsChSen and the switch 5 ns after DsChFin rises; the delay
-* line is short by the bridges and gates on that path.
+* line is short by the bridges and gates on that path. The gate then stays
+* closed for 1 us, over which the sensor's VDD current is averaged.
 Vset   dschslset 0 PWL(0 0 10n 0 10.1n 1.2 35n 1.2 35.1n 0)
 Vone   one_a     0 1.2
 Vzero  zero_a    0 0
@@ -67,7 +68,7 @@ Adac   [sense_d dsw_d dswb_d] [dschsen dsw dswb] dac
 * ------------------------------------------------------------ measurement --
 .control
 set num_threads=1
-tran 0.05n 410n 0 0.05n
+tran 0.05n 1200n 0 0.05n
 let half = 0.5 * v(vdds)
 meas tran acknowledged when v(fin)=half fall=1
 meas tran finished when v(fin)=half rise=1
@@ -79,10 +80,16 @@ let bank_power = v(vbank) * i(Vbank)
 meas tran supply_j integ supply_power from=10n to=$&closed
 meas tran line_j integ line_power from=10n to=$&closed
 meas tran bank_j integ bank_power from=10n to=$&closed
+let idle_from = finished + 15n
+let idle_to = finished + 1005n
+let supply_current = -i(Vsensor)
+meas tran idle avg supply_current from=$&idle_from to=$&idle_to
 let sensor_pct = (supply_j + line_j) / 25.2p * 100
 let bank_pj = bank_j * 1e12
 echo trip_v = $&trip
 echo sensor_pct = $&sensor_pct
+let idle_na = idle * 1e9
 echo bank_pj = $&bank_pj
+echo idle_na = $&idle_na
 .endc
 .end

@@ -60,7 +60,7 @@ limit of the specification was eased for any of them.
        both of its inverters run on VDD, so DsChFin is a full VDD signal and
        no level shifter is left. Sign-off: discharge_trip on the extracted
        sensor_fall at every corner and temperature, 0.351 to 0.441 V
-       ("pitchbank threshold sensors", section 3).
+       ("pitchbank threshold sensors", section 4).
    * - R4
      - Sizing aimed at the static trip
      - Two 1 um2 inverters cross 8 to 11 ns late at 2.7 mV/ns, about
@@ -73,8 +73,9 @@ limit of the specification was eased for any of them.
        tests at 4.4 and 13 mV/ns. The slow-ramp sweep of the extracted
        sensor_fall against its bench trip at ss -40 C, tt 27 C and ff 85 C
        gives 20 to 22 mV of shift with 60 pF and 44 to 47 mV with 20 pF,
-       inside the half-window budget of R20 ("pitchbank threshold sensors",
-       section 4). The charge sensor's sweep comes with step 4.
+       inside the half-window budget of R20. The extracted charge sensor
+       gives 47 to 51 mV with 60 pF and 92 to 97 mV with 20 pF
+       ("pitchbank threshold sensors", section 5).
    * - R5
      - False ChFin when ChSen opens onto a part-charged bank
      - Bank at 0.85 V, line reset: coupling lifts Vref to 0.81 V and ChFin
@@ -82,8 +83,11 @@ limit of the specification was eased for any of them.
      - serious
      - Vref clamp held by ChSLRes whatever ChSen does, released after the
        line settles
-     - Not built. Step 4: charge_trip row at vstart 0.85 V as well as
-       0.4 V, at every corner.
+     - Closed by the structure of sizing attempt 2: the tap is clamped and
+       the line reset while the gate is closed, so the gate opens onto a
+       divider that holds no charge. Sign-off: charge_trip from 0.85 V as
+       well as 0.4 V on the extracted sensor_rise at every corner, 1.003 to
+       1.022 V ("pitchbank threshold sensors", section 4).
    * - R6
      - A stale bank hangs the discharge handshake
      - A bank below 0.40 V gives DsChSL at 0.38 V, DsChFin stays high and
@@ -94,7 +98,7 @@ limit of the specification was eased for any of them.
      - Sign-off: discharge_trip at vstart 0.35 V as well as 1.0 V on the
        extracted sensor_fall. The stale bank answers at 0.351 V at worst
        (ss -40 C), inside the window ("pitchbank threshold sensors",
-       section 3).
+       section 4).
    * - R7
      - PMOS switch gates driven from VDD
      - At VDD 1.08 V a 5.8 um charge PMOS leaks 117 nA into the bank at
@@ -169,7 +173,7 @@ limit of the specification was eased for any of them.
        and switch sizing", section 6). Sign-off: discharge_energy on the
        extracted sensor_fall over the whole event at every corner and
        temperature, at most 1.10 % at ff 85 C ("pitchbank threshold
-       sensors", section 3). The charge energy row comes with step 4.
+       sensors", section 4). The charge energy row comes with step 4.
    * - R13
      - Hold droop sign, found again from the budget side
      - As R2.
@@ -231,10 +235,11 @@ signoff/pending, because the locked pending list takes no new rows.
        start at 1.0 V and 0.35 V, where the inverters still have a supply.
      - Closed by the structure of sizing attempt 2: a dead DsChSL turns
        nRef off and pRef on, so X and DsChFin are held high from VDD with no
-       stored state. ngspice at the nine PVT points with the line at 0 V,
-       steady and at a 1 us VDD ramp: DsChFin high in all 18 runs ("pitchbank sensor and switch
-       sizing", section 6). Listed under pitchbank:spec:discharge_trip*
-       until the drawn sensor is run.
+       stored state. Sign-off, own rows dead_line_dschfin and
+       dead_line_chfin: with both gates open onto an empty bank, steady and
+       during a 1 us VDD ramp, DsChFin stays at 0.9998 of VDD or more and
+       ChFin at 0.00014 of VDD or less from half VDD on, at every corner
+       ("pitchbank threshold sensors", section 4).
    * - C2
      - Between the release of DsChSLSet and the rise of DsChSen only the
        line's own capacitance feeds the divider. At 5 uA from 100 fF the
@@ -259,11 +264,11 @@ signoff/pending, because the locked pending list takes no new rows.
        corner that trips at 1.05 V with 60 pF trips at about 1.11 V.
      - Worked: 0.4 V / 1.5 kOhm into 60 pF is 4.4 mV/ns and into 20 pF is
        13 mV/ns. The benches use the full bank only.
-     - The sizing search holds both trip windows at the 20 pF and the
-       60 pF slews. Own charge and discharge cases with SW1 and SW2 off, to
-       the same limits. Listed under release1:study:sizing,
-       pitchbank:spec:charge_trip* and pitchbank:spec:discharge_trip*.
-       The sizing search holds both windows at both slews ("pitchbank sensor and switch sizing", section 6).
+     - The sizing search holds both windows at the 20 pF and 60 pF slews.
+       Sign-off, own rows charge_trip_20pf, charge_energy_20pf,
+       discharge_trip_20pf and discharge_energy_20pf: with CapA alone the
+       trips are 1.047 to 1.068 V and 0.353 to 0.417 V on the extracted
+       sensors ("pitchbank threshold sensors", section 4).
    * - C4
      - The hold budget leaves out SW1 and SW2. Charged from cold with SW1
        and SW2 off, CapA holds 1.0 V while CapB1 and CapB2 sit at 0 V, so
@@ -307,11 +312,11 @@ of them.
        closed, an idle pull-down holds DsChSL at VSS while both discharge
        controls are low, the benches close the gate 5 ns after the output
        rises and integrate energy over the whole event
-     - Sizing: the mean VDD current over 1 us with the gate closed after
-       an event at ff 85 C, 14.8 nA (charge) and 14.1 nA (discharge)
-       against 50 nA, and the bench energy of every event up to the close
-       ("pitchbank sensor and switch sizing", section 6). Not built: the energy rows on the drawn
-       sensors (steps 2 and 4).
+     - Sign-off, own rows charge_idle and discharge_idle: the mean VDD
+       current over 1 us with the gate closed after an event, at most
+       14.8 nA and 14.1 nA at ff 85 C against 50 nA, and the energy rows
+       integrated over the whole event up to the close
+       ("pitchbank threshold sensors", section 4).
    * - R17
      - A short reset leaves the charge divider charged
      - From a finished event a 5 ns reset gave a next trip of 1.165 V at
@@ -321,9 +326,10 @@ of them.
        reset time from an ss -40 C run that starts from a divider charged
        at 1.05 V
      - Sizing: resets of 5 to 80 ns against a 500 ns reset at ss -40 C,
-       and the back-to-back event of every charge bench run with the
-       minimum reset rounded up ("pitchbank sensor and switch sizing", section 6). Not built: the
-       second event of the charge bench on the drawn sensor (step 4).
+       minimum 5 ns, rounded up to 10 ns. Sign-off, own row
+       charge_trip_second: the second event after the 10 ns reset trips
+       within 0.1 mV of the first at every corner, 1.003 to 1.022 V
+       ("pitchbank threshold sensors", section 4).
    * - R18
      - With VDD up before VSRC every PMOS switch is on
      - VSRC-supplied drivers hold every PMOS gate at 0 V, and DsChSLSet

@@ -2,8 +2,10 @@
 pitchbank threshold sensors
 ========================================
 
-The discharge sensor sensor_fall tells the controller that the bank has
-fallen to 0.4 V. Its threshold core (pRef, two 0.3/0.4 um PMOS in series
+The two threshold sensors tell the controller that the bank has reached
+the ends of its range. Both are built around one threshold core, and both
+sit inside a substrate guard ring on VSS. The discharge sensor sensor_fall
+reports a bank that has fallen to 0.4 V. Its threshold core (pRef, two 0.3/0.4 um PMOS in series
 from VDD, and nRef, one 1.0/4.0 um NMOS to VSS, both gated by DsChSL)
 drives two inverters on VDD, so DsChFin is a full VDD signal that is high
 while DsChSL is below the threshold or dead. The sizes come from
@@ -11,8 +13,8 @@ sizing/sensor_falling.toml ("pitchbank sensor and switch sizing",
 section 6), and ``pitchbank block sensor --edge falling --trip 0.4`` draws
 the cell inside a substrate guard ring on VSS (20.3 x 5.79 um, 117.5 um2).
 
-1 Ports
-=======
+1 Discharge sensor ports
+========================
 
 The ports of sensor_fall are listed below in their SPICE order.
 
@@ -41,8 +43,8 @@ The ports of sensor_fall are listed below in their SPICE order.
      - ground
      - substrate and guard ring
 
-2 Operation
-===========
+2 Discharge sensor operation
+============================
 
 A discharge starts with DsChSLSet, which charges DsChSL to VDD, and
 DsChFin falls as the acknowledgement. DsChSen is raised while DsChSLSet is
@@ -55,42 +57,188 @@ draws only leakage. The pull-down waits for DsChFin, so a line preset by
 DsChSLSet keeps its level if DsChSLSet is released before DsChSen is
 raised.
 
-3 Figures after extraction
+3 Charge sensor
+===============
+
+The charge sensor sensor_rise reports a bank that has risen to 1.0 V. The
+same core sits on the tap of a cap_cmim divider on ChSL, 24 units of
+5 x 5 um from ChSL to the tap and 25 from the tap to VSS (0.919 pF and
+0.958 pF at cap_typ), so the tap follows the line at about 0.48 of it, and
+three inverters make ChFin high past the trip. The divider units are one
+7 x 7 grid in common centroid inside a ring of dummy units: the columns
+alternate between the two capacitors and the middle column is split
+between them symmetrically, so both centroids lie on the grid centre. Top
+plates are on the tap and bottom plates on ChSL or VSS. While the ChSen
+gate is closed, a reset NMOS (4 um in two fingers) holds ChSL at VSS and a
+clamp of two 2 um NMOS in series holds the tap at VSS, so the divider holds
+no charge when the gate opens. ``pitchbank block sensor --edge rising
+--reset yes --trip 1.0`` draws the cell from sizing/sensor_rising.toml
+(61.16 x 66.535 um, 4,069 um2, of which 2,025 um2 is MIM with the dummy
+ring). Extraction puts 32 fF of wiring on the tap.
+
+The ports of sensor_rise are listed below in their SPICE order.
+
+.. list-table:: Ports of sensor_rise
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ChSL
+     - in
+     - charge sense line, from VBANK through the tile's ChSen gate
+   * - ChSLRes
+     - in
+     - holds the line and the tap at VSS and keeps the gate closed while
+       high
+   * - ChSen
+     - in
+     - requests the sense gate
+   * - ChFin
+     - out
+     - high while ChSL is past the threshold after a reset, low on a dead
+       line
+   * - ChSenEn
+     - out
+     - enable of the tile's ChSen gate, high only while ChSen is high and
+       ChSLRes is low
+   * - VDD
+     - supply
+     - 1.2 V within 5 %
+   * - VSS
+     - ground
+     - substrate, guard ring, dummy units and the lower capacitor
+
+A charge starts with a reset of at least 10 ns (the minimum of the sizing
+study at ss -40 C from a divider left at 1.05 V, rounded up). ChSen opens
+the gate, the charge switch is turned on, and ChFin rises when the bank
+passes the threshold. The controller then closes ChSen and the switch,
+which resets the line and the tap again. ChFin falls within a few
+nanoseconds of the reset, before the reset is complete, so the fall of
+ChFin does not show that the next event may start.
+
+4 Figures after extraction
 ==========================
 
 The rows below were measured by ``signoff run signoff/pitchbank.toml`` of
-2026-12-22 on the extracted sensor_fall in benches/discharge.sp (a 60 pF
-bench bank with the bench switches of sizing/switches.toml, tt, ss and ff
-with their cap corners, -40 C, 27 C and 85 C, and 40 mismatch seeds).
+2026-12-22 on the extracted sensors. The benches drive each sensor from a
+bench bank of 60 pF, or 20 pF where stated (CapA alone), with the bench
+switches of sizing/switches.toml, at tt, ss and ff with their cap corners,
+at -40 C, 27 C and 85 C, and with 40 mismatch seeds for the sigma rows. The
+rows marked own are the project's own cases of the design reviews, with
+the project's limits.
 
-.. list-table:: Discharge rows of the specification after extraction
+.. list-table:: Rows after extraction
    :header-rows: 1
 
    * - Row
      - Limit
      - Measured
      - Worst at
+   * - charge_trip, from 0.4 V and 0.85 V
+     - 0.90 to 1.10 V
+     - 1.003 to 1.022 V
+     - ss -40 C, from 0.85 V
+   * - charge_trip_20pf (own)
+     - 0.90 to 1.10 V
+     - 1.047 to 1.068 V
+     - ss -40 C, from 0.85 V
+   * - charge_trip_second, after a 10 ns reset (own)
+     - 0.90 to 1.10 V
+     - 1.003 to 1.022 V
+     - ss -40 C, from 0.85 V
+   * - charge_interlock_trip, ChSen 20 ns before ChSLRes falls (own)
+     - 0.90 to 1.10 V
+     - 1.003 to 1.022 V
+     - ss -40 C
+   * - charge_interlock_enable (own)
+     - 0.12 V
+     - 1.5 to 6.2 mV
+     - ff -40 C
+   * - charge_high_bank, gate opened onto 1.05 V (own)
+     - 20 ns
+     - 3.1 to 6.1 ns
+     - ss 85 C
+   * - charge_energy
+     - 3 %
+     - 1.85 to 2.15 %
+     - ff 85 C
+   * - charge_energy_20pf (own)
+     - 3 %
+     - 1.92 to 2.12 %
+     - ss -40 C
+   * - charge_sigma, 40 seeds at tt
+     - 20 mV
+     - 4.5 mV
+     - tt
+   * - charge_idle, 1 us with the gate closed (own)
+     - 50 nA
+     - 0.9 to 14.8 nA
+     - ff 85 C
+   * - startup_trip, from a 0 V bank
+     - 0.90 to 1.10 V
+     - 1.001 to 1.021 V
+     - ss -40 C
+   * - startup_time
+     - 500 ns
+     - 47.8 to 84.1 ns
+     - ss 85 C
    * - discharge_trip, from 1.0 V and from a stale 0.35 V bank
      - 0.30 to 0.50 V
      - 0.351 to 0.441 V
-     - ss -40 C, from 0.35 V (0.351 V)
+     - ss -40 C, from 0.35 V
+   * - discharge_trip_20pf (own)
+     - 0.30 to 0.50 V
+     - 0.353 to 0.417 V
+     - ss -40 C, from 0.35 V
    * - discharge_energy
-     - 5 % of 25.2 pJ
+     - 5 %
      - 0.53 to 1.10 %
+     - ff 85 C
+   * - discharge_energy_20pf (own)
+     - 5 %
+     - 0.36 to 0.65 %
      - ff 85 C
    * - discharge_sigma, 40 seeds at tt
      - 20 mV
      - 2.7 mV
      - tt
+   * - discharge_idle, 1 us with the gate closed (own)
+     - 50 nA
+     - 0.7 to 14.1 nA
+     - ff 85 C
+   * - dead_line_dschfin, DsChFin over VDD on an empty bank (own)
+     - 0.9 or more
+     - 0.9998 to 1.0
+     - ss -40 C, VDD ramp
+   * - dead_line_chfin, ChFin over VDD on an empty bank (own)
+     - 0.1 or less
+     - 0 to 0.00014
+     - ss -40 C, VDD ramp
 
-4 Trip sweep
+The energy of the charge event was checked once by hand at tt 27 C from
+0.4 V. The line sees 0.483 pF of series capacitance through the divider
+(with the tap's extracted wiring) and about 75 fF of its own wiring, which
+it takes from the bank at the open (0.089 pJ) and then follows to about
+1.036 V, 5 ns past the 1.004 V trip (0.255 pJ). The core draws about
+0.07 pJ from VDD while the tap passes from 0.28 V to 0.49 V in about 41 ns.
+The sum, 0.42 pJ, lies 14 % below the 0.484 pJ of the bench (0.369 pJ
+from the line and 0.114 pJ from VDD).
+
+5 Trip sweep
 ============
 
-``make trip-sweep`` runs the extracted sensor on a 0.1 mV/ns falling ramp
-of DsChSL (DsChSen high, DsChSLSet low) and in the discharge bench from a
-full bank, at ss -40 C, tt 27 C and ff 85 C. The bench trips lie 20 to
-22 mV below the slow-ramp trip with 60 pF and 44 to 47 mV below it with
-20 pF, which is the delay shift that the half-window budget of the sizing
-holds (finding R20). The table below is from the run of 2026-12-22.
+``make trip-sweep`` runs each extracted sensor on a 0.1 mV/ns ramp of its
+line (the charge sensor through the bench sense gate after a reset) and in
+its bench from the first start, at ss -40 C, tt 27 C and ff 85 C. The
+discharge bench trips lie 20 to 22 mV below the slow-ramp trip with 60 pF
+and 44 to 47 mV below it with 20 pF, and the charge bench trips 47 to
+51 mV above it with 60 pF and 92 to 97 mV above it with 20 pF. These are
+the delay shifts that the half-window budget of the sizing holds (finding
+R20). The charge shifts are about 10 mV larger than in the sizing study on
+the schematic, and the static trip about 8 mV higher, from the wiring that
+extraction adds. The tables below are from the runs of 2026-12-22.
 
 .. include:: trip_sweep_falling.rst
+
+.. include:: trip_sweep_rising.rst

@@ -138,7 +138,11 @@ ChSen raised 20 ns before ChSLRes falls, the minimum reset at ss -40 C, 40
 fixed mismatch seeds at tt 27 C, the tap drift from the clamp's off
 current at ff 85 C, and the VDD current for 1 us after an event with the
 gate closed at ff 85 C. A run that fails or does not trip is a miss, never
-a pass. The results are written to sizing/confirm.toml.
+a pass. The results are written to sizing/confirm.toml. Each sensor is the
+SPICE view that ``pitchbank block sensor`` writes from the sizing file (for
+a candidate of the search, from a sizing file of its own), so the study,
+the layout and the sign-off share one netlist. A sizing test holds that
+view to the devices of the sizing file.
 
 5 Switches
 ==========

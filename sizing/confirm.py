@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import math
+import re
 import shutil
 import sys
 import time
@@ -363,7 +364,7 @@ def reset_plan(reset_ns, start_v, bank_pf):
 
 def charge_deck(document, switches, corner, temp, plan, seed=None):
     vdd = plan.vdd
-    lines = header("charge bench", corner, temp, seed) + [netlist.sensor(document)]
+    lines = header("charge bench", corner, temp, seed) + [netlist.drawn(document)]
     lines += bench_parts(document, switches, "charge_sense") + bank_lines(plan.bank_pf, plan.start_v, vdd)
     lines += digital_models(vdd)
     lines += ["Xs line chslres chsen fin enable vdds 0 sensor_rise",
@@ -456,7 +457,7 @@ def handshake_plan(order):
 
 def discharge_deck(document, switches, corner, temp, plan):
     vdd = plan.vdd
-    lines = header("discharge bench", corner, temp) + [netlist.sensor(document)]
+    lines = header("discharge bench", corner, temp) + [netlist.drawn(document)]
     lines += bench_parts(document, switches, "discharge_sense") + bank_lines(plan.bank_pf, plan.start_v, vdd)
     # With both controls low the idle line holds either level, so the line
     # starts where the last event left it: at VSS with DsChFin high.
@@ -497,7 +498,7 @@ def discharge_result(waves, plan):
 def ramp_deck(document, switches, corner, temp, seed=None):
     """The gate opens from a reset line onto a source that ramps slowly."""
     stop = GATE_OPEN_NS + (RAMP_TO_V - RAMP_FROM_V) / RAMP_V_PER_NS
-    lines = header("charge sensor static trip", corner, temp, seed) + [netlist.sensor(document)]
+    lines = header("charge sensor static trip", corner, temp, seed) + [netlist.drawn(document)]
     lines += [gate_subckt("sense_gate", switches["charge_sense"]), f"Vsrc vsrc 0 {SOURCE_V}",
               f"Vbank vbank 0 PWL(0 {RAMP_FROM_V:g} {GATE_OPEN_NS:g}n {RAMP_FROM_V:g} {stop:g}n {RAMP_TO_V:g})",
               f"Vsensor vdds 0 {VDD_V:g}", f"Vlogic vddl 0 {VDD_V:g}",
@@ -519,8 +520,11 @@ def ramp_result(waves):
 
 
 def sweep_deck(document, corner, temp, seed=None):
-    lines = header("discharge sensor static trip", corner, temp, seed) + [netlist.core_only(document)]
-    lines += ["Vin in 0 0", f"Vsensor vdds 0 {VDD_V:g}", "Xc in out vdds 0 core"]
+    """DsChSL swept with DsChSen high and DsChSLSet low, which keep the set
+    PMOS and the idle pull-down off."""
+    lines = header("discharge sensor static trip", corner, temp, seed) + [netlist.drawn(document)]
+    lines += ["Vin in 0 0", f"Vsensor vdds 0 {VDD_V:g}", f"Vsen dschsen 0 {VDD_V:g}", "Vset dschslset 0 0",
+              "Xs in dschslset dschsen out vdds 0 sensor_fall"]
     analysis = f"dc Vin 0 {VDD_V:g} {DC_STEP_V:g}"
     return "\n".join(lines + control(0, [("line", "v(in)"), ("out", "v(out)")], analysis))
 
@@ -542,7 +546,7 @@ def dead_deck(document, switches, corner, temp, power_up):
     edge = document["edge"]
     vdd = f"PWL(0 0 {POWER_UP_NS:g}n {VDD_V:g})" if power_up else f"{VDD_V:g}"
     stop = (POWER_UP_NS if power_up else 0.0) + DEAD_NS
-    lines = header(f"{LABELS[edge]} sensor on a dead line", corner, temp) + [netlist.sensor(document)]
+    lines = header(f"{LABELS[edge]} sensor on a dead line", corner, temp) + [netlist.drawn(document)]
     sense = "charge_sense" if edge == "rising" else "discharge_sense"
     lines += [gate_subckt("sense_gate", switches[sense]), f"Vsrc vsrc 0 {SOURCE_V}",
               "Cbank vbank 0 60p", ".ic v(vbank)=0", f"Vsensor vdds 0 {vdd}", "Vlogic vddl vdds 0",
@@ -582,9 +586,12 @@ def dead_result(waves, edge):
 def clamp_deck(document, corner, temp):
     """The tap brought out as a port and held at CLAMP_TAP_V with the clamp
     off and ChSL at CLAMP_LINE_V."""
-    text = netlist.sensor(document, "sensor_tap")
-    first, rest = text.split("\n", 1)
-    lines = header("tap leakage with the clamp off", corner, temp) + [first + " tap", rest]
+    text = netlist.drawn(document)
+    text = re.sub(r"^(\.subckt\s+)sensor_rise(.*)$", r"\1sensor_tap\2 tap", text, count=1, flags=re.M | re.I)
+    text = re.sub(r"^(\.ends\s+)sensor_rise\b", r"\1sensor_tap", text, flags=re.M | re.I)
+    if "sensor_tap" not in text:
+        raise spice.SpiceError("the drawn charge sensor has no subcircuit sensor_rise")
+    lines = header("tap leakage with the clamp off", corner, temp) + [text]
     lines += [f"Vline line 0 {CLAMP_LINE_V:g}", f"Vtap tap 0 {CLAMP_TAP_V:g}", f"Vsensor vdds 0 {VDD_V:g}",
               "Vres chslres 0 0", f"Vsen chsen 0 {VDD_V:g}", "Xs line chslres chsen fin enable vdds 0 tap sensor_tap"]
     return "\n".join(lines + [".control", "set num_threads=1", "op", "let out_of_tap = -i(Vtap)",

@@ -153,3 +153,43 @@ def core_only(document, name="core"):
         lines += inverter("I3", "out", "y2", follower_n, follower_p)
     lines.append(f".ends {name}")
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------ drawn views --
+def binary():
+    from sizing import spice
+
+    path = spice.ROOT / "target" / "release" / "pitchbank"
+    if not path.is_file():
+        raise toml.SizingFileError(f"{path} is missing; run make")
+    return path
+
+
+_drawn = {}
+
+
+def drawn(document):
+    """The SPICE view that pitchbank writes for a sizing document, the one
+    netlist of the sensor that the layout is also held to."""
+    import subprocess
+    import tempfile
+    from pathlib import Path
+
+    text = toml.dumps(document, "sizing/search.py")
+    if text not in _drawn:
+        edge = document["edge"]
+        with tempfile.TemporaryDirectory() as folder:
+            sizing = Path(folder) / f"sensor_{edge}.toml"
+            sizing.write_text(text)
+            command = [str(binary()), "block", "sensor", "--edge", edge, "--trip", f"{document['trip_v']:g}",
+                       "--sizing", str(sizing), "--out", folder]
+            if edge == "rising":
+                command += ["--reset", "yes"]
+            done = subprocess.run(command, capture_output=True, text=True)
+            if done.returncode != 0:
+                raise toml.SizingFileError(f"pitchbank could not draw the {edge} sensor: {done.stderr.strip()}")
+            view = Path(folder) / f"{NAMES[edge]}.spice"
+            if not view.is_file():
+                raise toml.SizingFileError(f"pitchbank wrote no {view.name}")
+            _drawn[text] = view.read_text()
+    return _drawn[text]

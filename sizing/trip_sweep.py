@@ -22,6 +22,13 @@ BENCHES = {"falling": spice.ROOT / "benches" / "discharge.sp", "rising": spice.R
 RAMPS = {"falling": (0.70, 0.20), "rising": (0.80, 1.15)}
 
 
+SENSE_GATE = """.subckt sense_gate a b on off vsrc
+XN0 a on m 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XN1 m on b 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XP a off b vsrc sg13_lv_pmos w=5u l=0.13u ng=1
+.ends sense_gate"""
+
+
 class SweepError(RuntimeError):
     pass
 
@@ -47,7 +54,13 @@ def ramp_deck(edge, netlist_text, corner, temp):
         # DsChSen high keeps the set PMOS and the idle pull-down off
         lines += ["Vsen dschsen 0 1.2", "Vset dschslset 0 0", "Xdut line dschslset dschsen fin vdds 0 sensor_fall"]
     else:
-        raise SweepError("the charge sensor's ramp needs its sense gate and comes with the charge sensor")
+        # the gate opens at 10 ns onto the ramp's start, from a reset line,
+        # through the bench sense gate that ChSenEn drives
+        lines += [SENSE_GATE, "Vsrc vsrc 0 1.2", "Vres chslres 0 PWL(0 1.2 10n 1.2 10.1n 0)", "Vsen chsen 0 1.2",
+                  "Xsense line chsl chsenen sense_off vsrc sense_gate",
+                  "XSINVN sense_off chsenen 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1",
+                  "XSINVP sense_off chsenen vdds vdds sg13_lv_pmos w=0.5u l=0.13u ng=1",
+                  "Xdut chsl chslres chsen fin chsenen vdds 0 sensor_rise"]
     analysis = f"tran 1n {20 + seconds + 10:g}n 0 2n"
     return "\n".join(lines + confirm.control(0, [("line", "v(line)"), ("fin", "v(fin)")], analysis))
 
@@ -56,7 +69,7 @@ def ramp_trip(edge, netlist_text, corner, temp, folder):
     spice.run(ramp_deck(edge, netlist_text, corner, temp), folder)
     waves = confirm.read_waves(folder, ("line", "fin"))
     times = waves["time"] * 1e9
-    at = confirm.crossing(times, waves["fin"], 0.6, edge == "falling", 20.0)
+    at = confirm.crossing(times, waves["fin"], 0.6, True, 20.0)
     if at is None:
         raise SweepError(f"{folder}: the output never crossed on the ramp")
     return confirm.value_at(times, waves["line"], at)

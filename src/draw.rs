@@ -68,6 +68,9 @@ pub struct Rules {
     pub lu_a: Nm,
     pub lu_b: Nm,
     pub m5_b: Nm,
+    pub m5_e: Nm,
+    pub m5_f: Nm,
+    pub m5_f_w: Nm,
     pub mim_a: Nm,
     pub mim_b: Nm,
     pub mim_c: Nm,
@@ -149,6 +152,9 @@ impl Rules {
             lu_a: kit.rule("LU_a")?,
             lu_b: kit.rule("LU_b")?,
             m5_b: kit.rule("Mn_b")?,
+            m5_e: kit.rule("Mn_e")?,
+            m5_f: kit.rule("Mn_f")?,
+            m5_f_w: kit.rule("Mn_f_w")?,
             mim_a: kit.rule("Mim_a")?,
             mim_b: kit.rule("Mim_b")?,
             mim_c: kit.rule("Mim_c")?,
@@ -429,4 +435,78 @@ pub fn pmos_well(r: &Rules, cell: &mut Cell, pmos: &MosRow, tie_top: Nm) {
     let well_side = r.nw_c.max(r.nw_e);
     let well = Rect::new(pmos.active.x0 - well_side, pmos.active.y0 - r.nw_c, pmos.active.x1 + well_side, tie_top + r.nw_e);
     cell.draw("NWell", well, None);
+}
+
+// ------------------------------------------------------------- via stacks --
+// The metals from Metal1 up, and the cut above each of them.
+pub const METAL_STACK: [&str; 7] = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"];
+const CUT_STACK: [&str; 6] = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"];
+
+pub fn stack_level(metal: &str) -> Result<usize> {
+    METAL_STACK.iter().position(|name| *name == metal).ok_or_else(|| Error::BadValue {
+        what: "via stack".to_string(),
+        reason: format!("{metal} is not a metal of the stack"),
+    })
+}
+
+impl Rules {
+    fn stack_cut(&self, level: usize) -> Nm {
+        match level {
+            0 => self.v1_a,
+            1..=3 => self.v2_a,
+            4 => self.tv1_a,
+            _ => self.tv2_a,
+        }
+    }
+
+    // Square pad of one metal of the stack, holding the cut below and the
+    // cut above with their endcap enclosures, wide and large enough on its
+    // own. The side is an even number of grid steps, so a pad and its cuts
+    // share a centre on the grid.
+    pub fn stack_pad(&self, level: usize) -> Nm {
+        let below = match level {
+            0 => 0,
+            1 => self.v1_a + 2 * self.m2_c1,
+            2..=4 => self.v2_a + 2 * self.m2_c1,
+            5 => self.tv1_a + 2 * self.tv1_d,
+            _ => self.tv2_a + 2 * self.tv2_d,
+        };
+        let above = match level {
+            0 => self.v1_a + 2 * self.v1_c1,
+            1..=3 => self.v2_a + 2 * self.v2_c1,
+            4 => self.tv1_a + 2 * self.tv1_c,
+            5 => self.tv2_a + 2 * self.tv2_c,
+            _ => 0,
+        };
+        let (width, area) = match level {
+            0 => (self.m1_a, self.m1_d),
+            1..=4 => (self.m2_a, self.m2_d),
+            5 => (self.tm1_a, 0),
+            _ => (self.tm2_a, 0),
+        };
+        let step = 2 * self.grid;
+        let mut side = snap_up(below.max(above).max(width), step);
+        while (side as i128) * (side as i128) < area {
+            side += step;
+        }
+        side
+    }
+}
+
+// Cuts from metal bottom up to metal top, centred on (x, y), with a pad on
+// every metal above bottom. The bottom metal is the caller's. Returns the
+// pad of the top metal.
+pub fn via_stack(r: &Rules, cell: &mut Cell, x: Nm, y: Nm, bottom: &str, top: &str, net: &str) -> Result<Rect> {
+    let (low, high) = (stack_level(bottom)?, stack_level(top)?);
+    if low >= high {
+        return Err(Error::BadValue { what: "via stack".to_string(), reason: format!("{top} is not above {bottom}") });
+    }
+    let square = |side: Nm| Rect::new(x - side / 2, y - side / 2, x + side / 2, y + side / 2);
+    let mut pad = square(0);
+    for level in low..high {
+        cell.draw(CUT_STACK[level], square(r.stack_cut(level)), None);
+        pad = square(r.stack_pad(level + 1));
+        cell.draw(METAL_STACK[level + 1], pad, Some(net));
+    }
+    Ok(pad)
 }

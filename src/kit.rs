@@ -31,6 +31,10 @@ pub const LAYERS: &[&str] = &[
     "Via2.drawing",
     "Metal3.drawing",
     "Metal3.pin",
+    "Via3.drawing",
+    "Metal4.drawing",
+    "Metal4.pin",
+    "Via4.drawing",
     "Metal5.drawing",
     "Metal5.pin",
     "MIM.drawing",
@@ -49,9 +53,9 @@ pub const RULES: &[&str] = &[
     "Gat_b", "Gat_c", "Gat_d", "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i",
     "pSD_j", "pSD_l", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b",
-    "Mn_c", "Mn_c1", "Mn_d", "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "LU_a", "LU_b", "Mim_a", "Mim_b",
-    "Mim_c", "Mim_d", "Mim_e", "Mim_f", "Mim_g", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b",
-    "TV2_a", "TV2_b", "TV2_c", "TV2_d", "TM2_a", "TM2_b",
+    "Mn_c", "Mn_c1", "Mn_d", "Mn_e", "Mn_f", "Mn_f_w", "Vn_a", "Vn_b", "Vn_c", "Vn_c1", "LU_a",
+    "LU_b", "Mim_a", "Mim_b", "Mim_c", "Mim_d", "Mim_e", "Mim_f", "Mim_g", "TV1_a", "TV1_b",
+    "TV1_c", "TV1_d", "TM1_a", "TM1_b", "TV2_a", "TV2_b", "TV2_c", "TV2_d", "TM2_a", "TM2_b",
 ];
 
 #[derive(Clone, Debug)]

@@ -2,19 +2,19 @@
 // main.rs                  pitchbank command line
 // ============================================================================
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use pitchbank::block::Sensor;
+use pitchbank::block::{ChargeSensor, Sensor};
 use pitchbank::geom::Length;
 use pitchbank::kit::{Kit, KIT_NAME};
 use pitchbank::draw::Tie;
 use pitchbank::prim::{
     CapGrid, CapGridSize, Divider, DividerSize, GuardRing, GuardRingSize, Inverter, InverterSize, Tgate, TgateSize,
 };
-use pitchbank::sizing::{sizing_file, Edge, FallingSizing};
+use pitchbank::sizing::{sizing_file, Edge, FallingSizing, RisingSizing};
 use pitchbank::views;
 
 #[derive(Parser)]
@@ -44,12 +44,15 @@ enum Block {
     Sensor {
         #[arg(long, value_enum)]
         edge: EdgeKind,
+        /// ChSL reset of the charge sensor, yes by default
+        #[arg(long, value_enum)]
+        reset: Option<Answer>,
         /// Trip voltage of the sized design, V
         #[arg(long)]
         trip: f64,
-        /// Folder of the sizing files
-        #[arg(long, default_value = "sizing")]
-        sizing: PathBuf,
+        /// Sizing file, sizing/sensor_EDGE.toml by default
+        #[arg(long)]
+        sizing: Option<PathBuf>,
         #[command(flatten)]
         common: Common,
     },
@@ -59,6 +62,14 @@ enum Block {
 enum EdgeKind {
     /// Discharge sensor, sensor_fall
     Falling,
+    /// Charge sensor with its divider, sensor_rise
+    Rising,
+}
+
+#[derive(Clone, Copy, PartialEq, Eq, clap::ValueEnum)]
+enum Answer {
+    Yes,
+    No,
 }
 
 #[derive(clap::Args)]
@@ -177,13 +188,28 @@ enum TieKind {
 
 fn run(arguments: Arguments) -> pitchbank::Result<Vec<PathBuf>> {
     match arguments.command {
-        Command::Block { block: Block::Sensor { edge, trip, sizing, common } } => {
+        Command::Block { block: Block::Sensor { edge, reset, trip, sizing, common } } => {
             let edge = match edge {
                 EdgeKind::Falling => Edge::Falling,
+                EdgeKind::Rising => Edge::Rising,
             };
+            let path = sizing.unwrap_or_else(|| sizing_file(Path::new("sizing"), edge));
             let kit = Kit::open(&common.kit)?;
-            let design = FallingSizing::read(&sizing_file(&sizing, edge), trip)?;
-            let cell = Sensor::new(&kit, design)?.build()?;
+            let cell = match edge {
+                Edge::Falling => {
+                    if reset.is_some() {
+                        return Err(pitchbank::Error::BadValue {
+                            what: "--reset".to_string(),
+                            reason: "the falling sensor has no ChSL reset, so --reset is for --edge rising".to_string(),
+                        });
+                    }
+                    Sensor::new(&kit, FallingSizing::read(&path, trip)?)?.build()?
+                }
+                Edge::Rising => {
+                    let design = RisingSizing::read(&path, trip, reset != Some(Answer::No))?;
+                    ChargeSensor::new(&kit, design)?.build()?
+                }
+            };
             views::write_all(&kit, &cell, &common.out)
         }
         Command::Prim { primitive } => match primitive {

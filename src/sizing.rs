@@ -8,16 +8,17 @@ use crate::cell::MosKind;
 use crate::error::{Error, Result};
 use crate::geom::{Length, Nm};
 
-// Only the falling sensor is drawn so far.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Edge {
     Falling,
+    Rising,
 }
 
 impl Edge {
     pub fn name(&self) -> &'static str {
         match self {
             Edge::Falling => "falling",
+            Edge::Rising => "rising",
         }
     }
 }
@@ -58,6 +59,93 @@ impl FallingSizing {
     // Reads the file and holds it to the trip asked for. A trip that the
     // file was not sized for is refused rather than drawn from other sizes.
     pub fn read(path: &Path, trip_v: f64) -> Result<FallingSizing> {
+        let file = SizingFile::open(path, Edge::Falling, trip_v)?;
+        Ok(FallingSizing {
+            path: path.to_path_buf(),
+            trip_v: file.trip_v,
+            pref: file.mos("core.pref", MosKind::Pmos)?,
+            nref: file.mos("core.nref", MosKind::Nmos)?,
+            n1: file.mos("core.n1", MosKind::Nmos)?,
+            p1: file.mos("core.p1", MosKind::Pmos)?,
+            follower_n: file.mos("followers.n", MosKind::Nmos)?,
+            follower_p: file.mos("followers.p", MosKind::Pmos)?,
+            logic_n: file.mos("logic.n", MosKind::Nmos)?,
+            logic_p: file.mos("logic.p", MosKind::Pmos)?,
+            set: file.mos("control.set", MosKind::Pmos)?,
+            idle: file.mos("control.idle", MosKind::Nmos)?,
+        })
+    }
+}
+
+// The cap_cmim divider of the charge sensor: top units from the tap to
+// ChSL, bottom units from the tap to VSS.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct DividerUnits {
+    pub unit_w: Length,
+    pub unit_l: Length,
+    pub top_units: u32,
+    pub bottom_units: u32,
+}
+
+#[derive(Clone, Debug)]
+pub struct RisingSizing {
+    pub path: PathBuf,
+    pub trip_v: f64,
+    pub pref: Mos,
+    pub nref: Mos,
+    pub n1: Mos,
+    pub p1: Mos,
+    pub follower_n: Mos,
+    pub follower_p: Mos,
+    pub logic_n: Mos,
+    pub logic_p: Mos,
+    pub reset: Mos,
+    pub clamp: Mos,
+    pub divider: DividerUnits,
+}
+
+impl RisingSizing {
+    // As FallingSizing::read. Every rising design of the study resets ChSL,
+    // so one without the reset is refused too.
+    pub fn read(path: &Path, trip_v: f64, reset: bool) -> Result<RisingSizing> {
+        let file = SizingFile::open(path, Edge::Rising, trip_v)?;
+        if !reset {
+            let reason = "holds a sensor with its ChSL reset (control.reset), and no design is sized without one";
+            return Err(file.fault(reason.to_string()));
+        }
+        Ok(RisingSizing {
+            path: path.to_path_buf(),
+            trip_v: file.trip_v,
+            pref: file.mos("core.pref", MosKind::Pmos)?,
+            nref: file.mos("core.nref", MosKind::Nmos)?,
+            n1: file.mos("core.n1", MosKind::Nmos)?,
+            p1: file.mos("core.p1", MosKind::Pmos)?,
+            follower_n: file.mos("followers.n", MosKind::Nmos)?,
+            follower_p: file.mos("followers.p", MosKind::Pmos)?,
+            logic_n: file.mos("logic.n", MosKind::Nmos)?,
+            logic_p: file.mos("logic.p", MosKind::Pmos)?,
+            reset: file.mos("control.reset", MosKind::Nmos)?,
+            clamp: file.mos("control.clamp", MosKind::Nmos)?,
+            divider: DividerUnits {
+                unit_w: file.size("divider", "unit_w_um")?,
+                unit_l: file.size("divider", "unit_l_um")?,
+                top_units: file.count("divider", "top_units", None)?,
+                bottom_units: file.count("divider", "bottom_units", None)?,
+            },
+        })
+    }
+}
+
+// ------------------------------------------------------------------- file --
+// A sizing file read as TOML and held to its edge and trip.
+struct SizingFile {
+    path: PathBuf,
+    table: toml::Table,
+    trip_v: f64,
+}
+
+impl SizingFile {
+    fn open(path: &Path, edge: Edge, trip_v: f64) -> Result<SizingFile> {
         let fault = |reason: String| Error::Sizing { path: path.to_path_buf(), reason };
         if !path.is_file() {
             return Err(fault("is missing".to_string()));
@@ -67,56 +155,62 @@ impl FallingSizing {
             fault(format!("is not TOML: {}", error.message()))
         })?;
 
-        let edge = table.get("edge").and_then(|value| value.as_str()).ok_or_else(|| fault("has no edge".to_string()))?;
-        if edge != Edge::Falling.name() {
-            return Err(fault(format!("is for the {edge} edge, not the falling edge")));
+        let found = table.get("edge").and_then(|value| value.as_str()).ok_or_else(|| fault("has no edge".to_string()))?;
+        if found != edge.name() {
+            return Err(fault(format!("is for the {found} edge, not the {} edge", edge.name())));
         }
         let file_trip = table.get("trip_v").and_then(number).ok_or_else(|| fault("has no trip_v".to_string()))?;
         if (file_trip - trip_v).abs() > 1.0e-9 {
             return Err(fault(format!("is sized for a trip of {file_trip} V, and no design is sized for {trip_v} V")));
         }
+        Ok(SizingFile { path: path.to_path_buf(), table, trip_v: file_trip })
+    }
 
-        let entry = |key: &str, kind: MosKind| -> Result<Mos> {
-            let (group, name) = key.split_once('.').unwrap_or((key, ""));
-            let item = table
-                .get(group)
-                .and_then(|value| value.get(name))
-                .and_then(|value| value.as_table())
-                .ok_or_else(|| fault(format!("has no {key}")))?;
-            let model = item.get("model").and_then(|value| value.as_str()).unwrap_or("");
-            if model != kind.model() {
-                return Err(fault(format!("gives {key} as model '{model}', where {} is drawn", kind.model())));
-            }
-            let size = |field: &str| -> Result<Length> {
-                let value = item.get(field).and_then(number).ok_or_else(|| fault(format!("has no {key}.{field}")))?;
-                micrometres(value).ok_or_else(|| fault(format!("gives {key}.{field} as {value}, not a whole number of nanometres")))
-            };
-            let count = |field: &str, default: Option<i64>| -> Result<u32> {
-                let value = match item.get(field) {
-                    Some(value) => value.as_integer(),
-                    None => default,
-                };
-                value
-                    .and_then(|value| u32::try_from(value).ok())
-                    .filter(|value| *value > 0)
-                    .ok_or_else(|| fault(format!("has no whole positive {key}.{field}")))
-            };
-            Ok(Mos { kind, w: size("w_um")?, l: size("l_um")?, fingers: count("fingers", None)?, series: count("series", Some(1))? })
+    fn fault(&self, reason: String) -> Error {
+        Error::Sizing { path: self.path.clone(), reason }
+    }
+
+    fn item(&self, key: &str) -> Result<&toml::Table> {
+        let (group, name) = key.split_once('.').unwrap_or((key, ""));
+        let group = self.table.get(group).and_then(|value| value.as_table());
+        let item = match name {
+            "" => group,
+            _ => group.and_then(|group| group.get(name)).and_then(|value| value.as_table()),
         };
+        item.ok_or_else(|| self.fault(format!("has no {key}")))
+    }
 
-        Ok(FallingSizing {
-            path: path.to_path_buf(),
-            trip_v: file_trip,
-            pref: entry("core.pref", MosKind::Pmos)?,
-            nref: entry("core.nref", MosKind::Nmos)?,
-            n1: entry("core.n1", MosKind::Nmos)?,
-            p1: entry("core.p1", MosKind::Pmos)?,
-            follower_n: entry("followers.n", MosKind::Nmos)?,
-            follower_p: entry("followers.p", MosKind::Pmos)?,
-            logic_n: entry("logic.n", MosKind::Nmos)?,
-            logic_p: entry("logic.p", MosKind::Pmos)?,
-            set: entry("control.set", MosKind::Pmos)?,
-            idle: entry("control.idle", MosKind::Nmos)?,
+    fn size(&self, key: &str, field: &str) -> Result<Length> {
+        let item = self.item(key)?;
+        let value = item.get(field).and_then(number).ok_or_else(|| self.fault(format!("has no {key}.{field}")))?;
+        micrometres(value)
+            .ok_or_else(|| self.fault(format!("gives {key}.{field} as {value}, not a whole number of nanometres")))
+    }
+
+    fn count(&self, key: &str, field: &str, default: Option<i64>) -> Result<u32> {
+        let item = self.item(key)?;
+        let value = match item.get(field) {
+            Some(value) => value.as_integer(),
+            None => default,
+        };
+        value
+            .and_then(|value| u32::try_from(value).ok())
+            .filter(|value| *value > 0)
+            .ok_or_else(|| self.fault(format!("has no whole positive {key}.{field}")))
+    }
+
+    fn mos(&self, key: &str, kind: MosKind) -> Result<Mos> {
+        let item = self.item(key)?;
+        let model = item.get("model").and_then(|value| value.as_str()).unwrap_or("");
+        if model != kind.model() {
+            return Err(self.fault(format!("gives {key} as model '{model}', where {} is drawn", kind.model())));
+        }
+        Ok(Mos {
+            kind,
+            w: self.size(key, "w_um")?,
+            l: self.size(key, "l_um")?,
+            fingers: self.count(key, "fingers", None)?,
+            series: self.count(key, "series", Some(1))?,
         })
     }
 }

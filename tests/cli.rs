@@ -145,15 +145,15 @@ fn sensor(arguments: &[&str], sizing: &Path, out: &Path) -> Output {
     Command::new(env!("CARGO_BIN_EXE_pitchbank")).args(all).arg("--sizing").arg(sizing).arg("--out").arg(out).output().unwrap()
 }
 
-fn sizing_folder() -> std::path::PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("sizing")
+fn sizing_file() -> std::path::PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("sizing/sensor_falling.toml")
 }
 
 #[test]
 fn sensor_writes_three_views() {
     let folder = tempfile::tempdir().unwrap();
     let out = folder.path().join("prim");
-    let output = sensor(&["--trip", "0.4"], &sizing_folder(), &out);
+    let output = sensor(&["--trip", "0.4"], &sizing_file(), &out);
     assert!(output.status.success(), "{}", stderr(&output));
     for extension in ["spice", "gds", "lef"] {
         assert!(out.join(format!("sensor_fall.{extension}")).is_file(), "{extension}");
@@ -164,7 +164,7 @@ fn sensor_writes_three_views() {
 fn sensor_without_its_sizing_file_names_make_sizing_and_writes_nothing() {
     let folder = tempfile::tempdir().unwrap();
     let out = folder.path().join("prim");
-    let output = sensor(&["--trip", "0.4"], folder.path(), &out);
+    let output = sensor(&["--trip", "0.4"], &folder.path().join("sensor_falling.toml"), &out);
     assert!(!output.status.success());
     assert!(stderr(&output).contains("make sizing"), "{}", stderr(&output));
     assert!(!out.exists());
@@ -174,7 +174,7 @@ fn sensor_without_its_sizing_file_names_make_sizing_and_writes_nothing() {
 fn sensor_at_a_trip_with_no_sized_design_writes_nothing() {
     let folder = tempfile::tempdir().unwrap();
     let out = folder.path().join("prim");
-    let output = sensor(&["--trip", "0.45"], &sizing_folder(), &out);
+    let output = sensor(&["--trip", "0.45"], &sizing_file(), &out);
     assert!(!output.status.success());
     assert!(stderr(&output).contains("no design is sized for 0.45 V"), "{}", stderr(&output));
     assert!(!out.exists());
@@ -189,7 +189,7 @@ fn nokit_writes_nothing_for_the_new_cells() {
         assert!(!output.status.success());
         assert!(stderr(&output).contains("nokit"), "{}", stderr(&output));
     }
-    let output = sensor(&["--trip", "0.4", "--kit", "nokit"], &sizing_folder(), &out);
+    let output = sensor(&["--trip", "0.4", "--kit", "nokit"], &sizing_file(), &out);
     assert!(!output.status.success());
     assert!(stderr(&output).contains("nokit"), "{}", stderr(&output));
     assert!(!out.exists());

@@ -7,7 +7,7 @@ import math
 import numpy
 import pytest
 
-from sizing import confirm, limits, spice, toml
+from sizing import confirm, limits, netlist, spice, toml
 
 
 def charge_waves(fin):
@@ -182,3 +182,25 @@ def test_charge_event_trips_in_window_and_closes_after_5_ns(rising, tmp_path):
     assert confirm.window_margin("rising", [row]) >= 0
     assert row["hold_ns"] == pytest.approx(confirm.HOLD_NS, abs=0.05)
     assert 0 < row["sensor_pct"] <= limits.ENERGY_PCT["rising"]
+
+
+# ------------------------------------------------------------ one netlist --
+def devices(text):
+    """(model, w, l, ng) of every MOS and cap_cmim line, as a sorted list."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        models = [word for word in words if word.startswith(("sg13_lv_", "cap_cmim"))]
+        if not words or not words[0].upper().startswith("X") or not models:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        size = lambda key: round(float(values[key].rstrip("u")), 4)
+        found.append((models[0], size("w"), size("l"), int(values.get("ng", "1"))))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("edge", ["falling", "rising"])
+def test_the_drawn_view_holds_the_sized_devices(edge):
+    document = netlist.read_design(spice.ROOT / "sizing" / f"sensor_{edge}.toml")
+    drawn = devices(netlist.drawn(document))
+    assert drawn and drawn == devices(netlist.sensor(document))

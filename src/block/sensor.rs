@@ -20,6 +20,28 @@ pub const PORTS: [(&str, Direction); 6] = [
     ("VSS", Direction::Ground),
 ];
 
+// Every entry of a sensor's sizing file against the generator's ranges.
+// nRef keeps its own length range.
+pub(crate) fn check_entries(rules: &Rules, entries: &[(&str, &Mos)]) -> Result<()> {
+    for (key, mos) in entries {
+        let what = format!("sensor {key}");
+        check_fingers(&format!("{what} fingers"), mos.fingers)?;
+        check_width(rules, &format!("{what} w"), mos.w, mos.fingers)?;
+        if *key == "core.nref" {
+            check_nref_length(rules, &format!("{what} l"), mos.l)?;
+        } else {
+            check_length(rules, &format!("{what} l"), mos.l)?;
+        }
+        check_series(&format!("{what} series"), mos.series)?;
+    }
+    Ok(())
+}
+
+// The devices of one entry, a stack where it has a series count.
+pub(crate) fn stack(name: &str, mos: &Mos, terminals: [&str; 4]) -> Vec<Device> {
+    Device::stack(name, mos.kind, terminals, mos.w.0, mos.l.0, mos.fingers, mos.series).0
+}
+
 // The falling-edge sensor of the sizing study: the core divider on DsChSL
 // with its first inverter, a follower onto DsChFin, and the control gates
 // of the set PMOS and of the idle pull-down of DsChSL.
@@ -44,17 +66,7 @@ impl Sensor {
             ("control.set", &sizing.set),
             ("control.idle", &sizing.idle),
         ];
-        for (key, mos) in entries {
-            let what = format!("sensor {key}");
-            check_fingers(&format!("{what} fingers"), mos.fingers)?;
-            check_width(&rules, &format!("{what} w"), mos.w, mos.fingers)?;
-            if key == "core.nref" {
-                check_nref_length(&rules, &format!("{what} l"), mos.l)?;
-            } else {
-                check_length(&rules, &format!("{what} l"), mos.l)?;
-            }
-            check_series(&format!("{what} series"), mos.series)?;
-        }
+        check_entries(&rules, &entries)?;
         Ok(Sensor { rules, sizing })
     }
 
@@ -65,9 +77,6 @@ impl Sensor {
     // ---------------------------------------------------------- devices --
     fn groups(&self) -> Vec<(&'static str, Vec<Device>, Vec<Device>)> {
         let s = &self.sizing;
-        let stack = |name: &str, mos: &Mos, terminals: [&str; 4]| -> Vec<Device> {
-            Device::stack(name, mos.kind, terminals, mos.w.0, mos.l.0, mos.fingers, mos.series).0
-        };
         let inverter = |name: &str, output: &str, input: &str, n: &Mos, p: &Mos| {
             (stack(&format!("M{name}N"), n, [output, input, "VSS", "VSS"]), stack(&format!("M{name}P"), p, [output, input, "VDD", "VDD"]))
         };

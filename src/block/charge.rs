@@ -1,0 +1,292 @@
+// ============================================================================
+// block/charge.rs          charge sensor and its divider in a guard ring
+// ============================================================================
+
+use crate::cell::{Capacitor, Cell, Device, Direction, Shape};
+use crate::draw::{stack_level, via_stack, Rules};
+use crate::error::{Error, Result};
+use crate::geom::{snap_down, Nm, Rect};
+use crate::kit::Kit;
+use crate::prim::capgrid::{common_centroid, CapGrid, GridCap, GRID_SIDE_MAX};
+use crate::prim::guardring::wrap;
+use crate::row::{self, Part, Row};
+use crate::sizing::{Mos, RisingSizing};
+
+use super::sensor::{check_entries, stack};
+
+pub const PORTS: [(&str, Direction); 7] = [
+    ("ChSL", Direction::InOut),
+    ("ChSLRes", Direction::Input),
+    ("ChSen", Direction::Input),
+    ("ChFin", Direction::Output),
+    ("ChSenEn", Direction::Output),
+    ("VDD", Direction::Power),
+    ("VSS", Direction::Ground),
+];
+
+// Inner node of the divider, where the core reads the line
+pub const TAP: &str = "tap";
+
+// One dummy ring around the divider units
+pub const DIVIDER_DUMMIES: u32 = 1;
+
+// The rising-edge sensor of the sizing study: the divider from ChSL to the
+// tap, the core on the tap with three inverters onto ChFin, the enable of
+// the tile's ChSen gate, and the reset of ChSL and the clamp of the tap.
+#[derive(Clone, Debug)]
+pub struct ChargeSensor {
+    rules: Rules,
+    pub sizing: RisingSizing,
+    pub grid: CapGrid,
+}
+
+impl ChargeSensor {
+    pub fn new(kit: &Kit, sizing: RisingSizing) -> Result<ChargeSensor> {
+        let rules = Rules::from_kit(kit)?;
+        let entries = [
+            ("core.pref", &sizing.pref),
+            ("core.nref", &sizing.nref),
+            ("core.n1", &sizing.n1),
+            ("core.p1", &sizing.p1),
+            ("followers.n", &sizing.follower_n),
+            ("followers.p", &sizing.follower_p),
+            ("logic.n", &sizing.logic_n),
+            ("logic.p", &sizing.logic_p),
+            ("control.reset", &sizing.reset),
+            ("control.clamp", &sizing.clamp),
+        ];
+        check_entries(&rules, &entries)?;
+
+        let divider = sizing.divider;
+        if divider.unit_w != divider.unit_l {
+            return Err(Error::BadValue {
+                what: "sensor divider unit".to_string(),
+                reason: format!("{} by {} um is not square, as the grid's units are", divider.unit_w, divider.unit_l),
+            });
+        }
+        let most = GRID_SIDE_MAX - 2 * DIVIDER_DUMMIES;
+        let active = common_centroid(divider.top_units, divider.bottom_units, most)?;
+        let caps = vec![GridCap::new("CTOP", TAP, "ChSL"), GridCap::new("CBOT", TAP, "VSS")];
+        let grid = CapGrid::assigned(kit, divider.unit_w, DIVIDER_DUMMIES, caps, &active)?;
+        Ok(ChargeSensor { rules, sizing, grid })
+    }
+
+    pub fn name(&self) -> String {
+        "sensor_rise".to_string()
+    }
+
+    // ---------------------------------------------------------- devices --
+    fn groups(&self) -> Vec<(&'static str, Vec<Device>, Vec<Device>)> {
+        let s = &self.sizing;
+        let inverter = |name: &str, output: &str, input: &str, n: &Mos, p: &Mos| {
+            (stack(&format!("M{name}N"), n, [output, input, "VSS", "VSS"]), stack(&format!("M{name}P"), p, [output, input, "VDD", "VDD"]))
+        };
+
+        // ChSenEn = NOR2(senb, ChSLRes) and its complement enb
+        let sense = inverter("LSEN", "senb", "ChSen", &s.logic_n, &s.logic_p);
+        let mut nor_n = stack("MLENNA", &s.logic_n, ["ChSenEn", "senb", "VSS", "VSS"]);
+        nor_n.extend(stack("MLENNB", &s.logic_n, ["ChSenEn", "ChSLRes", "VSS", "VSS"]));
+        let mut nor_p = stack("MLENPA", &s.logic_p, ["len_mid", "senb", "VDD", "VDD"]);
+        nor_p.extend(stack("MLENPB", &s.logic_p, ["ChSenEn", "ChSLRes", "len_mid", "VDD"]));
+        let enable = inverter("LENB", "enb", "ChSenEn", &s.logic_n, &s.logic_p);
+
+        // reset of ChSL and clamp of the tap, both on enb
+        let reset = stack("MRES", &s.reset, ["ChSL", "enb", "VSS", "VSS"]);
+        let clamp = stack("MCLAMP", &s.clamp, [TAP, "enb", "VSS", "VSS"]);
+
+        // core on the tap and three inverters onto ChFin
+        let core = (stack("MNREF", &s.nref, ["x", TAP, "VSS", "VSS"]), stack("MPREF", &s.pref, ["x", TAP, "VDD", "VDD"]));
+        let first = inverter("I1", "y1", "x", &s.n1, &s.p1);
+        let second = inverter("I2", "y2", "y1", &s.follower_n, &s.follower_p);
+        let third = inverter("I3", "ChFin", "y2", &s.follower_n, &s.follower_p);
+
+        // Parts from left to right. The reset stands at the far end from
+        // the core, so ChSL and the tap meet no long parallel run.
+        vec![
+            ("reset", reset, Vec::new()),
+            ("enable", enable.0, enable.1),
+            ("nor", nor_n, nor_p),
+            ("sense", sense.0, sense.1),
+            ("clamp", clamp, Vec::new()),
+            ("core", core.0, core.1),
+            ("first", first.0, first.1),
+            ("second", second.0, second.1),
+            ("third", third.0, third.1),
+        ]
+    }
+
+    // Every transistor in the order of the study's netlist.
+    pub fn devices(&self) -> Vec<Device> {
+        let groups = self.groups();
+        let find = |name: &str| -> Vec<Device> {
+            let mut found: Vec<Device> = groups
+                .iter()
+                .flat_map(|(_, nmos, pmos)| nmos.iter().chain(pmos))
+                .filter(|device| device.name == name || device.name.starts_with(&format!("{name}_")))
+                .cloned()
+                .collect();
+            found.sort_by(|a, b| a.name.cmp(&b.name));
+            found
+        };
+        let order = [
+            "MLSENN", "MLSENP", "MLENNA", "MLENNB", "MLENPA", "MLENPB", "MLENBN", "MLENBP", "MRES", "MCLAMP", "MPREF",
+            "MNREF", "MI1N", "MI1P", "MI2N", "MI2P", "MI3N", "MI3P",
+        ];
+        order.iter().flat_map(|name| find(name)).collect()
+    }
+
+    // The active units of the built divider, ChSL units first. The dummies
+    // are drawn but not declared, so the SPICE view holds exactly the
+    // study's devices, and LVS drops the drawn ones as shorted devices.
+    fn units(grid: &Cell) -> Vec<Capacitor> {
+        let mut units: Vec<Capacitor> =
+            grid.capacitors.iter().filter(|unit| unit.plus != "VSS" || unit.minus != "VSS").cloned().collect();
+        units.sort_by_key(|unit| unit.minus == "VSS");
+        units
+    }
+
+    // ------------------------------------------------------------ build --
+    pub fn build(&self) -> Result<Cell> {
+        let r = &self.rules;
+        let mut cell = Cell::new(&self.name());
+        for (port, direction) in PORTS {
+            cell.port(port, direction);
+        }
+        let devices = self.devices();
+        let grid = self.grid.build()?;
+        for device in &devices {
+            for net in [&device.drain, &device.gate, &device.source, &device.bulk] {
+                cell.net(net);
+            }
+        }
+        for device in devices {
+            cell.device(device);
+        }
+        for unit in Self::units(&grid) {
+            cell.capacitor(unit);
+        }
+
+        // gate row
+        let parts = self
+            .groups()
+            .into_iter()
+            .map(|(name, nmos, pmos)| Part::new(name, nmos, pmos))
+            .collect::<Result<Vec<Part>>>()?;
+        let signals: Vec<&str> = PORTS.iter().map(|(port, _)| *port).filter(|port| !["VDD", "VSS"].contains(port)).collect();
+        let drawn = row::draw(r, &mut cell, &parts, &signals)?;
+        let row_box = cell.bbox().ok_or_else(|| self.fault("the row is empty"))?;
+        let track = |net: &str| drawn.tracks.get(net).copied().ok_or_else(|| self.fault(&format!("net {net} has no track")));
+        let (tap_track, line_track) = (track(TAP)?, track("ChSL")?);
+
+        // divider below the row, left edges aligned
+        let outline = grid.boundary.ok_or_else(|| self.fault("the divider has no outline"))?;
+        let vss = self.vss_stack(&drawn);
+        let tap = Self::landing(r, &tap_track);
+        let pad = |metal: &str| stack_level(metal).map(|level| r.stack_pad(level));
+        let below_tap = tap.1 - pad("TopMetal1")? / 2 - r.tm1_b;
+        let below_stack = vss.1 - pad("Metal5")? / 2 + (self.grid.frame() - self.grid.sheet_margin());
+        let top = snap_down(below_tap.min(below_stack), r.grid);
+        let (dx, dy) = (row_box.x0 - outline.x0, top - outline.y1);
+        for shape in &grid.shapes {
+            cell.draw(shape.layer, shape.rect.shift(dx, dy), shape.net.as_deref());
+        }
+        let wiring = cell.shapes.len();
+        let pin = |net: &str| {
+            let found = grid.pins.iter().find(|pin| pin.port == net);
+            found.map(|pin| pin.rect.shift(dx, dy)).ok_or_else(|| self.fault(&format!("the divider has no pin {net}")))
+        };
+
+        // tap: TopMetal2 from the outlet to a stack down onto its track
+        let outlet = pin(TAP)?;
+        let half = pad("TopMetal2")? / 2;
+        let (x, y) = (Self::nearest(r, &tap_track, (outlet.x0 + outlet.x1) / 2), tap.1);
+        cell.draw("TopMetal2", Rect::new(outlet.x0, outlet.y0, outlet.x1, y + half), Some(TAP));
+        cell.draw("TopMetal2", Rect::new(outlet.x0.min(x - half), y - half, outlet.x1.max(x + half), y + half), Some(TAP));
+        via_stack(r, &mut cell, x, y, "Metal3", "TopMetal2", TAP)?;
+
+        // ChSL: Metal4 from the riser to a Via3 on its track
+        let riser = pin("ChSL")?;
+        let (x, y) = (Self::nearest(r, &line_track, (riser.x0 + riser.x1) / 2), Self::landing(r, &line_track).1);
+        let landing = via_stack(r, &mut cell, x, y, "Metal3", "Metal4", "ChSL")?;
+        cell.draw("Metal4", Rect::new(riser.x0, riser.y0, riser.x1, landing.y1), Some("ChSL"));
+        let across = Rect::new(riser.x0.min(landing.x0), landing.y0, riser.x1.max(landing.x1), landing.y1);
+        cell.draw("Metal4", across, Some("ChSL"));
+
+        // VSS: the rail down to the sheet of the dummy ring
+        let rail = drawn.vss;
+        let (x, y) = vss;
+        let foot = via_stack(r, &mut cell, x, y, "Metal1", "Metal5", "VSS")?;
+        let tab = r.stack_pad(0);
+        cell.draw("Metal1", Rect::new(x - tab / 2, y - tab / 2, x + tab / 2, rail.y1), Some("VSS"));
+        let sheet = outline.shift(dx, dy).y1 - (self.grid.frame() - self.grid.sheet_margin());
+        cell.draw("Metal5", Rect::new(foot.x0, sheet.min(foot.y0), foot.x1, foot.y1), Some("VSS"));
+        self.check_spacing(&cell, wiring)?;
+
+        for port in signals {
+            cell.pin(port, "Metal3", track(port)?);
+        }
+        cell.pin("VDD", "Metal1", drawn.vdd);
+        cell.pin("VSS", "Metal1", drawn.vss);
+        wrap(r, &cell.finish()?)
+    }
+
+    // Centre of a stack that lands on a Metal3 track.
+    fn landing(r: &Rules, track: &Rect) -> (Nm, Nm) {
+        let y = track.y0 + snap_down(track.height() / 2, r.grid);
+        (track.x0 + snap_down(track.width() / 2, r.grid), y)
+    }
+
+    // The point of a track nearest to x at which a Via3 keeps its endcap.
+    fn nearest(r: &Rules, track: &Rect, x: Nm) -> Nm {
+        let reach = r.v2_a / 2 + r.v2_c1;
+        snap_down(x.clamp(track.x0 + reach, track.x1 - reach), r.grid)
+    }
+
+    // The stack from the VSS rail to the dummy ring's sheet stands under
+    // the rail, a Metal2 space below it, near the right end of the row and
+    // of the divider.
+    fn vss_stack(&self, drawn: &Row) -> (Nm, Nm) {
+        let r = &self.rules;
+        let rail = drawn.vss;
+        let half = r.stack_pad(4) / 2;
+        let right = rail.x1.min(rail.x0 + self.grid.mim_outline().width());
+        let x = snap_down(right - half - r.m2_b, r.grid);
+        let y = snap_down(rail.y0 - r.stack_pad(3) / 2 - r.m2_b, r.grid);
+        (x, y)
+    }
+
+    // The wiring from shape `wiring` on, added between the row and the
+    // divider, keeps every metal's space to other nets. The row and the
+    // divider are left to DRC, where the faults of the cap grid are caught.
+    fn check_spacing(&self, cell: &Cell, wiring: usize) -> Result<()> {
+        let r = &self.rules;
+        let spaces = [
+            ("Metal1", "M1.b", r.m1_b),
+            ("Metal2", "M2.b", r.m2_b),
+            ("Metal3", "M3.b", r.m3_b),
+            ("Metal4", "M4.b", r.m2_b),
+            ("Metal5", "M5.e", r.m5_e),
+            ("TopMetal1", "TM1.b", r.tm1_b),
+            ("TopMetal2", "TM2.b", r.tm2_b),
+        ];
+        for (layer, rule, space) in spaces {
+            let on_layer = |shape: &&Shape| shape.layer == layer && shape.net.is_some();
+            let shapes: Vec<&Shape> = cell.shapes.iter().filter(on_layer).collect();
+            for one in cell.shapes[wiring..].iter().filter(on_layer) {
+                let near = |other: &&&Shape| other.net != one.net && !one.rect.clear_of(&other.rect, space);
+                if let Some(other) = shapes.iter().find(near) {
+                    return Err(self.fault(&format!(
+                        "{layer} of {} and {} closer than {rule}",
+                        one.net.as_deref().unwrap_or(""),
+                        other.net.as_deref().unwrap_or("")
+                    )));
+                }
+            }
+        }
+        Ok(())
+    }
+
+    fn fault(&self, reason: &str) -> Error {
+        Error::BadValue { what: format!("cell {}", self.name()), reason: reason.to_string() }
+    }
+}

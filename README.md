@@ -19,16 +19,24 @@ whole sign-off.
 `make` writes the SPICE, GDS and LEF views of the signed-off cells into
 build/prim. `make test` runs `cargo test`, the pytest suites of the sizing
 (sizing/tests) and of the own checks (checks/tests), the structure and
-capacitance checks below, and then `signoff run signoff/pitchbank.toml`. `make signoff` runs the sign-off alone,
-`make lef` renews the committed LEF views in lef/ after a drawing change,
-`make check-structure` looks for the guard ring around every MOS of
-sensor_fall and for the full dummy ring of the bank's cap grid,
-`make check-capacitance` holds the grid's extracted capacitors to their
-hand value within 2 %, `make sizing` reruns the sizing study (about 10 minutes), and
-`make probes` reruns the device probes quoted in the design review
-findings, section 4. The Python of the sizing and the checks runs in
-build/venv, which `make test` makes from sizing/requirements.txt (numpy,
-pytest and the klayout module).
+capacitance checks below, and then `signoff run signoff/pitchbank.toml`.
+
+The other targets are listed below.
+
+| Target | Does |
+|---|---|
+| `make signoff` | the sign-off alone |
+| `make lef` | renews the committed LEF views in lef/ after a drawing change |
+| `make check-structure` | looks for the guard ring around every MOS of both sensors and for the full dummy rings of the charge divider and of the bank's cap grid |
+| `make check-capacitance` | holds the bank grid's extracted capacitors to their hand value within 2 % |
+| `make sizing` | reruns the sizing study, about 10 minutes on 6 workers |
+| `make trip-sweep` | slow-ramp trip of both extracted sensors against their bench trips, a study outside CI |
+| `make fault-nref-long` | the nref_long fault, which is out of reach of its row, run outside CI |
+| `make probes` | the device probes quoted in the design review findings, section 4 |
+
+The Python of the sizing and the checks runs in build/venv, which
+`make test` makes from sizing/requirements.txt (numpy, pytest and the
+klayout module).
 
 ## 2 Tools
 
@@ -62,12 +70,13 @@ them, and every size is in micrometres on the kit's 5 nm grid.
 | `pitchbank prim tgate --w W --l L --fingers N` | A B EN ENB VDD VSS | 2.0, 0.13, 4 |
 | `pitchbank prim divider --wp W --lp L --series N --wn W --ln L --fingers N` | IN X VDD VSS | 0.3, 0.4, 2, 1.0, 4.0, 1 |
 | `pitchbank prim guardring --width W --height H --tie substrate\|well` | VSS, or VDD for a well ring | 10, 10, substrate |
-| `pitchbank block sensor --edge falling --trip V` | DsChSL DsChSLSet DsChSen DsChFin VDD VSS | sizes from sizing/sensor_falling.toml |
+| `pitchbank block sensor --edge falling --trip V --sizing PATH` | DsChSL DsChSLSet DsChSen DsChFin VDD VSS | sizing/sensor_falling.toml for --sizing |
+| `pitchbank block sensor --edge rising --reset yes --trip V --sizing PATH` | ChSL ChSLRes ChSen ChFin ChSenEn VDD VSS | yes for --reset, sizing/sensor_rising.toml for --sizing |
 | `pitchbank prim capgrid --unit cap_cmim --rows R --cols C --dummies D --unit-um S --caps NAMES` | the capacitors of --caps, then VSS | CapA,CapB1,CapB2 for --caps, none for the others |
 
 Each command writes NAME.spice, NAME.gds and NAME.lef into build/prim (or
 `--out DIR`), where NAME encodes the sizes, for example
-tgate_w2p0_l0p13_f4. The sensor is named sensor_fall. A cap grid is named
+tgate_w2p0_l0p13_f4. The sensors are named sensor_fall and sensor_rise. A cap grid is named
 capgrid_rR_cC_dD_sS, followed by its capacitor names when they are not the
 default ones, for example capgrid_r3_c3_d1_s1p145_Cap. A size that breaks a
 rule is refused with the rule's name and nothing is written:
@@ -99,17 +108,23 @@ unit in the smallest grid that holds an active unit, and as the bank's grid.
 | Rows or columns of a cap grid | 2 D + 1, which holds D dummy rings on each side and one active unit | 32 |
 | Dummy rings of a cap grid | 0 | 4 |
 | Capacitors of a cap grid | 1 | 8 |
+| Units of the charge sensor's divider | 1 for each capacitor | 900, in a rectangle of at most 30 rows and 30 columns |
 
 nRef has its own range because the nref_long fault lengthens it past
-10 um, and that cell must still be drawn.
+10 um, and that cell must still be drawn. A divider whose units fill no
+rectangle of at most 30 columns, such as a prime count above 30, is
+refused.
 
-The sensor is drawn from sizing/sensor_falling.toml, which `make sizing`
-writes. A trip other than the file's trip_v is refused, as is a file that is
-missing, garbled or written for the other edge. Its devices are exactly
-those of the sizing study's netlist, and a `series` entry becomes that many
-devices in series. The gates stand side by side on one row between shared
-tie rails, their inner nets run on Metal2 and Metal3, and the row is placed
-inside a substrate guard ring on VSS.
+Each sensor is drawn from the sizing file of its edge, which `make sizing`
+writes, or from the file given by --sizing, so that the sizing study can
+draw a candidate from a file of its own. A trip other than the file's
+trip_v is refused, as is a file that is missing, garbled or written for the
+other edge, and so is `--reset no`, because every rising design of the study
+resets ChSL. Each of these errors names `make sizing`. The devices are
+exactly those of the sizing study's netlist, and a `series` entry becomes
+that many devices in series. The gates stand side by side on one row between
+shared tie rails, their inner nets run on Metal2 and Metal3, and the row is
+placed inside a substrate guard ring on VSS.
 
 A cap grid is R rows by C columns of square cap_cmim units of side S. Each
 unit is a MIM square on one Metal5 sheet on VSS, which is the bottom plate
@@ -153,6 +168,61 @@ models).
 
 The bank's grid has 16 by 12 active units of 14.38 um, the side on the grid
 that brings each capacitor closest to 20 pF, and 39,703 um2 of active MIM.
+
+The charge sensor sensor_rise divides ChSL onto its inner node, the tap,
+with the cap_cmim units of sizing/sensor_rising.toml, 24 units from the
+tap to ChSL and 25 from the tap to VSS, all 5 by 5 um and with every top
+plate on the tap. Its core reads the tap and drives ChFin through three inverters.
+ChSenEn, the enable of the tile's ChSen gate, is NOR(NOT ChSen, ChSLRes),
+and its complement resets ChSL and clamps the tap through two NMOS in
+series. The units are one grid, drawn by the cap grid's code inside one
+ring of dummy units, and the gate row stands above it with its left edge on
+the grid's left edge. Both lie inside one substrate guard ring on VSS, in an
+outline of 61.16 by 66.535 um (4,069 um2).
+
+The units are placed in common centroid. They fill R rows by C columns, R
+being the largest divisor of the unit count that is not above its square
+root. Whole columns go to one capacitor or the other, and the one column
+that must hold both stands in the middle, with its ChSL units in the middle
+of it and its VSS units at both ends. Of the whole columns, those are taken
+that bring the centroids closest to the grid centre, and of these the ones
+that alternate most often. The committed file gives the 7 by 7 arrangement
+below, with columns counted from the left and rows from the bottom, in
+which both centroids fall on the grid centre.
+
+| Column | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| Bottom plates | ChSL | VSS | VSS | VSS in rows 1, 2, 6 and 7, ChSL in rows 3 to 5 | ChSL | ChSL | VSS |
+
+The bottom plates are split on Metal5. Each active unit has a pad of Mim.c
+around its MIM, joined to the pad above where both are on one net, and the
+VSS pads of the outer active rows are joined to the sheet of the dummy
+ring. Pads of different nets stand Mn.e (0.24 um) apart, which sets the
+pitch at 6.44 um, and pads of neighbouring columns are never joined, so no
+Metal5 is wide enough for Mn.f. The ChSL pads reach a Metal4 bus through
+Via4 cuts in the lower margin of their units in row 3, and the bus rises
+under the dummy column on the left to the ChSL track of the row. The dummies are
+drawn as in the cap grid but are left out of the SPICE view, so that it
+holds exactly the devices of the sizing study's netlist, and LVS drops the
+drawn ones as shorted dummies.
+
+The trip moves with every femtofarad on the tap, so its wiring is kept
+small. The plates are 1.9 um squares, the least that lands a TopVia2,
+because extraction puts the fringe of a plate edge over the Mim.c margin on
+the tap. They are joined by TopMetal1 strips of TM1.a up each column and along
+the middle row, and the tap leaves the grid on one TopMetal2 strip to a via
+stack on its Metal3 track. The reset of ChSL stands at the far end of the
+row from the core, so ChSL and the tap share no long parallel run. A VSS
+stack joins the row's tie rail to the dummy ring's sheet. The figures below
+are from `signoff run signoff/pitchbank.toml --only drc,lvs,lef,pex`, with
+each unit at cap_typ (38.3 fF).
+
+| Figure | Value |
+|---|---|
+| Divider at cap_typ | 0.919 pF from the tap to ChSL, 0.958 pF from the tap to VSS |
+| Active MIM | 1,225 um2, 2,025 um2 with the dummy ring |
+| Extracted wiring on the tap | 32.0 fF, 8.7 fF of it to ChSL and 21.4 fF to VSS |
+| Extracted wiring of the cell | 109.4 fF |
 
 Every cell with transistors ties its own substrate (a pSD tap row under the
 NMOS row, on VSS) and its own well (an N+ tap row over the PMOS row, on
