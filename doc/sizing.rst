@@ -159,7 +159,10 @@ counts inflow and outflow alike, with the far side of every gate at 0 V.
 
 The figures below come from ``make sizing`` of 2026-12-22, which ran the
 search, the switch sizing and 248 ngspice runs of the confirmation with no
-miss and no failed run. The search kept 120 of 11,411 cores that cross
+miss and no failed run, and from a second run of the confirmation on the
+SPICE views that pitchbank writes. That second run changed only the
+mismatch samples, because the fixed seeds fall on the devices in another
+order: the charge sigma went from 5.5 mV to 4.4 mV. The search kept 120 of 11,411 cores that cross
 once at every point, and the one it wrote had the largest ngspice margin
 of its shortlist (54.0 mV, against 51.2 to 53.4 mV for the other five).
 
@@ -179,8 +182,8 @@ worst margin of 35.8 mV on the static trip at ss -40 C. A stale bank at
 0.35 V answers at 0.333 V to 0.353 V. In the sense of the old 30 mV
 allowance the delay shifts are 37 to 81 mV (charge) and 14 to 43 mV
 (discharge), larger at 20 pF, so the half window of finding R20 is what
-the search holds: its largest sum is 69 mV (charge, low side) in ngspice.
-The trip sigma over 40 seeds at tt 27 C is 5.5 mV (charge) and 2.5 mV
+the search holds: its largest sum is 66 mV (charge, low side) in ngspice.
+The trip sigma over 40 seeds at tt 27 C is 4.4 mV (charge) and 2.5 mV
 (discharge), against 4.8 mV and 2.3 mV in the hand model. The largest
 energy of any event is 2.31 % (charge, limit 3 %) and 1.01 % (discharge,
 limit 5 %).
