@@ -12,7 +12,7 @@ PRIM      := build/prim
 BANK_GRID := capgrid_r18_c14_d1_s14p38
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views lef test signoff check-structure check-capacitance fault-nref-long trip-sweep probes sizing venv clean
+.PHONY: all views lef test signoff check-structure check-capacitance trip-sweep probes sizing venv clean
 
 all: views
 
@@ -68,19 +68,6 @@ check-capacitance: venv
 	$(SIGNOFF) extract signoff/pitchbank.toml $(BANK_GRID)
 	$(PYTHON) checks/capacitance.py --netlist build/extracted/$(BANK_GRID).spice --cell $(BANK_GRID) \
 	    --unit-um 14.38 --caps CapA:64,CapB1:64,CapB2:64
-
-# ----------------------------------------------------------------- faults --
-# nref_long is out of reach of spec:discharge_trip (signoff/pending), so it
-# runs here, outside CI: the patched sensor in a copy of the tree, through
-# the discharge bench at ff, where its trip comes closest to 0.50 V.
-FAULT_COPY := build/fault_nref_long
-
-fault-nref-long: venv
-	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
-	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
-	cd $(FAULT_COPY) && patch -p1 < tests/faults/nref_long.patch
-	cd $(FAULT_COPY) && $(MAKE) views
-	cd $(FAULT_COPY) && $(SIGNOFF) sim signoff/pitchbank.toml discharge --corner ff | grep '^row discharge_trip'
 
 # ------------------------------------------------------------- trip sweep --
 # Slow-ramp trip of each extracted sensor against its bench trip, a study

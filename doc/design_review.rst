@@ -130,14 +130,12 @@ limit of the specification was eased for any of them.
      - Step-2 benches drive the sensor from a bench bank
      - The step-2 bench drives sensor_fall from a bench bank, and the
        discharge rows pass on it, so a fault has a passing item to break.
-       The fault itself is out of reach with the threshold core: a longer
-       nRef raises the static trip (0.582 V at 24 um) but the bench trip of
-       the extracted sensor peaks at 0.495 to 0.497 V for nRef of 11 to
-       16 um at ff 85 C and falls again beyond, because the long channel
-       couples the falling line into X. The patch (14 um) stays in
-       tests/faults and runs outside CI (make fault-nref-long), and
-       release1:fault:nref_long stays open in signoff/pending with these
-       figures.
+       The bench row itself cannot catch nref_long, because a longer nRef
+       also delays the core: at 24 um the 60 pF bench trip stays at 0.443
+       to 0.472 V. The slow-ramp row discharge_trip_slow of finding T5
+       catches it (0.541 to 0.624 V at 24 um, signoff sim of the patched
+       and extracted sensor, 2026-12-23), and the fault entry nref_long
+       in signoff/pitchbank.toml runs it in every sign-off.
    * - R10
      - mim_spacing as a spacing-parameter patch is a crash
      - The capgrid constructor refuses a spacing below Mim.b, so the build
@@ -158,7 +156,7 @@ limit of the specification was eased for any of them.
      - 18 nA shared by device, NMOS halves on VBANK at minimum L and
        stacked where needed, width in the PMOS halves
      - The figures were run again with sizing/probes/off_leakage.sp
-       (make probes, section 4). The sizing keeps every NMOS half on VBANK
+       (make probes, section 5). The sizing keeps every NMOS half on VBANK
        at 0.13 um and stacked two high, and tables each device's current
        ("pitchbank sensor and switch sizing", section 6). The hold row comes with step 5.
    * - R12
@@ -360,7 +358,68 @@ of them.
        report gives each term from the hand model and from ngspice, and the
        sizing tests fail a sum just over 100 mV.
 
-4 Runs behind the figures
+4 Findings of the third review
+=============================
+
+The findings below are those of "Design review of the first release",
+section 4, which reviewed the switch block and the tile after both sensors
+were signed off, together with a second simulation of the sensor rows.
+No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 8 22 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A cross-coupled VHI selector collapses in normal operation
+     - With VSRC and VDD equal, VHI fell to 0.714 V after 12 discharge
+       events at tt 27 C, and the off charge PMOS then passed 47.7 uA.
+     - serious
+     - No selector. Every PMOS gate is driven by an inverter on VSRC, and
+       the DsChSen gate is NMOS only.
+     - Not built: the unpowered benches in both orders and the hold bench
+       after a train of events (step 5).
+   * - T2
+     - SW1 and SW2 sized for leakage alone leave CapB1 and CapB2 behind
+       VBANK
+     - At ss -40 C the bank settled at 0.514 V after a discharge that
+       tripped at 0.40 V.
+     - serious
+     - SW1 and SW2 sized for on-resistance near 0.4 V at ss -40 C
+     - Not built: settled_v of the discharge bench (step 5).
+   * - T3
+     - Decoupling on the PMOS gate supply fails the unpowered row
+     - With 8 pF on VHI, VBANK peaked at 47.8 mV on a 1 ns VSRC edge.
+     - serious
+     - No decoupling on any gate supply, bank-range PMOS wells on VDD
+     - Not built: the unpowered rows (step 5).
+   * - T4
+     - The energy rows cannot be measured on the extracted tile
+     - The tile has one VDD pin and the sense-line current is an internal
+       net.
+     - moderate
+     - Energy rows on benches that compose the extracted switch block,
+       cap grid and sensor with probes between them
+     - Today the energy rows run on the bench bank (step 4). Not built:
+       the composed benches (step 5).
+   * - T5
+     - The 60 pF bench row cannot see a drifted static trip
+     - With nRef at 24 um the slow-ramp discharge trip is 0.575 V at
+       tt 27 C, while the bench trip stays at 0.455 V.
+     - serious
+     - Slow-ramp rows for both sensors, held to the same windows
+     - Sign-off: discharge_trip_slow and charge_trip_slow at the nine PVT
+       points, and discharge_trip_slow_supply and charge_trip_slow_supply
+       at VDD 1.14 V and 1.26 V at -40 C and 85 C on every process corner.
+       The fault nref_long (24 um) fails discharge_trip_slow.
+
+5 Runs behind the figures
 =========================
 
 The runs named above are listed below with the figures they gave.

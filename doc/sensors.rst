@@ -215,6 +215,22 @@ the project's limits.
      - 0.1 or less
      - 0 to 0.00014
      - ss -40 C, VDD ramp
+   * - discharge_trip_slow, line falling at 0.1 mV/ns (own)
+     - 0.30 to 0.50 V
+     - 0.452 to 0.462 V
+     - ss -40 C
+   * - discharge_trip_slow_supply, VDD 1.14 V and 1.26 V (own)
+     - 0.30 to 0.50 V
+     - 0.429 to 0.486 V
+     - ss -40 C, VDD 1.26 V
+   * - charge_trip_slow, line rising at 0.1 mV/ns (own)
+     - 0.90 to 1.10 V
+     - 0.955 to 0.973 V
+     - tt 27 C
+   * - charge_trip_slow_supply, VDD 1.14 V and 1.26 V (own)
+     - 0.90 to 1.10 V
+     - 0.905 to 1.026 V
+     - ss 85 C, VDD 1.14 V
 
 The energy of the charge event was checked once by hand at tt 27 C from
 0.4 V. The line sees 0.483 pF of series capacitance through the divider
@@ -225,7 +241,31 @@ it takes from the bank at the open (0.089 pJ) and then follows to about
 The sum, 0.42 pJ, lies 14 % below the 0.484 pJ of the bench (0.369 pJ
 from the line and 0.114 pJ from VDD).
 
-5 Trip sweep
+5 Slow-ramp trip
+================
+
+At the bench slews the trip lies 20 to 50 mV inside the static trip, so a
+static trip that has left its window can stay hidden in the bench rows.
+benches/discharge_slow.sp and benches/charge_slow.sp therefore drive each
+extracted sensor from a line source that moves at 0.1 mV/ns, through a
+bench sense gate of the sizes in sizing/switches.toml. The discharge line
+starts at 0.7 V after the set and DsChSen, and the charge line at 0.4 V
+after a 20 ns reset and the opening of the ChSen gate, so that the leakage
+of the floating tap over the 7.5 us ramp is in the figure. Both trips are
+held to the windows of the specification at the nine PVT points and at
+VDD 1.14 V and 1.26 V at -40 C and 85 C on each process corner (rows of
+section 4, ``signoff run`` of 2026-12-23).
+
+The charge trip at VDD 1.14 V and ss 85 C is 0.905 V, 5 mV inside the
+window before mismatch (4.5 mV sigma at the line). The core's dependence
+on VDD is the cause, as the sizing study predicted (0.396 V per volt at the
+core input). The fault nref_long lengthens nRef to 24 um. Its slow-ramp
+discharge trip is 0.541 to 0.624 V, and its 60 pF bench trip from 1.0 V
+stays at 0.443 to 0.472 V, inside the window of discharge_trip, because the
+weaker nRef also delays the core (``signoff sim`` of the patched sensor,
+2026-12-23).
+
+6 Trip sweep
 ============
 
 ``make trip-sweep`` runs each extracted sensor on a 0.1 mV/ns ramp of its

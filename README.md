@@ -31,8 +31,7 @@ The other targets are listed below.
 | `make check-capacitance` | holds the bank grid's extracted capacitors to their hand value within 2 % |
 | `make sizing` | reruns the sizing study, about 10 minutes on 6 workers |
 | `make trip-sweep` | slow-ramp trip of both extracted sensors against their bench trips, a study outside CI |
-| `make fault-nref-long` | the nref_long fault, which is out of reach of its row, run outside CI |
-| `make probes` | the device probes quoted in the design review findings, section 4 |
+| `make probes` | the device probes quoted in the design review findings, section 5 |
 
 The Python of the sizing and the checks runs in build/venv, which
 `make test` makes from sizing/requirements.txt (numpy, pytest and the
