@@ -58,11 +58,15 @@ signoff: views
 # Guard rings of both sensors and dummy rings of the charge divider and of
 # the bank grid, as last drawn into build/prim, and the bank grid's
 # extracted capacitance against 64 units of 14.38 um for each capacitor.
+# The divider holds 24 + 25 active units and the bank grid 16 x 12.
+DIVIDER_ACTIVE := 49
+BANK_ACTIVE    := 192
+
 check-structure: venv
 	$(PYTHON) checks/structure.py guard --gds $(PRIM)/sensor_fall.gds --cell sensor_fall
 	$(PYTHON) checks/structure.py guard --gds $(PRIM)/sensor_rise.gds --cell sensor_rise
-	$(PYTHON) checks/structure.py dummy --gds $(PRIM)/sensor_rise.gds --cell sensor_rise
-	$(PYTHON) checks/structure.py dummy --gds $(PRIM)/$(BANK_GRID).gds --cell $(BANK_GRID)
+	$(PYTHON) checks/structure.py dummy --gds $(PRIM)/sensor_rise.gds --cell sensor_rise --expect-active $(DIVIDER_ACTIVE)
+	$(PYTHON) checks/structure.py dummy --gds $(PRIM)/$(BANK_GRID).gds --cell $(BANK_GRID) --expect-active $(BANK_ACTIVE)
 
 check-capacitance: venv
 	$(SIGNOFF) extract signoff/pitchbank.toml $(BANK_GRID)

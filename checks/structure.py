@@ -220,7 +220,7 @@ def ring_fault(layout, loop, contacts, metal, limit):
 
 
 # ------------------------------------------------------------- dummy ring --
-def dummy(layout, cell, kit, rings):
+def dummy(layout, cell, kit, rings, expect_active):
     mim, vmim, top, ties, sheet = (flat(layout, cell, kit, name) for name in GRID_LAYERS)
     grid = Grid(layout, unit_boxes(layout, mim))
     if min(grid.rows, grid.columns) <= 2 * rings:
@@ -246,6 +246,9 @@ def dummy(layout, cell, kit, rings):
                 raise Failure(f"unit at {place} is a dummy inside ring {rings}, where an active unit belongs")
             active += kind == "active"
 
+    if active != expect_active:
+        raise Failure(f"dummy ring of {rings} in {cell.name} is complete, but around {active} active units "
+                      f"where {expect_active} are expected")
     return f"dummy ring of {rings} complete around {active} active units in {cell.name}"
 
 
@@ -348,6 +351,16 @@ def ring_count(text):
     return count
 
 
+def unit_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of units")
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} units, at least 1 is needed")
+    return count
+
+
 def parser():
     top = Parser(prog="structure", description="Structural checks of a drawn cell.")
     modes = top.add_subparsers(dest="mode", metavar="MODE", required=True)
@@ -358,6 +371,7 @@ def parser():
     grid.add_argument("--gds", required=True)
     grid.add_argument("--cell", required=True)
     grid.add_argument("--rings", type=ring_count, default=1)
+    grid.add_argument("--expect-active", type=unit_count, required=True, metavar="COUNT")
     return top
 
 

@@ -206,6 +206,55 @@ fn rows_and_columns_must_hold_the_rings_and_one_active() {
     assert_eq!(rule_of(grid(0, 3, 0, 2_000, &["Cap"]).unwrap_err()), "pitchbank capgrid range");
 }
 
+// One row or one column is the least grid, and no grid drawn elsewhere has
+// one, so these cases hold the lower end of the range.
+#[test]
+fn one_row_of_three_units_without_dummies_is_drawn() {
+    let grid = grid(1, 3, 0, 2_000, &["CapA", "CapB1", "CapB2"]).unwrap();
+    assert_eq!((grid.rows, grid.columns, grid.dummy_count()), (1, 3, 0));
+    for index in 0..3 {
+        assert_eq!((grid.units_of(index), grid.owner(index as u32, 0)), (1, Some(index)));
+    }
+    let cell = grid.build().unwrap();
+    assert_eq!(cell.name, "capgrid_r1_c3_d0_s2p0");
+    let ports: Vec<&str> = cell.ports.iter().map(|port| port.name.as_str()).collect();
+    assert_eq!(ports, ["CapA", "CapB1", "CapB2", "VSS"]);
+    let units: Vec<(&str, &str)> =
+        cell.capacitors.iter().map(|unit| (unit.plus.as_str(), unit.minus.as_str())).collect();
+    assert_eq!(units, [("CapA", "VSS"), ("CapB1", "VSS"), ("CapB2", "VSS")]);
+    assert_eq!(on(&cell, "MIM").len(), 3);
+    assert!(on(&cell, "TopVia1").is_empty());
+    let pins: Vec<(&str, &str)> = cell.pins.iter().map(|pin| (pin.port.as_str(), pin.layer)).collect();
+    assert_eq!(pins, [("VSS", "Metal5"), ("CapA", "TopMetal2"), ("CapB1", "TopMetal2"), ("CapB2", "TopMetal2")]);
+}
+
+#[test]
+fn one_row_of_three_units_of_one_capacitor_is_joined() {
+    let cell = grid(1, 3, 0, 2_000, &["Cap"]).unwrap().build().unwrap();
+    let ports: Vec<&str> = cell.ports.iter().map(|port| port.name.as_str()).collect();
+    assert_eq!(ports, ["Cap", "VSS"]);
+    assert_eq!(cell.capacitors.len(), 3);
+    assert!(cell.capacitors.iter().all(|unit| (unit.plus.as_str(), unit.minus.as_str()) == ("Cap", "VSS")));
+    assert_eq!(pieces(&on_net(&cell, "TopMetal1", "Cap")), 1);
+}
+
+#[test]
+fn one_column_of_three_units_is_drawn() {
+    let cell = grid(3, 1, 0, 2_000, &["Cap"]).unwrap().build().unwrap();
+    assert_eq!(cell.name, "capgrid_r3_c1_d0_s2p0_Cap");
+    assert_eq!(on(&cell, "MIM").len(), 3);
+    assert_eq!(pieces(&on_net(&cell, "TopMetal1", "Cap")), 1);
+}
+
+#[test]
+fn rows_and_columns_start_at_1() {
+    assert!(grid(1, 1, 0, 2_000, &["Cap"]).is_ok());
+    for (rows, columns, what) in [(0, 3, "rows"), (3, 0, "columns")] {
+        let error = grid(rows, columns, 0, 2_000, &["Cap"]).unwrap_err();
+        assert_eq!(error.to_string(), format!("rule pitchbank capgrid range: capgrid {what} is 0, outside 1 to 32"));
+    }
+}
+
 #[test]
 fn rows_and_columns_end_at_32() {
     let max = GRID_SIDE_MAX;
@@ -414,6 +463,25 @@ fn capgrid_writes_three_views_named_by_size() {
     assert!(output.status.success(), "{}", stderr(&output));
     for extension in ["spice", "gds", "lef"] {
         assert!(out.join(format!("capgrid_r18_c14_d1_s14p38.{extension}")).is_file(), "{extension}");
+    }
+}
+
+#[test]
+fn one_row_grid_writes_three_views() {
+    let folder = tempfile::tempdir().unwrap();
+    let out = folder.path().join("prim");
+    let mut arguments = BANK.to_vec();
+    arguments[5] = "1";
+    arguments[7] = "3";
+    arguments[9] = "0";
+    arguments[11] = "2.0";
+    let output = pitchbank(&arguments, &out);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let spice = std::fs::read_to_string(out.join("capgrid_r1_c3_d0_s2p0.spice")).unwrap();
+    assert!(spice.contains(".subckt capgrid_r1_c3_d0_s2p0 CapA CapB1 CapB2 VSS\n"), "{spice}");
+    assert_eq!(spice.lines().filter(|line| line.contains(" cap_cmim ")).count(), 3);
+    for extension in ["gds", "lef"] {
+        assert!(out.join(format!("capgrid_r1_c3_d0_s2p0.{extension}")).is_file(), "{extension}");
     }
 }
 

@@ -33,6 +33,38 @@ fn reads_via2_and_metal3_of_the_kit() {
 }
 
 #[test]
+fn reads_the_text_purpose_of_every_metal() {
+    let kit = common::kit();
+    let metals = [
+        ("Metal1", 8),
+        ("Metal2", 10),
+        ("Metal3", 30),
+        ("Metal4", 50),
+        ("Metal5", 67),
+        ("TopMetal1", 126),
+        ("TopMetal2", 134),
+    ];
+    for (metal, layer) in metals {
+        assert_eq!(kit.layer(&format!("{metal}.pin")).unwrap(), (layer, 2), "{metal}");
+        assert_eq!(kit.layer(&format!("{metal}.text")).unwrap(), (layer, 25), "{metal}");
+    }
+    assert_eq!(metals.map(|(metal, _)| metal), pitchbank::cell::METALS);
+}
+
+#[test]
+fn a_layer_file_that_lacks_a_text_purpose_is_refused_by_name() {
+    let root = tempfile::tempdir().unwrap();
+    let kit = common::copy_kit(root.path());
+    let path = kit.join(common::LAYER_FILE);
+    let text = std::fs::read_to_string(&path).unwrap();
+    assert_eq!(text.matches("<name>TopMetal2.text</name>").count(), 1);
+    std::fs::write(&path, text.replace("<name>TopMetal2.text</name>", "<name>TopMetal2.text_gone</name>")).unwrap();
+    let error = Kit::open_at(root.path(), "ihp-sg13g2").unwrap_err();
+    assert!(matches!(error, Error::GarbledKitFile { .. }), "{error}");
+    assert!(error.to_string().contains("TopMetal2.text"), "{error}");
+}
+
+#[test]
 fn a_rule_file_that_lacks_a_via2_rule_is_refused_by_name() {
     let root = tempfile::tempdir().unwrap();
     let kit = common::copy_kit(root.path());

@@ -16,6 +16,16 @@ fn tgate() -> pitchbank::cell::Cell {
     Tgate::new(&common::kit(), TgateSize { w: Length(2000), l: Length(130), fingers: 4 }).unwrap().build().unwrap()
 }
 
+// Each port's label on the pin purpose (2) and the text purpose (25) of its metal
+fn both_purposes(ports: &[(&str, i16)]) -> Vec<(String, i16, i16)> {
+    let mut labels: Vec<(String, i16, i16)> = ports
+        .iter()
+        .flat_map(|(name, layer)| [2, 25].map(|purpose| (name.to_string(), *layer, purpose)))
+        .collect();
+    labels.sort();
+    labels
+}
+
 #[test]
 fn spice_comes_from_the_declaration_without_m() {
     let cell = Inverter::new(&common::kit(), InverterSize::default()).unwrap().build().unwrap();
@@ -43,7 +53,7 @@ fn gds_uses_the_kit_layers_and_labels_every_port() {
         .collect();
     labels.sort();
     let expected = [("A", 10), ("B", 10), ("EN", 8), ("ENB", 8), ("VDD", 8), ("VSS", 8)];
-    assert_eq!(labels, expected.iter().map(|(name, layer)| (name.to_string(), *layer, 2)).collect::<Vec<_>>());
+    assert_eq!(labels, both_purposes(&expected));
     let layers: std::collections::BTreeSet<(i16, i16)> = elements
         .iter()
         .filter_map(|element| match element {
@@ -117,5 +127,5 @@ fn sensor_pins_its_signals_on_metal3_in_port_order() {
         .collect();
     labels.sort();
     let expected = [("DsChFin", 30), ("DsChSL", 30), ("DsChSLSet", 30), ("DsChSen", 30), ("VDD", 8), ("VSS", 8)];
-    assert_eq!(labels, expected.iter().map(|(name, layer)| (name.to_string(), *layer, 2)).collect::<Vec<_>>());
+    assert_eq!(labels, both_purposes(&expected));
 }

@@ -93,8 +93,10 @@ def test_unknown_mode_fails(tmp_path):
 
 
 # ------------------------------------------------------------ dummy ring --
-def dummy(path, *options, cell=capgrid.CELL):
-    return run("dummy", "--gds", path, "--cell", cell, *options)
+# The 5 x 4 case grid holds 6 active units inside one ring.
+def dummy(path, *options, cell=capgrid.CELL, expect=6):
+    count = () if expect is None else ("--expect-active", expect)
+    return run("dummy", "--gds", path, "--cell", cell, *options, *count)
 
 
 def test_complete_5_by_4_grid_with_one_ring_passes(tmp_path):
@@ -124,9 +126,36 @@ def test_dummy_drawn_inside_fails(tmp_path):
     assert line.endswith("is a dummy inside ring 1, where an active unit belongs")
 
 
+# ------------------------------------------------------- active count --
+@pytest.mark.parametrize("expect", [5, 7])
+def test_active_count_one_off_the_expected_fails(tmp_path, expect):
+    status, line = dummy(capgrid.build(tmp_path / "grid.gds"), expect=expect)
+    assert status != 0
+    assert line == (f"structure: FAIL dummy ring of 1 in capgrid_case is complete, but around 6 active units "
+                    f"where {expect} are expected")
+
+
+def test_missing_active_count_fails(tmp_path):
+    status, line = dummy(capgrid.build(tmp_path / "grid.gds"), expect=None)
+    assert status != 0
+    assert line == "structure: FAIL the following arguments are required: --expect-active"
+
+
+def test_active_option_without_a_count_fails(tmp_path):
+    status, line = dummy(capgrid.build(tmp_path / "grid.gds"), "--expect-active", expect=None)
+    assert status != 0
+    assert line.startswith("structure: FAIL argument --expect-active") and "expected one argument" in line
+
+
+@pytest.mark.parametrize("count", [0, "six", "6.0"])
+def test_bad_active_count_fails(tmp_path, count):
+    status, line = dummy(capgrid.build(tmp_path / "grid.gds"), expect=count)
+    assert status != 0 and line.startswith("structure: FAIL argument --expect-active")
+
+
 # ------------------------------------------------------------- two rings --
 def test_two_rings_pass_with_rings_2(tmp_path):
-    status, line = dummy(capgrid.build(tmp_path / "two.gds", columns=6, rows=5, rings=2), "--rings", 2)
+    status, line = dummy(capgrid.build(tmp_path / "two.gds", columns=6, rows=5, rings=2), "--rings", 2, expect=2)
     assert (status, line) == (0, "structure: dummy ring of 2 complete around 2 active units in capgrid_case")
 
 

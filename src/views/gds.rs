@@ -39,16 +39,23 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
         let layer = kit.layer(&format!("{}.drawing", shape.layer))?;
         structure.elems.push(boundary(layer, &shape.rect)?);
     }
+
+    // Each port is labelled twice at the centre of its pin. Magic takes the
+    // label on the pin purpose, while the kit's KLayout LVS and klayout-pex
+    // name nets only from the text purpose.
     for pin in &cell.pins {
-        let layer = kit.layer(&format!("{}.pin", pin.layer))?;
-        structure.elems.push(boundary(layer, &pin.rect)?);
-        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: pin.port.clone(),
-            layer: layer.0,
-            texttype: layer.1,
-            xy: point((pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2)?,
-            ..Default::default()
-        }));
+        let pin_layer = kit.layer(&format!("{}.pin", pin.layer))?;
+        structure.elems.push(boundary(pin_layer, &pin.rect)?);
+        let centre = point((pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2)?;
+        for layer in [pin_layer, kit.layer(&format!("{}.text", pin.layer))?] {
+            structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: pin.port.clone(),
+                layer: layer.0,
+                texttype: layer.1,
+                xy: centre.clone(),
+                ..Default::default()
+            }));
+        }
     }
     if let Some(outline) = &cell.boundary {
         structure.elems.push(boundary(kit.layer("prBoundary.drawing")?, outline)?);

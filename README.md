@@ -27,7 +27,7 @@ The other targets are listed below.
 |---|---|
 | `make signoff` | the sign-off alone |
 | `make lef` | renews the committed LEF views in lef/ after a drawing change |
-| `make check-structure` | looks for the guard ring around every MOS of both sensors and for the full dummy rings of the charge divider and of the bank's cap grid |
+| `make check-structure` | looks for the guard ring around every MOS of both sensors and for the full dummy rings of the charge divider and of the bank's cap grid, around exactly 49 and 192 active units |
 | `make check-capacitance` | holds the bank grid's extracted capacitors to their hand value within 2 % |
 | `make sizing` | reruns the sizing study, about 10 minutes on 6 workers |
 | `make trip-sweep` | slow-ramp trip of both extracted sensors against their bench trips, a study outside CI |
@@ -227,7 +227,11 @@ each unit at cap_typ (38.3 fF).
 Every cell with transistors ties its own substrate (a pSD tap row under the
 NMOS row, on VSS) and its own well (an N+ tap row over the PMOS row, on
 VDD). Ports are labelled on Metal1, Metal2 or Metal3 in the top cell, and
-those of a cap grid on TopMetal2 and Metal5.
+those of a cap grid on TopMetal2 and Metal5. Each label is written twice at
+the centre of its pin shape, once on the metal's pin purpose (8/2 for
+Metal1), which Magic reads, and once on its text purpose (8/25), because
+the kit's KLayout LVS and klayout-pex take net names from that purpose
+alone. Both purpose numbers are read from the kit's layer file.
 
 ## 4 Crates
 
