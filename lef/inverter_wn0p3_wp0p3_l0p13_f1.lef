@@ -3,21 +3,21 @@ VERSION 5.8 ;
 MACRO inverter_wn0p3_wp0p3_l0p13_f1
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 1.43 BY 2.78 ;
+    SIZE 1.74 BY 3.05 ;
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal1 ;
-                RECT 0.31 1.205 1.12 1.365 ;
+            LAYER Metal3 ;
+                RECT 0.51 1.525 1.23 1.725 ;
         END
     END A
     PIN Y
         DIRECTION OUTPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 0.87 1.185 1.07 1.385 ;
+            LAYER Metal3 ;
+                RECT 0.1 1.115 0.82 1.315 ;
         END
     END Y
     PIN VDD
@@ -25,7 +25,7 @@ MACRO inverter_wn0p3_wp0p3_l0p13_f1
         USE POWER ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 2.24 1.12 2.54 ;
+                RECT 0.24 2.51 1.5 2.81 ;
         END
     END VDD
     PIN VSS
@@ -33,19 +33,21 @@ MACRO inverter_wn0p3_wp0p3_l0p13_f1
         USE GROUND ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 0.03 1.12 0.33 ;
+                RECT 0.24 0.03 1.5 0.33 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
             RECT 0.355 0.595 0.565 1.025 ;
-            RECT 0.865 0.595 1.075 1.025 ;
-            RECT 0.355 1.545 0.565 1.975 ;
-            RECT 0.865 1.545 1.075 1.975 ;
-            RECT 0.355 0.03 0.565 1.025 ;
-            RECT 0.355 1.545 0.565 2.54 ;
+            RECT 1.175 0.595 1.385 1.025 ;
+            RECT 1.175 0.03 1.385 1.025 ;
+            RECT 0.355 1.815 0.565 2.245 ;
+            RECT 1.175 1.815 1.385 2.245 ;
+            RECT 1.175 1.815 1.385 2.81 ;
+            RECT 0.765 1.205 0.975 1.635 ;
         LAYER Metal2 ;
-            RECT 0.87 0.665 1.07 1.905 ;
+            RECT 0.36 0.665 0.56 2.175 ;
+            RECT 0.77 1.16 0.97 1.885 ;
     END
 END inverter_wn0p3_wp0p3_l0p13_f1
 END LIBRARY

@@ -3,21 +3,21 @@ VERSION 5.8 ;
 MACRO inverter_wn160p0_wp160p0_l10p0_f16
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 167 BY 22.15 ;
+    SIZE 171.48 BY 22.15 ;
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal1 ;
-                RECT 0.31 10.89 166.69 11.05 ;
+            LAYER Metal3 ;
+                RECT 5.43 10.87 6.15 11.07 ;
         END
     END A
     PIN Y
         DIRECTION OUTPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 10.74 10.87 156.26 11.07 ;
+            LAYER Metal3 ;
+                RECT 10.975 10.87 160.505 11.07 ;
         END
     END Y
     PIN VDD
@@ -25,7 +25,7 @@ MACRO inverter_wn160p0_wp160p0_l10p0_f16
         USE POWER ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 21.61 166.69 21.91 ;
+                RECT 0.24 21.61 171.24 21.91 ;
         END
     END VDD
     PIN VSS
@@ -33,72 +33,74 @@ MACRO inverter_wn160p0_wp160p0_l10p0_f16
         USE GROUND ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 0.03 166.69 0.33 ;
+                RECT 0.24 0.03 171.24 0.33 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
             RECT 0.355 0.77 0.565 10.55 ;
-            RECT 10.735 0.77 10.945 10.55 ;
-            RECT 21.115 0.77 21.325 10.55 ;
-            RECT 31.495 0.77 31.705 10.55 ;
-            RECT 41.875 0.77 42.085 10.55 ;
-            RECT 52.255 0.77 52.465 10.55 ;
-            RECT 62.635 0.77 62.845 10.55 ;
-            RECT 73.015 0.77 73.225 10.55 ;
-            RECT 83.395 0.77 83.605 10.55 ;
-            RECT 93.775 0.77 93.985 10.55 ;
-            RECT 104.155 0.77 104.365 10.55 ;
-            RECT 114.535 0.77 114.745 10.55 ;
-            RECT 124.915 0.77 125.125 10.55 ;
-            RECT 135.295 0.77 135.505 10.55 ;
-            RECT 145.675 0.77 145.885 10.55 ;
-            RECT 156.055 0.77 156.265 10.55 ;
-            RECT 166.435 0.77 166.645 10.55 ;
-            RECT 0.355 11.39 0.565 21.17 ;
-            RECT 10.735 11.39 10.945 21.17 ;
-            RECT 21.115 11.39 21.325 21.17 ;
-            RECT 31.495 11.39 31.705 21.17 ;
-            RECT 41.875 11.39 42.085 21.17 ;
-            RECT 52.255 11.39 52.465 21.17 ;
-            RECT 62.635 11.39 62.845 21.17 ;
-            RECT 73.015 11.39 73.225 21.17 ;
-            RECT 83.395 11.39 83.605 21.17 ;
-            RECT 93.775 11.39 93.985 21.17 ;
-            RECT 104.155 11.39 104.365 21.17 ;
-            RECT 114.535 11.39 114.745 21.17 ;
-            RECT 124.915 11.39 125.125 21.17 ;
-            RECT 135.295 11.39 135.505 21.17 ;
-            RECT 145.675 11.39 145.885 21.17 ;
-            RECT 156.055 11.39 156.265 21.17 ;
-            RECT 166.435 11.39 166.645 21.17 ;
             RECT 0.355 0.03 0.565 10.55 ;
-            RECT 21.115 0.03 21.325 10.55 ;
-            RECT 41.875 0.03 42.085 10.55 ;
-            RECT 62.635 0.03 62.845 10.55 ;
-            RECT 83.395 0.03 83.605 10.55 ;
-            RECT 104.155 0.03 104.365 10.55 ;
-            RECT 124.915 0.03 125.125 10.55 ;
-            RECT 145.675 0.03 145.885 10.55 ;
-            RECT 166.435 0.03 166.645 10.55 ;
+            RECT 11.015 0.77 11.225 10.55 ;
+            RECT 21.675 0.77 21.885 10.55 ;
+            RECT 21.675 0.03 21.885 10.55 ;
+            RECT 32.335 0.77 32.545 10.55 ;
+            RECT 42.995 0.77 43.205 10.55 ;
+            RECT 42.995 0.03 43.205 10.55 ;
+            RECT 53.655 0.77 53.865 10.55 ;
+            RECT 64.315 0.77 64.525 10.55 ;
+            RECT 64.315 0.03 64.525 10.55 ;
+            RECT 74.975 0.77 75.185 10.55 ;
+            RECT 85.635 0.77 85.845 10.55 ;
+            RECT 85.635 0.03 85.845 10.55 ;
+            RECT 96.295 0.77 96.505 10.55 ;
+            RECT 106.955 0.77 107.165 10.55 ;
+            RECT 106.955 0.03 107.165 10.55 ;
+            RECT 117.615 0.77 117.825 10.55 ;
+            RECT 128.275 0.77 128.485 10.55 ;
+            RECT 128.275 0.03 128.485 10.55 ;
+            RECT 138.935 0.77 139.145 10.55 ;
+            RECT 149.595 0.77 149.805 10.55 ;
+            RECT 149.595 0.03 149.805 10.55 ;
+            RECT 160.255 0.77 160.465 10.55 ;
+            RECT 170.915 0.77 171.125 10.55 ;
+            RECT 170.915 0.03 171.125 10.55 ;
+            RECT 0.355 11.39 0.565 21.17 ;
             RECT 0.355 11.39 0.565 21.91 ;
-            RECT 21.115 11.39 21.325 21.91 ;
-            RECT 41.875 11.39 42.085 21.91 ;
-            RECT 62.635 11.39 62.845 21.91 ;
-            RECT 83.395 11.39 83.605 21.91 ;
-            RECT 104.155 11.39 104.365 21.91 ;
-            RECT 124.915 11.39 125.125 21.91 ;
-            RECT 145.675 11.39 145.885 21.91 ;
-            RECT 166.435 11.39 166.645 21.91 ;
+            RECT 11.015 11.39 11.225 21.17 ;
+            RECT 21.675 11.39 21.885 21.17 ;
+            RECT 21.675 11.39 21.885 21.91 ;
+            RECT 32.335 11.39 32.545 21.17 ;
+            RECT 42.995 11.39 43.205 21.17 ;
+            RECT 42.995 11.39 43.205 21.91 ;
+            RECT 53.655 11.39 53.865 21.17 ;
+            RECT 64.315 11.39 64.525 21.17 ;
+            RECT 64.315 11.39 64.525 21.91 ;
+            RECT 74.975 11.39 75.185 21.17 ;
+            RECT 85.635 11.39 85.845 21.17 ;
+            RECT 85.635 11.39 85.845 21.91 ;
+            RECT 96.295 11.39 96.505 21.17 ;
+            RECT 106.955 11.39 107.165 21.17 ;
+            RECT 106.955 11.39 107.165 21.91 ;
+            RECT 117.615 11.39 117.825 21.17 ;
+            RECT 128.275 11.39 128.485 21.17 ;
+            RECT 128.275 11.39 128.485 21.91 ;
+            RECT 138.935 11.39 139.145 21.17 ;
+            RECT 149.595 11.39 149.805 21.17 ;
+            RECT 149.595 11.39 149.805 21.91 ;
+            RECT 160.255 11.39 160.465 21.17 ;
+            RECT 170.915 11.39 171.125 21.17 ;
+            RECT 170.915 11.39 171.125 21.91 ;
+            RECT 5.685 10.755 5.895 11.185 ;
         LAYER Metal2 ;
-            RECT 10.74 0.8 10.94 21.14 ;
-            RECT 31.5 0.8 31.7 21.14 ;
-            RECT 52.26 0.8 52.46 21.14 ;
-            RECT 73.02 0.8 73.22 21.14 ;
-            RECT 93.78 0.8 93.98 21.14 ;
-            RECT 114.54 0.8 114.74 21.14 ;
-            RECT 135.3 0.8 135.5 21.14 ;
-            RECT 156.06 0.8 156.26 21.14 ;
+            RECT 5.69 10.61 5.89 11.33 ;
+            RECT 11.02 5.515 11.22 16.425 ;
+            RECT 32.34 5.515 32.54 16.425 ;
+            RECT 53.66 5.515 53.86 16.425 ;
+            RECT 74.98 5.515 75.18 16.425 ;
+            RECT 96.3 5.515 96.5 16.425 ;
+            RECT 117.62 5.515 117.82 16.425 ;
+            RECT 138.94 5.515 139.14 16.425 ;
+            RECT 160.26 5.515 160.46 16.425 ;
     END
 END inverter_wn160p0_wp160p0_l10p0_f16
 END LIBRARY

@@ -3,37 +3,37 @@ VERSION 5.8 ;
 MACRO tgate_w0p3_l0p13_f1
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 1.43 BY 3.26 ;
+    SIZE 2.56 BY 3.53 ;
     PIN A
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 0.1 0.965 0.82 1.165 ;
+            LAYER Metal3 ;
+                RECT 0.315 0.945 2.245 1.145 ;
         END
     END A
     PIN B
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 0.61 1.885 1.33 2.085 ;
+            LAYER Metal3 ;
+                RECT 0.92 1.765 1.64 1.965 ;
         END
     END B
     PIN EN
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal1 ;
-                RECT 0.31 0.51 1.12 0.67 ;
+            LAYER Metal3 ;
+                RECT 1.33 2.175 2.05 2.375 ;
         END
     END EN
     PIN ENB
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal1 ;
-                RECT 0.31 2.38 1.12 2.54 ;
+            LAYER Metal3 ;
+                RECT 0.51 1.355 1.23 1.555 ;
         END
     END ENB
     PIN VDD
@@ -41,7 +41,7 @@ MACRO tgate_w0p3_l0p13_f1
         USE POWER ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 2.72 1.12 3.02 ;
+                RECT 0.24 2.99 2.32 3.29 ;
         END
     END VDD
     PIN VSS
@@ -49,17 +49,23 @@ MACRO tgate_w0p3_l0p13_f1
         USE GROUND ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 0.03 1.12 0.33 ;
+                RECT 0.24 0.03 2.32 0.33 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-            RECT 0.355 0.85 0.565 1.28 ;
-            RECT 0.865 0.85 1.075 1.28 ;
-            RECT 0.355 1.77 0.565 2.2 ;
-            RECT 0.865 1.77 1.075 2.2 ;
-            RECT 0.355 0.85 0.565 2.2 ;
-            RECT 0.865 0.85 1.075 2.2 ;
+            RECT 1.175 0.595 1.385 1.025 ;
+            RECT 1.995 0.595 2.205 1.025 ;
+            RECT 0.355 2.295 0.565 2.725 ;
+            RECT 1.175 2.295 1.385 2.725 ;
+            RECT 1.585 1.205 1.795 1.635 ;
+            RECT 0.765 1.685 0.975 2.115 ;
+        LAYER Metal2 ;
+            RECT 0.36 0.9 0.56 2.655 ;
+            RECT 2 0.565 2.2 1.29 ;
+            RECT 0.77 1.31 0.97 2.045 ;
+            RECT 1.18 0.665 1.38 2.655 ;
+            RECT 1.59 1.275 1.79 2.42 ;
     END
 END tgate_w0p3_l0p13_f1
 END LIBRARY

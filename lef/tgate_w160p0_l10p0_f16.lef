@@ -3,37 +3,37 @@ VERSION 5.8 ;
 MACRO tgate_w160p0_l10p0_f16
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 167 BY 22.45 ;
+    SIZE 171.48 BY 22.58 ;
     PIN A
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 0.315 5.71 166.685 5.91 ;
+            LAYER Metal3 ;
+                RECT 10.975 11.085 160.505 11.285 ;
         END
     END A
     PIN B
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 10.695 16.33 156.305 16.53 ;
+            LAYER Metal3 ;
+                RECT 0.315 10.675 171.165 10.875 ;
         END
     END B
     PIN EN
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal1 ;
-                RECT 0.31 0.51 166.69 0.67 ;
+            LAYER Metal3 ;
+                RECT 5.43 11.085 6.15 11.285 ;
         END
     END EN
     PIN ENB
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal1 ;
-                RECT 0.31 21.57 166.69 21.73 ;
+            LAYER Metal3 ;
+                RECT 16.09 11.495 16.81 11.695 ;
         END
     END ENB
     PIN VDD
@@ -41,7 +41,7 @@ MACRO tgate_w160p0_l10p0_f16
         USE POWER ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 21.91 166.69 22.21 ;
+                RECT 0.24 22.04 171.24 22.34 ;
         END
     END VDD
     PIN VSS
@@ -49,62 +49,67 @@ MACRO tgate_w160p0_l10p0_f16
         USE GROUND ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 0.03 166.69 0.33 ;
+                RECT 0.24 0.03 171.24 0.33 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-            RECT 0.355 0.92 0.565 10.7 ;
-            RECT 10.735 0.92 10.945 10.7 ;
-            RECT 21.115 0.92 21.325 10.7 ;
-            RECT 31.495 0.92 31.705 10.7 ;
-            RECT 41.875 0.92 42.085 10.7 ;
-            RECT 52.255 0.92 52.465 10.7 ;
-            RECT 62.635 0.92 62.845 10.7 ;
-            RECT 73.015 0.92 73.225 10.7 ;
-            RECT 83.395 0.92 83.605 10.7 ;
-            RECT 93.775 0.92 93.985 10.7 ;
-            RECT 104.155 0.92 104.365 10.7 ;
-            RECT 114.535 0.92 114.745 10.7 ;
-            RECT 124.915 0.92 125.125 10.7 ;
-            RECT 135.295 0.92 135.505 10.7 ;
-            RECT 145.675 0.92 145.885 10.7 ;
-            RECT 156.055 0.92 156.265 10.7 ;
-            RECT 166.435 0.92 166.645 10.7 ;
-            RECT 0.355 11.54 0.565 21.32 ;
-            RECT 10.735 11.54 10.945 21.32 ;
-            RECT 21.115 11.54 21.325 21.32 ;
-            RECT 31.495 11.54 31.705 21.32 ;
-            RECT 41.875 11.54 42.085 21.32 ;
-            RECT 52.255 11.54 52.465 21.32 ;
-            RECT 62.635 11.54 62.845 21.32 ;
-            RECT 73.015 11.54 73.225 21.32 ;
-            RECT 83.395 11.54 83.605 21.32 ;
-            RECT 93.775 11.54 93.985 21.32 ;
-            RECT 104.155 11.54 104.365 21.32 ;
-            RECT 114.535 11.54 114.745 21.32 ;
-            RECT 124.915 11.54 125.125 21.32 ;
-            RECT 135.295 11.54 135.505 21.32 ;
-            RECT 145.675 11.54 145.885 21.32 ;
-            RECT 156.055 11.54 156.265 21.32 ;
-            RECT 166.435 11.54 166.645 21.32 ;
-            RECT 0.355 0.92 0.565 21.32 ;
-            RECT 10.735 0.92 10.945 21.32 ;
-            RECT 21.115 0.92 21.325 21.32 ;
-            RECT 31.495 0.92 31.705 21.32 ;
-            RECT 41.875 0.92 42.085 21.32 ;
-            RECT 52.255 0.92 52.465 21.32 ;
-            RECT 62.635 0.92 62.845 21.32 ;
-            RECT 73.015 0.92 73.225 21.32 ;
-            RECT 83.395 0.92 83.605 21.32 ;
-            RECT 93.775 0.92 93.985 21.32 ;
-            RECT 104.155 0.92 104.365 21.32 ;
-            RECT 114.535 0.92 114.745 21.32 ;
-            RECT 124.915 0.92 125.125 21.32 ;
-            RECT 135.295 0.92 135.505 21.32 ;
-            RECT 145.675 0.92 145.885 21.32 ;
-            RECT 156.055 0.92 156.265 21.32 ;
-            RECT 166.435 0.92 166.645 21.32 ;
+            RECT 0.355 0.77 0.565 10.55 ;
+            RECT 11.015 0.77 11.225 10.55 ;
+            RECT 21.675 0.77 21.885 10.55 ;
+            RECT 32.335 0.77 32.545 10.55 ;
+            RECT 42.995 0.77 43.205 10.55 ;
+            RECT 53.655 0.77 53.865 10.55 ;
+            RECT 64.315 0.77 64.525 10.55 ;
+            RECT 74.975 0.77 75.185 10.55 ;
+            RECT 85.635 0.77 85.845 10.55 ;
+            RECT 96.295 0.77 96.505 10.55 ;
+            RECT 106.955 0.77 107.165 10.55 ;
+            RECT 117.615 0.77 117.825 10.55 ;
+            RECT 128.275 0.77 128.485 10.55 ;
+            RECT 138.935 0.77 139.145 10.55 ;
+            RECT 149.595 0.77 149.805 10.55 ;
+            RECT 160.255 0.77 160.465 10.55 ;
+            RECT 170.915 0.77 171.125 10.55 ;
+            RECT 0.355 11.82 0.565 21.6 ;
+            RECT 11.015 11.82 11.225 21.6 ;
+            RECT 21.675 11.82 21.885 21.6 ;
+            RECT 32.335 11.82 32.545 21.6 ;
+            RECT 42.995 11.82 43.205 21.6 ;
+            RECT 53.655 11.82 53.865 21.6 ;
+            RECT 64.315 11.82 64.525 21.6 ;
+            RECT 74.975 11.82 75.185 21.6 ;
+            RECT 85.635 11.82 85.845 21.6 ;
+            RECT 96.295 11.82 96.505 21.6 ;
+            RECT 106.955 11.82 107.165 21.6 ;
+            RECT 117.615 11.82 117.825 21.6 ;
+            RECT 128.275 11.82 128.485 21.6 ;
+            RECT 138.935 11.82 139.145 21.6 ;
+            RECT 149.595 11.82 149.805 21.6 ;
+            RECT 160.255 11.82 160.465 21.6 ;
+            RECT 170.915 11.82 171.125 21.6 ;
+            RECT 5.685 10.73 5.895 11.16 ;
+            RECT 16.345 11.21 16.555 11.64 ;
+        LAYER Metal2 ;
+            RECT 0.36 5.515 0.56 16.855 ;
+            RECT 21.68 5.515 21.88 16.855 ;
+            RECT 43 5.515 43.2 16.855 ;
+            RECT 64.32 5.515 64.52 16.855 ;
+            RECT 85.64 5.515 85.84 16.855 ;
+            RECT 106.96 5.515 107.16 16.855 ;
+            RECT 128.28 5.515 128.48 16.855 ;
+            RECT 149.6 5.515 149.8 16.855 ;
+            RECT 170.92 5.515 171.12 16.855 ;
+            RECT 5.69 10.705 5.89 11.425 ;
+            RECT 11.02 5.515 11.22 16.855 ;
+            RECT 32.34 5.515 32.54 16.855 ;
+            RECT 53.66 5.515 53.86 16.855 ;
+            RECT 74.98 5.515 75.18 16.855 ;
+            RECT 96.3 5.515 96.5 16.855 ;
+            RECT 117.62 5.515 117.82 16.855 ;
+            RECT 138.94 5.515 139.14 16.855 ;
+            RECT 160.26 5.515 160.46 16.855 ;
+            RECT 16.35 11.15 16.55 11.87 ;
     END
 END tgate_w160p0_l10p0_f16
 END LIBRARY

@@ -3,37 +3,37 @@ VERSION 5.8 ;
 MACRO tgate_w2p0_l0p13_f4
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 2.96 BY 3.46 ;
+    SIZE 4.2 BY 3.73 ;
     PIN A
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 0.315 0.965 2.645 1.165 ;
+            LAYER Metal3 ;
+                RECT 1.135 1.865 3.065 2.065 ;
         END
     END A
     PIN B
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 0.825 2.085 2.135 2.285 ;
+            LAYER Metal3 ;
+                RECT 0.315 1.045 3.885 1.245 ;
         END
     END B
     PIN EN
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal1 ;
-                RECT 0.31 0.51 2.65 0.67 ;
+            LAYER Metal3 ;
+                RECT 0.51 1.455 1.23 1.655 ;
         END
     END EN
     PIN ENB
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal1 ;
-                RECT 0.31 2.58 2.65 2.74 ;
+            LAYER Metal3 ;
+                RECT 1.33 2.275 2.05 2.475 ;
         END
     END ENB
     PIN VDD
@@ -41,7 +41,7 @@ MACRO tgate_w2p0_l0p13_f4
         USE POWER ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 2.92 2.65 3.22 ;
+                RECT 0.24 3.19 3.96 3.49 ;
         END
     END VDD
     PIN VSS
@@ -49,26 +49,31 @@ MACRO tgate_w2p0_l0p13_f4
         USE GROUND ;
         PORT
             LAYER Metal1 ;
-                RECT 0.31 0.03 2.65 0.33 ;
+                RECT 0.24 0.03 3.96 0.33 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-            RECT 0.355 0.85 0.565 1.28 ;
-            RECT 0.865 0.85 1.075 1.28 ;
-            RECT 1.375 0.85 1.585 1.28 ;
-            RECT 1.885 0.85 2.095 1.28 ;
-            RECT 2.395 0.85 2.605 1.28 ;
-            RECT 0.355 1.97 0.565 2.4 ;
-            RECT 0.865 1.97 1.075 2.4 ;
-            RECT 1.375 1.97 1.585 2.4 ;
-            RECT 1.885 1.97 2.095 2.4 ;
-            RECT 2.395 1.97 2.605 2.4 ;
-            RECT 0.355 0.85 0.565 2.4 ;
-            RECT 0.865 0.85 1.075 2.4 ;
-            RECT 1.375 0.85 1.585 2.4 ;
-            RECT 1.885 0.85 2.095 2.4 ;
-            RECT 2.395 0.85 2.605 2.4 ;
+            RECT 0.355 0.695 0.565 1.125 ;
+            RECT 1.175 0.695 1.385 1.125 ;
+            RECT 1.995 0.695 2.205 1.125 ;
+            RECT 2.815 0.695 3.025 1.125 ;
+            RECT 3.635 0.695 3.845 1.125 ;
+            RECT 0.355 2.395 0.565 2.825 ;
+            RECT 1.175 2.395 1.385 2.825 ;
+            RECT 1.995 2.395 2.205 2.825 ;
+            RECT 2.815 2.395 3.025 2.825 ;
+            RECT 3.635 2.395 3.845 2.825 ;
+            RECT 0.765 1.305 0.975 1.735 ;
+            RECT 1.585 1.785 1.795 2.215 ;
+        LAYER Metal2 ;
+            RECT 0.36 0.765 0.56 2.755 ;
+            RECT 2 0.765 2.2 2.755 ;
+            RECT 3.64 0.765 3.84 2.755 ;
+            RECT 0.77 1.175 0.97 1.9 ;
+            RECT 1.18 0.765 1.38 2.755 ;
+            RECT 2.82 0.765 3.02 2.755 ;
+            RECT 1.59 1.825 1.79 2.55 ;
     END
 END tgate_w2p0_l0p13_f4
 END LIBRARY

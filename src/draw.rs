@@ -1,5 +1,5 @@
 // ============================================================================
-// draw.rs                  fingers, contacts, vias, gate bars and taps
+// draw.rs                  rules, fingers, taps and via stacks
 // ============================================================================
 
 use crate::cell::{Cell, MosKind};
@@ -339,67 +339,6 @@ impl MosRow {
     pub fn metal_above(&self) -> Nm {
         self.strips.iter().map(|strip| strip.metal.y1).max().unwrap_or(self.active.y1) - self.active.y1
     }
-
-    pub fn draw(&self, cell: &mut Cell, net_of_strip: &dyn Fn(usize) -> String) {
-        cell.draw("Activ", self.active, None);
-        for (index, strip) in self.strips.iter().enumerate() {
-            let net = net_of_strip(index);
-            for contact in &strip.contacts {
-                cell.draw("Cont", *contact, None);
-            }
-            cell.draw("Metal1", strip.metal, Some(&net));
-        }
-    }
-}
-
-// ------------------------------------------------------------------- vias --
-// Via1 cuts up the middle of a Metal1 strip, between low and high.
-pub fn via_column(r: &Rules, cell: &mut Cell, strip: &Rect, low: Nm, high: Nm) -> Result<Vec<Rect>> {
-    let left = snap_down((strip.x0 + strip.x1) / 2 - r.v1_a / 2, r.grid);
-    let low = low.max(strip.y0 + r.v1_c1);
-    let high = high.min(strip.y1 - r.v1_c1);
-    let vias: Vec<Rect> = r
-        .cuts(low, high, r.v1_a, r.v1_b)
-        .into_iter()
-        .map(|bottom| Rect::new(left, bottom, left + r.v1_a, bottom + r.v1_a))
-        .collect();
-    if vias.is_empty() {
-        return Err(Error::BadValue {
-            what: format!("cell {}", cell.name),
-            reason: format!("no room for a Via1 between {} and {} nm", low, high),
-        });
-    }
-    for via in &vias {
-        cell.draw("Via1", *via, None);
-    }
-    Ok(vias)
-}
-
-// -------------------------------------------------------------- gate bars --
-// A poly bar across the gates with its contacts, and the Metal1 strip over
-// them. contact_bottom is the lower edge of the contacts; the Metal1 strip
-// covers at least [left, right]. Returns the Metal1 strip.
-pub fn gate_bar(r: &Rules, cell: &mut Cell, gates: &[Rect], contact_bottom: Nm, left: Nm, right: Nm, net: &str) -> Rect {
-    let (bar_left, bar_right) = r.stretch(
-        gates.iter().map(|gate| gate.x0).min().unwrap_or(left),
-        gates.iter().map(|gate| gate.x1).max().unwrap_or(right),
-        r.cnt_a + 2 * r.cnt_d,
-    );
-    let bar = Rect::new(bar_left, contact_bottom - r.cnt_d, bar_right, contact_bottom + r.cnt_a + r.cnt_d);
-    cell.draw("GatPoly", bar, None);
-    let contacts = r.cuts(bar_left + r.cnt_d, bar_right - r.cnt_d, r.cnt_a, r.cnt_b);
-    for x in &contacts {
-        cell.draw("Cont", Rect::new(*x, contact_bottom, *x + r.cnt_a, contact_bottom + r.cnt_a), None);
-    }
-    let height = r.cnt_a.max(r.m1_a);
-    let (metal_left, metal_right) = r.stretch(
-        left.min(contacts[0] - r.m1_c1),
-        right.max(contacts[contacts.len() - 1] + r.cnt_a + r.m1_c1),
-        r.min_length(height, r.m1_d),
-    );
-    let metal = Rect::new(metal_left, contact_bottom, metal_right, contact_bottom + height);
-    cell.draw("Metal1", metal, Some(net));
-    metal
 }
 
 // ------------------------------------------------------------------- taps --
@@ -422,19 +361,6 @@ pub fn tie_row(r: &Rules, cell: &mut Cell, tie: Tie, left: Nm, right: Nm, bottom
     }
     cell.draw("Metal1", active, Some(net));
     active
-}
-
-// ------------------------------------------------------------------- well --
-// pSD over the PMOS row and the NWell that holds it and the well tie above,
-// whose top edge is tie_top.
-pub fn pmos_well(r: &Rules, cell: &mut Cell, pmos: &MosRow, tie_top: Nm) {
-    let gate_edge = r.end_extension() + r.cnt_a + r.cnt_f;
-    let implant_side = r.psd_c.max(r.psd_i - gate_edge);
-    let implant_end = r.psd_i.max(r.psd_c);
-    cell.draw("pSD", pmos.active.grow_xy(implant_side, implant_end), None);
-    let well_side = r.nw_c.max(r.nw_e);
-    let well = Rect::new(pmos.active.x0 - well_side, pmos.active.y0 - r.nw_c, pmos.active.x1 + well_side, tie_top + r.nw_e);
-    cell.draw("NWell", well, None);
 }
 
 // ------------------------------------------------------------- via stacks --

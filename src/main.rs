@@ -7,7 +7,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use pitchbank::block::{ChargeSensor, Sensor};
+use pitchbank::block::{ChargeSensor, DischargeSensor};
 use pitchbank::geom::Length;
 use pitchbank::kit::{Kit, KIT_NAME};
 use pitchbank::draw::Tie;
@@ -203,7 +203,7 @@ fn run(arguments: Arguments) -> pitchbank::Result<Vec<PathBuf>> {
                             reason: "the falling sensor has no ChSL reset, so --reset is for --edge rising".to_string(),
                         });
                     }
-                    Sensor::new(&kit, FallingSizing::read(&path, trip)?)?.build()?
+                    DischargeSensor::new(&kit, FallingSizing::read(&path, trip)?)?.build()?
                 }
                 Edge::Rising => {
                     let design = RisingSizing::read(&path, trip, reset != Some(Answer::No))?;

@@ -4,36 +4,54 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::cell::{Cell, Device, MosKind};
+use crate::cell::{Cell, Device, Direction, MosKind};
 use crate::draw::{tie_row, MosRow, Rules, Tie};
 use crate::error::{Error, Result};
 use crate::geom::{snap_down, Nm, Rect};
+use crate::prim::{check_fingers, FINGERS_MAX};
 use crate::route::{column_x, route, Pin};
 
 // ------------------------------------------------------------------ parts --
-// The devices of one gate. Each list becomes one chain of fingers in a single
-// active, in any order in which each device shares a node with the next.
-// Every finger of a chain has the same width and length.
+// The devices of one gate, an NMOS half and a PMOS half. Each half becomes
+// one chain of fingers in a single active, in any order in which each device
+// shares a node with the next, so a stack of series devices shares one
+// chain. Every finger of a half has the same width and length, and the two
+// halves may differ. Either half may be empty.
 #[derive(Clone, Debug)]
 pub struct Part {
     pub name: String,
     pub nmos: Vec<Device>,
     pub pmos: Vec<Device>,
+    pub finger_limit: u32,
 }
 
 impl Part {
     pub fn new(name: &str, nmos: Vec<Device>, pmos: Vec<Device>) -> Result<Part> {
-        let part = Part { name: name.to_string(), nmos, pmos };
+        Part::limited(name, nmos, pmos, FINGERS_MAX)
+    }
+
+    // As new, with no device of more than finger_limit fingers.
+    pub fn limited(name: &str, nmos: Vec<Device>, pmos: Vec<Device>, finger_limit: u32) -> Result<Part> {
+        let part = Part { name: name.to_string(), nmos, pmos, finger_limit };
         if part.nmos.is_empty() && part.pmos.is_empty() {
             return Err(part.fault("has no devices"));
+        }
+        if finger_limit == 0 {
+            return Err(part.fault("has a finger limit of 0"));
         }
         for (devices, kind, bulk) in [(&part.nmos, MosKind::Nmos, "VSS"), (&part.pmos, MosKind::Pmos, "VDD")] {
             let Some(first) = devices.first() else {
                 continue;
             };
             for device in devices {
+                let what = format!("part {} device {} fingers", part.name, device.name);
+                check_fingers(&what, device.fingers, finger_limit)?;
                 if device.kind != kind || device.bulk != bulk {
                     return Err(part.fault(&format!("device {} is not a {} on {bulk}", device.name, kind.model())));
+                }
+                if device.w <= 0 || device.l <= 0 || device.w % device.fingers as Nm != 0 {
+                    let reason = format!("device {} is {} by {} nm over {} fingers", device.name, device.w, device.l, device.fingers);
+                    return Err(part.fault(&format!("{reason}, not a whole finger of positive size")));
                 }
                 if finger_of(device) != finger_of(first) || device.l != first.l {
                     return Err(part.fault(&format!("device {} differs in finger size from {}", device.name, first.name)));
@@ -44,6 +62,16 @@ impl Part {
             }
         }
         Ok(part)
+    }
+
+    // Each half on a gate net of its own, as in a transmission gate. Such a
+    // part gets a gate bar for each half.
+    pub fn is_split(&self) -> bool {
+        let gate = |devices: &[Device]| {
+            let first = devices.first()?;
+            devices.iter().all(|device| device.gate == first.gate).then(|| first.gate.clone())
+        };
+        matches!((gate(&self.nmos), gate(&self.pmos)), (Some(nmos), Some(pmos)) if nmos != pmos)
     }
 
     fn fault(&self, reason: &str) -> Error {
@@ -66,8 +94,14 @@ struct Chain {
 }
 
 // Every order and direction in which the devices make one chain, each
-// neighbour sharing a node with the next, up to CHAINS_MAX of them.
+// neighbour sharing a node with the next, up to CHAINS_MAX of them. The
+// fingers of a device stay together where they can. A stack of three or
+// more devices with an even finger count has no such chain, so there the
+// fingers are walked one at a time, and a device's fingers may lie apart.
 const CHAINS_MAX: usize = 32;
+
+// Steps of the walk one finger at a time, before it gives up.
+const WALK_MAX: usize = 100_000;
 
 fn chains(devices: &[Device]) -> Vec<Chain> {
     let Some(first) = devices.first() else {
@@ -81,11 +115,24 @@ fn chains(devices: &[Device]) -> Vec<Chain> {
             }
         }
     }
+    let empty = |start: &String| Chain {
+        kind: first.kind,
+        finger: finger_of(first),
+        l: first.l,
+        strips: vec![start.clone()],
+        gates: Vec::new(),
+    };
     let mut found = Vec::new();
     let mut used = vec![false; devices.len()];
-    for start in starts {
-        let mut chain = Chain { kind: first.kind, finger: finger_of(first), l: first.l, strips: vec![start.clone()], gates: Vec::new() };
-        extend(devices, start, &mut used, &mut chain, &mut found);
+    for start in &starts {
+        extend(devices, start, &mut used, &mut empty(start), &mut found);
+    }
+    if found.is_empty() {
+        let mut left: Vec<u32> = devices.iter().map(|device| device.fingers).collect();
+        let mut steps = 0;
+        for start in &starts {
+            walk(devices, start, &mut left, &mut empty(start), &mut found, &mut steps);
+        }
     }
     found
 }
@@ -125,6 +172,37 @@ fn extend(devices: &[Device], node: &str, used: &mut [bool], chain: &mut Chain, 
     }
 }
 
+fn walk(devices: &[Device], node: &str, left: &mut [u32], chain: &mut Chain, found: &mut Vec<Chain>, steps: &mut usize) {
+    *steps += 1;
+    if found.len() >= CHAINS_MAX || *steps > WALK_MAX {
+        return;
+    }
+    if left.iter().all(|fingers| *fingers == 0) {
+        if !found.contains(chain) {
+            found.push(chain.clone());
+        }
+        return;
+    }
+    for (index, device) in devices.iter().enumerate() {
+        let other = if left[index] == 0 {
+            continue;
+        } else if device.drain == node {
+            &device.source
+        } else if device.source == node {
+            &device.drain
+        } else {
+            continue;
+        };
+        left[index] -= 1;
+        chain.gates.push(device.gate.clone());
+        chain.strips.push(other.clone());
+        walk(devices, other, left, chain, found, steps);
+        chain.strips.pop();
+        chain.gates.pop();
+        left[index] += 1;
+    }
+}
+
 // Columns from one strip to the next: an even number, so that the gate
 // between them sits on a column of its own.
 pub fn finger_columns(r: &Rules, l: Nm) -> i64 {
@@ -136,11 +214,13 @@ pub fn finger_columns(r: &Rules, l: Nm) -> i64 {
 // ------------------------------------------------------------------ floor --
 // Heights shared by every part of a row, from the substrate tie at y = 0.
 // NMOS chains hang from nmos_top and PMOS chains stand on pmos_bottom, so
-// the gate pads between them line up at pad_middle.
+// the gate pads between them line up at pad_middle. In a row with split
+// parts, bars holds the middles of their NMOS and PMOS gate bars.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Floor {
     pub nmos_top: Nm,
     pub pad_middle: Nm,
+    pub bars: Option<[Nm; 2]>,
     pub pmos_bottom: Nm,
     pub pmos_top: Nm,
     pub well_tie_bottom: Nm,
@@ -150,12 +230,17 @@ fn landing_height(r: &Rules) -> Nm {
     r.min_length(r.landing_width(), r.m1_d).max(r.v1_a + 2 * r.v1_c1).max(r.cnt_a + 2 * r.m1_c1)
 }
 
+// Poly of a gate pad or bar beyond its middle.
+fn pad_reach(r: &Rules) -> Nm {
+    r.cnt_a / 2 + r.cnt_d
+}
+
 fn largest(values: impl IntoIterator<Item = Nm>) -> Nm {
     values.into_iter().max().unwrap_or(0)
 }
 
 impl Floor {
-    pub fn new(r: &Rules, nmos_fingers: &[Nm], pmos_fingers: &[Nm]) -> Floor {
+    pub fn new(r: &Rules, nmos_fingers: &[Nm], pmos_fingers: &[Nm], split: bool) -> Floor {
         let probe = |kind: MosKind, finger: Nm| MosRow::new(r, kind, finger, r.gat_a, 1, 0, 0);
         let tap = r.tap_height();
         let implant = r.tie_implant();
@@ -169,15 +254,19 @@ impl Floor {
         });
         let nmos_top = r.up(tap + largest(below));
 
-        // gap with the gate pads
+        // gap with the gate pads, and two bars a poly space apart
         let over = largest(nmos_fingers.iter().map(|finger| probe(MosKind::Nmos, *finger).metal_above()));
         let under = largest(pmos_fingers.iter().map(|finger| probe(MosKind::Pmos, *finger).metal_below()));
         let half = r.up((landing_height(r) + 1) / 2);
         let pad = (r.cnt_e + r.cnt_a / 2).max(r.gat_d + r.cnt_d + r.cnt_a / 2);
         let low = r.up(pad.max(over + r.m1_b + half));
         let high = r.up(pad.max(under + r.m1_b + half));
-        let gap = r.up(largest([low + high, r.nw_c + r.nw_d, implant_end + r.psd_j, implant_end + r.psd_d, r.act_b]));
-        let pad_middle = nmos_top + low + snap_down((gap - low - high) / 2, r.grid);
+        let bar_pitch = if split { r.up(2 * pad_reach(r) + r.gat_b) } else { 0 };
+        let pads = low + bar_pitch + high;
+        let gap = r.up(largest([pads, r.nw_c + r.nw_d, implant_end + r.psd_j, implant_end + r.psd_d, r.act_b]));
+        let first_pad = nmos_top + low + snap_down((gap - pads) / 2, r.grid);
+        let pad_middle = first_pad + snap_down(bar_pitch / 2, r.grid);
+        let bars = split.then_some([first_pad, first_pad + bar_pitch]);
         let pmos_bottom = nmos_top + gap;
         let pmos_top = pmos_bottom + largest(pmos_fingers.iter().copied());
 
@@ -194,7 +283,7 @@ impl Floor {
             finger + largest(space)
         });
         let well_tie_bottom = r.up(pmos_bottom + largest(above));
-        Floor { nmos_top, pad_middle, pmos_bottom, pmos_top, well_tie_bottom }
+        Floor { nmos_top, pad_middle, bars, pmos_bottom, pmos_top, well_tie_bottom }
     }
 }
 
@@ -241,11 +330,12 @@ impl Drawing {
     }
 }
 
+type Gate = (String, Rect, MosKind, i64);
+
 // A gate contact on a poly pad in the gap, with a Metal1 landing for Via1.
-fn pad(r: &Rules, floor: &Floor, drawing: &mut Drawing, column: i64, net: &str) -> Rect {
+fn pad(r: &Rules, drawing: &mut Drawing, column: i64, middle: Nm, net: &str) -> Rect {
     let x = column_x(r, column);
-    let middle = floor.pad_middle;
-    let reach = r.cnt_a / 2 + r.cnt_d;
+    let reach = pad_reach(r);
     let poly = Rect::new(x - reach, middle - reach, x + reach, middle + reach);
     drawing.shape("GatPoly", poly, None);
     drawing.poly.push((net.to_string(), poly));
@@ -257,6 +347,50 @@ fn pad(r: &Rules, floor: &Floor, drawing: &mut Drawing, column: i64, net: &str) 
     drawing.shape("Metal1", Rect::new(left, bottom, left + width, bottom + landing_height(r)), Some(net));
     drawing.pins.push(Pin { net: net.to_string(), column, via_bottom: snap_down(middle - r.v1_a / 2, r.grid) });
     poly
+}
+
+// Poly from a gate to the pad or bar at middle: the whole run, and the
+// piece outside the active.
+fn extension(r: &Rules, gate: &Rect, kind: MosKind, middle: Nm) -> (Rect, Rect) {
+    let reach = pad_reach(r);
+    match kind {
+        MosKind::Nmos => {
+            let top = middle + reach;
+            (Rect::new(gate.x0, gate.y0 - r.gat_c, gate.x1, top), Rect::new(gate.x0, gate.y1, gate.x1, top))
+        }
+        MosKind::Pmos => {
+            let bottom = middle - reach;
+            (Rect::new(gate.x0, bottom, gate.x1, gate.y1 + r.gat_c), Rect::new(gate.x0, bottom, gate.x1, gate.y0))
+        }
+    }
+}
+
+// A poly bar at middle across gates of one net, with its pad on the first
+// gate column, or column under the bar, that no other net has pinned.
+fn bar(r: &Rules, drawing: &mut Drawing, gates: &[&Gate], middle: Nm) -> Option<()> {
+    let pitch = r.column_pitch();
+    let reach = pad_reach(r);
+    let net = gates.first()?.0.clone();
+    let left = gates.iter().map(|(_, gate, ..)| gate.x0).min()?;
+    let right = gates.iter().map(|(_, gate, ..)| gate.x1).max()?;
+    let under_bar = (left.div_euclid(pitch)..=right.div_euclid(pitch) + 1).filter(|column| {
+        let x = column_x(r, *column);
+        x - reach >= left - r.gat_b && x + reach <= right + r.gat_b
+    });
+    let mut choices: Vec<i64> = gates.iter().map(|(.., column)| *column).collect();
+    choices.extend(under_bar);
+    let taken = |column: &i64| drawing.pins.iter().any(|pin| pin.column == *column && pin.net != net);
+    let column = *choices.iter().find(|column| !taken(column))?;
+    let poly = pad(r, drawing, column, middle, &net);
+    let whole = Rect::new(left.min(poly.x0), middle - reach, right.max(poly.x1), middle + reach);
+    drawing.shape("GatPoly", whole, None);
+    drawing.poly.push((net.clone(), whole));
+    for (_, gate, kind, _) in gates {
+        let (run, outside) = extension(r, gate, *kind, middle);
+        drawing.shape("GatPoly", run, None);
+        drawing.poly.push((net.clone(), outside));
+    }
+    Some(())
 }
 
 // The part with the first strip of each chain at column column0 + offset,
@@ -272,7 +406,7 @@ fn layout(r: &Rules, floor: &Floor, arrangement: &Arrangement, column0: i64, sha
         }
     }
     let routed = |net: &str| shared.contains(net) || strips.get(net).is_some_and(|count| *count > 1);
-    let mut gates: Vec<(String, Rect, MosKind, i64)> = Vec::new();
+    let mut gates: Vec<Gate> = Vec::new();
     for (chain, offset) in [&arrangement.nmos, &arrangement.pmos].into_iter().flatten() {
         let columns = finger_columns(r, chain.l);
         let first = column0 + offset;
@@ -312,30 +446,19 @@ fn layout(r: &Rules, floor: &Floor, arrangement: &Arrangement, column0: i64, sha
         }
     }
 
-    // gate poly to the pads, or to one bar when every gate is on one net
-    let reach = r.cnt_a / 2 + r.cnt_d;
-    let (bar_low, bar_high) = (floor.pad_middle - reach, floor.pad_middle + reach);
-    let extend = |gate: &Rect, kind: MosKind| match kind {
-        MosKind::Nmos => (Rect::new(gate.x0, gate.y0 - r.gat_c, gate.x1, bar_high), Rect::new(gate.x0, gate.y1, gate.x1, bar_high)),
-        MosKind::Pmos => (Rect::new(gate.x0, bar_low, gate.x1, gate.y1 + r.gat_c), Rect::new(gate.x0, bar_low, gate.x1, gate.y0)),
+    // gate poly to one bar when every gate is on one net, to a bar for each
+    // half when each half has a net of its own, or else to a pad for each
+    let nets = |kind: Option<MosKind>| -> BTreeSet<&String> {
+        gates.iter().filter(|gate| kind.is_none_or(|kind| gate.2 == kind)).map(|gate| &gate.0).collect()
     };
-    let nets: BTreeSet<&String> = gates.iter().map(|(net, ..)| net).collect();
-    if nets.len() == 1 {
-        let net = gates[0].0.clone();
-        let left = gates.iter().map(|(_, gate, ..)| gate.x0).min().unwrap_or(0);
-        let right = gates.iter().map(|(_, gate, ..)| gate.x1).max().unwrap_or(0);
-        let under_bar = (left.div_euclid(pitch)..=right.div_euclid(pitch) + 1).filter(|column| {
-            let x = column_x(r, *column);
-            x - reach >= left - r.gat_b && x + reach <= right + r.gat_b
-        });
-        let mut choices: Vec<i64> = gates.iter().map(|(.., column)| *column).collect();
-        choices.extend(under_bar);
-        let taken = |column: &i64| drawing.pins.iter().any(|pin| pin.column == *column && pin.net != net);
-        let column = *choices.iter().find(|column| !taken(column))?;
-        let poly = pad(r, floor, &mut drawing, column, &net);
-        drawing.shape("GatPoly", Rect::new(left.min(poly.x0), bar_low, right.max(poly.x1), bar_high), None);
-        for (_, gate, kind, _) in &gates {
-            drawing.shape("GatPoly", extend(gate, *kind).0, None);
+    let halves = (nets(Some(MosKind::Nmos)).len(), nets(Some(MosKind::Pmos)).len());
+    if nets(None).len() == 1 {
+        let all: Vec<&Gate> = gates.iter().collect();
+        bar(r, &mut drawing, &all, floor.pad_middle)?;
+    } else if let (Some([low, high]), (1, 1)) = (floor.bars, halves) {
+        for (kind, middle) in [(MosKind::Nmos, low), (MosKind::Pmos, high)] {
+            let half: Vec<&Gate> = gates.iter().filter(|gate| gate.2 == kind).collect();
+            bar(r, &mut drawing, &half, middle)?;
         }
     } else {
         let mut at_column: BTreeMap<i64, &String> = BTreeMap::new();
@@ -345,11 +468,11 @@ fn layout(r: &Rules, floor: &Floor, arrangement: &Arrangement, column0: i64, sha
             }
         }
         for (column, net) in at_column {
-            pad(r, floor, &mut drawing, column, net);
+            pad(r, &mut drawing, column, floor.pad_middle, net);
         }
         for (net, gate, kind, _) in &gates {
-            let (whole, outside) = extend(gate, *kind);
-            drawing.shape("GatPoly", whole, None);
+            let (run, outside) = extension(r, gate, *kind, floor.pad_middle);
+            drawing.shape("GatPoly", run, None);
             drawing.poly.push((net.clone(), outside));
         }
     }
@@ -425,7 +548,8 @@ pub fn draw(r: &Rules, cell: &mut Cell, parts: &[Part], ports: &[&str]) -> Resul
             .map(finger_of)
             .collect()
     };
-    let floor = Floor::new(r, &fingers(MosKind::Nmos), &fingers(MosKind::Pmos));
+    let split = parts.iter().any(Part::is_split);
+    let floor = Floor::new(r, &fingers(MosKind::Nmos), &fingers(MosKind::Pmos), split);
 
     // parts beside each other
     let pitch = r.column_pitch();
@@ -465,4 +589,39 @@ pub fn draw(r: &Rules, cell: &mut Cell, parts: &[Part], ports: &[&str]) -> Resul
 
     let tracks = route(r, cell, &pins, (vss.y0 + vdd.y1) / 2)?;
     Ok(Row { vss, vdd, tracks })
+}
+
+// ------------------------------------------------------------------- cell --
+// A cell of parts on one row, unfinished so that a block can add to it.
+// Devices are declared part by part, NMOS half first, which is the order of
+// the netlist. Signal ports are pinned on their Metal3 tracks and the
+// supplies on their rails.
+pub fn cell(r: &Rules, name: &str, ports: &[(&str, Direction)], parts: &[Part]) -> Result<(Cell, Row)> {
+    let mut cell = Cell::new(name);
+    for (port, direction) in ports {
+        cell.port(port, *direction);
+    }
+    let devices = parts.iter().flat_map(|part| part.nmos.iter().chain(&part.pmos));
+    for device in devices.clone() {
+        for net in [&device.drain, &device.gate, &device.source, &device.bulk] {
+            cell.net(net);
+        }
+    }
+    for device in devices {
+        cell.device(device.clone());
+    }
+
+    let rails = ["VDD", "VSS"];
+    let signals: Vec<&str> = ports.iter().map(|(port, _)| *port).filter(|port| !rails.contains(port)).collect();
+    let drawn = draw(r, &mut cell, parts, &signals)?;
+    for port in signals {
+        let track = drawn.tracks.get(port).copied().ok_or_else(|| Error::BadValue {
+            what: format!("cell {name}"),
+            reason: format!("port {port} has no track"),
+        })?;
+        cell.pin(port, "Metal3", track);
+    }
+    cell.pin("VDD", "Metal1", drawn.vdd);
+    cell.pin("VSS", "Metal1", drawn.vss);
+    Ok((cell, drawn))
 }

@@ -1,5 +1,5 @@
 // ============================================================================
-// sizing.rs                sized sensor designs from the sizing study
+// sizing.rs                sized sensors and switches from the sizing study
 // ============================================================================
 
 use std::path::{Path, PathBuf};
@@ -39,10 +39,10 @@ pub struct Mos {
     pub series: u32,
 }
 
-#[derive(Clone, Debug)]
-pub struct FallingSizing {
-    pub path: PathBuf,
-    pub trip_v: f64,
+// ------------------------------------------------------------------- core --
+// The entries that both sensor files hold, from pRef to the control gates.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct ThresholdCore {
     pub pref: Mos,
     pub nref: Mos,
     pub n1: Mos,
@@ -51,18 +51,11 @@ pub struct FallingSizing {
     pub follower_p: Mos,
     pub logic_n: Mos,
     pub logic_p: Mos,
-    pub set: Mos,
-    pub idle: Mos,
 }
 
-impl FallingSizing {
-    // Reads the file and holds it to the trip asked for. A trip that the
-    // file was not sized for is refused rather than drawn from other sizes.
-    pub fn read(path: &Path, trip_v: f64) -> Result<FallingSizing> {
-        let file = SizingFile::open(path, Edge::Falling, trip_v)?;
-        Ok(FallingSizing {
-            path: path.to_path_buf(),
-            trip_v: file.trip_v,
+impl ThresholdCore {
+    fn read(file: &SizingFile) -> Result<ThresholdCore> {
+        Ok(ThresholdCore {
             pref: file.mos("core.pref", MosKind::Pmos)?,
             nref: file.mos("core.nref", MosKind::Nmos)?,
             n1: file.mos("core.n1", MosKind::Nmos)?,
@@ -71,6 +64,43 @@ impl FallingSizing {
             follower_p: file.mos("followers.p", MosKind::Pmos)?,
             logic_n: file.mos("logic.n", MosKind::Nmos)?,
             logic_p: file.mos("logic.p", MosKind::Pmos)?,
+        })
+    }
+
+    // Each entry under its key in the file.
+    pub fn entries(&self) -> [(&'static str, &Mos); 8] {
+        [
+            ("core.pref", &self.pref),
+            ("core.nref", &self.nref),
+            ("core.n1", &self.n1),
+            ("core.p1", &self.p1),
+            ("followers.n", &self.follower_n),
+            ("followers.p", &self.follower_p),
+            ("logic.n", &self.logic_n),
+            ("logic.p", &self.logic_p),
+        ]
+    }
+}
+
+// ---------------------------------------------------------------- sensors --
+#[derive(Clone, Debug)]
+pub struct FallingSizing {
+    pub path: PathBuf,
+    pub trip_v: f64,
+    pub core: ThresholdCore,
+    pub set: Mos,
+    pub idle: Mos,
+}
+
+impl FallingSizing {
+    // Reads the file and holds it to the trip asked for. A trip that the
+    // file was not sized for is refused rather than drawn from other sizes.
+    pub fn read(path: &Path, trip_v: f64) -> Result<FallingSizing> {
+        let file = SizingFile::open(path)?;
+        Ok(FallingSizing {
+            path: path.to_path_buf(),
+            trip_v: file.trip(Edge::Falling, trip_v)?,
+            core: ThresholdCore::read(&file)?,
             set: file.mos("control.set", MosKind::Pmos)?,
             idle: file.mos("control.idle", MosKind::Nmos)?,
         })
@@ -91,14 +121,7 @@ pub struct DividerUnits {
 pub struct RisingSizing {
     pub path: PathBuf,
     pub trip_v: f64,
-    pub pref: Mos,
-    pub nref: Mos,
-    pub n1: Mos,
-    pub p1: Mos,
-    pub follower_n: Mos,
-    pub follower_p: Mos,
-    pub logic_n: Mos,
-    pub logic_p: Mos,
+    pub core: ThresholdCore,
     pub reset: Mos,
     pub clamp: Mos,
     pub divider: DividerUnits,
@@ -108,22 +131,16 @@ impl RisingSizing {
     // As FallingSizing::read. Every rising design of the study resets ChSL,
     // so one without the reset is refused too.
     pub fn read(path: &Path, trip_v: f64, reset: bool) -> Result<RisingSizing> {
-        let file = SizingFile::open(path, Edge::Rising, trip_v)?;
+        let file = SizingFile::open(path)?;
+        let trip_v = file.trip(Edge::Rising, trip_v)?;
         if !reset {
             let reason = "holds a sensor with its ChSL reset (control.reset), and no design is sized without one";
             return Err(file.fault(reason.to_string()));
         }
         Ok(RisingSizing {
             path: path.to_path_buf(),
-            trip_v: file.trip_v,
-            pref: file.mos("core.pref", MosKind::Pmos)?,
-            nref: file.mos("core.nref", MosKind::Nmos)?,
-            n1: file.mos("core.n1", MosKind::Nmos)?,
-            p1: file.mos("core.p1", MosKind::Pmos)?,
-            follower_n: file.mos("followers.n", MosKind::Nmos)?,
-            follower_p: file.mos("followers.p", MosKind::Pmos)?,
-            logic_n: file.mos("logic.n", MosKind::Nmos)?,
-            logic_p: file.mos("logic.p", MosKind::Pmos)?,
+            trip_v,
+            core: ThresholdCore::read(&file)?,
             reset: file.mos("control.reset", MosKind::Nmos)?,
             clamp: file.mos("control.clamp", MosKind::Nmos)?,
             divider: DividerUnits {
@@ -136,16 +153,53 @@ impl RisingSizing {
     }
 }
 
+// --------------------------------------------------------------- switches --
+// The two halves of one switch. A switch without a half has None there.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct SwitchSize {
+    pub nmos: Option<Mos>,
+    pub pmos: Option<Mos>,
+}
+
+#[derive(Clone, Debug)]
+pub struct SwitchSizing {
+    pub path: PathBuf,
+    pub charge: SwitchSize,
+    pub discharge: SwitchSize,
+    pub sw1: SwitchSize,
+    pub sw2: SwitchSize,
+    pub charge_sense: SwitchSize,
+    pub discharge_sense: SwitchSize,
+}
+
+impl SwitchSizing {
+    // The charge switch is a PMOS alone and the DsChSen gate an NMOS alone.
+    // A half that a switch does not have is refused, so that no entry of
+    // the file goes undrawn.
+    pub fn read(path: &Path) -> Result<SwitchSizing> {
+        let file = SizingFile::open(path)?;
+        Ok(SwitchSizing {
+            path: path.to_path_buf(),
+            charge: file.switch("charge", false, true)?,
+            discharge: file.switch("discharge", true, true)?,
+            sw1: file.switch("sw1", true, true)?,
+            sw2: file.switch("sw2", true, true)?,
+            charge_sense: file.switch("charge_sense", true, true)?,
+            discharge_sense: file.switch("discharge_sense", true, false)?,
+        })
+    }
+}
+
 // ------------------------------------------------------------------- file --
-// A sizing file read as TOML and held to its edge and trip.
+// A sizing file read as TOML. Each device is one table of model, w_um,
+// l_um, fingers and an optional series count.
 struct SizingFile {
     path: PathBuf,
     table: toml::Table,
-    trip_v: f64,
 }
 
 impl SizingFile {
-    fn open(path: &Path, edge: Edge, trip_v: f64) -> Result<SizingFile> {
+    fn open(path: &Path) -> Result<SizingFile> {
         let fault = |reason: String| Error::Sizing { path: path.to_path_buf(), reason };
         if !path.is_file() {
             return Err(fault("is missing".to_string()));
@@ -154,16 +208,21 @@ impl SizingFile {
         let table: toml::Table = text.parse().map_err(|error: toml::de::Error| {
             fault(format!("is not TOML: {}", error.message()))
         })?;
+        Ok(SizingFile { path: path.to_path_buf(), table })
+    }
 
-        let found = table.get("edge").and_then(|value| value.as_str()).ok_or_else(|| fault("has no edge".to_string()))?;
+    // The trip of a sensor file, which must be of this edge and this trip.
+    fn trip(&self, edge: Edge, trip_v: f64) -> Result<f64> {
+        let found = self.table.get("edge").and_then(|value| value.as_str());
+        let found = found.ok_or_else(|| self.fault("has no edge".to_string()))?;
         if found != edge.name() {
-            return Err(fault(format!("is for the {found} edge, not the {} edge", edge.name())));
+            return Err(self.fault(format!("is for the {found} edge, not the {} edge", edge.name())));
         }
-        let file_trip = table.get("trip_v").and_then(number).ok_or_else(|| fault("has no trip_v".to_string()))?;
+        let file_trip = self.table.get("trip_v").and_then(number).ok_or_else(|| self.fault("has no trip_v".to_string()))?;
         if (file_trip - trip_v).abs() > 1.0e-9 {
-            return Err(fault(format!("is sized for a trip of {file_trip} V, and no design is sized for {trip_v} V")));
+            return Err(self.fault(format!("is sized for a trip of {file_trip} V, and no design is sized for {trip_v} V")));
         }
-        Ok(SizingFile { path: path.to_path_buf(), table, trip_v: file_trip })
+        Ok(file_trip)
     }
 
     fn fault(&self, reason: String) -> Error {
@@ -212,6 +271,21 @@ impl SizingFile {
             fingers: self.count(key, "fingers", None)?,
             series: self.count(key, "series", Some(1))?,
         })
+    }
+
+    fn switch(&self, key: &str, nmos: bool, pmos: bool) -> Result<SwitchSize> {
+        let group = self.item(key)?;
+        let half = |name: &str, kind: MosKind, wanted: bool| -> Result<Option<Mos>> {
+            let entry = format!("{key}.{name}");
+            if wanted {
+                return self.mos(&entry, kind).map(Some);
+            }
+            if group.contains_key(name) {
+                return Err(self.fault(format!("has {entry}, a half that the {key} switch does not have")));
+            }
+            Ok(None)
+        };
+        Ok(SwitchSize { nmos: half("n", MosKind::Nmos, nmos)?, pmos: half("p", MosKind::Pmos, pmos)? })
     }
 }
 

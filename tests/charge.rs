@@ -469,6 +469,24 @@ fn a_missing_or_empty_divider_entry_is_named() {
     assert!(text.contains("divider.top_units"), "{text}");
 }
 
+#[test]
+fn a_missing_core_entry_is_named() {
+    let (_folder, path) = edited(|table| {
+        table["followers"].as_table_mut().unwrap().remove("p");
+    });
+    let text = names_make_sizing(RisingSizing::read(&path, trip(), true).unwrap_err());
+    assert!(text.contains("followers.p"), "{text}");
+}
+
+#[test]
+fn the_core_is_read_from_the_rising_file_itself() {
+    let (_folder, path) = edited(|table| set(table, "core.n1", "w_um", toml::Value::Float(0.7)));
+    let sizing = RisingSizing::read(&path, trip(), true).unwrap();
+    assert_eq!(sizing.core.n1.w.0, 700);
+    let cell = ChargeSensor::new(&common::kit(), sizing).unwrap().build().unwrap();
+    assert_eq!(cell.devices.iter().find(|d| d.name == "MI1N").unwrap().w, 700);
+}
+
 // ----------------------------------------------------------- command line --
 fn pitchbank(arguments: &[&str], out: &Path) -> Output {
     Command::new(env!("CARGO_BIN_EXE_pitchbank"))

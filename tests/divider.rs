@@ -25,7 +25,7 @@ fn sized(wp: i64, lp: i64, series: u32, wn: i64, ln: i64, fingers: u32) -> Resul
 
 fn rule_of(error: Error) -> String {
     match error {
-        Error::Rule { rule, .. } => rule,
+        Error::Rule { rule, .. } | Error::CountRule { rule, .. } => rule,
         other => panic!("expected a rule error, got {other}"),
     }
 }
@@ -56,7 +56,7 @@ fn fingers_span_an_even_number_of_columns() {
 #[test]
 fn default_floor_leaves_room_for_the_gate_pads() {
     let r = rules();
-    let floor = Floor::new(&r, &[1000], &[300]);
+    let floor = Floor::new(&r, &[1000], &[300], false);
     // tie 0.30, then pSD.j 0.30 past the tie implant 0.03, nRef 1.0
     assert_eq!(floor.nmos_top, 1630);
     // landing 0.43 tall (M1.d 0.09 over 0.21), M1.b 0.18 each side, the

@@ -7,6 +7,7 @@ mod common;
 use pitchbank::draw::Rules;
 use pitchbank::geom::Length;
 use pitchbank::prim::{Inverter, InverterSize, Tgate, TgateSize, FINGERS_MAX};
+use pitchbank::row::Floor;
 use pitchbank::Error;
 
 fn rules() -> Rules {
@@ -23,7 +24,7 @@ fn inverter(wn: i64, wp: i64, l: i64, fingers: u32) -> Result<Inverter, Error> {
 
 fn rule_of(error: Error) -> String {
     match error {
-        Error::Rule { rule, .. } => rule,
+        Error::Rule { rule, .. } | Error::CountRule { rule, .. } => rule,
         other => panic!("expected a rule error, got {other}"),
     }
 }
@@ -56,40 +57,70 @@ fn contacts_per_finger_follow_cnt_a_and_cnt_b() {
 }
 
 #[test]
-fn default_tgate_is_2_96_by_3_46_um() {
+fn default_tgate_is_4_2_by_3_73_um() {
     let cell = tgate(2000, 130, 4).unwrap().build().unwrap();
     let outline = cell.boundary.unwrap();
-    // active 2 x 0.07 + 4 x 0.51 + 0.16 = 2.34, well 0.31 on each side
-    assert_eq!(outline.width(), 2960);
-    // tie 0.30, EN bar 0.18 + 0.16 + 0.145, nmos 0.5, gap 0.62, pmos 0.5,
-    // ENB bar 0.145 + 0.16 + 0.18, tie 0.30, well 0.24, tie implant 0.03
-    assert_eq!(outline.height(), 3460);
+    // both rows 2 x 0.07 + 4 x 0.82 + 0.16 = 3.58, one over the other, then
+    // 0.07 of tie and NW.e 0.24 on each side
+    assert_eq!(outline.width(), 4200);
+    // implant 0.03, tie 0.30, 0.33, nmos 0.5, gap 1.2, pmos 0.5, 0.33, tie
+    // 0.30, NW.e 0.24. The gap holds the EN and ENB bars Gat.b apart, each
+    // landing (0.43) M1.b from its row's strips: 0.36 + 0.48 + 0.36.
+    assert_eq!(outline.height(), 3730);
     let contacts = cell.shapes.iter().filter(|shape| shape.layer == "Cont").count();
-    // 2 rows x 5 strips x 1, two ties x 7, and two bars of 1.66 um of poly
-    // (first gate at 0.34, last ends at 2.0) that hold 5 each
-    assert_eq!(contacts, 10 + 14 + 10);
+    // 2 rows x 5 strips x 1, two ties of 3.72 um x 11, a pad on each bar
+    assert_eq!(contacts, 10 + 22 + 2);
 }
 
 #[test]
-fn default_inverter_is_1_94_by_3_65_um() {
+fn tgate_bars_are_a_poly_space_apart() {
+    let cell = tgate(2000, 130, 4).unwrap().build().unwrap();
+    let actives: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == "Activ" && shape.rect.height() == 500).collect();
+    let (nmos, pmos) = (actives[0].rect, actives[1].rect);
+    assert_eq!((nmos.x0, nmos.x1), (pmos.x0, pmos.x1));
+    let bars: Vec<_> = cell
+        .shapes
+        .iter()
+        .filter(|shape| shape.layer == "GatPoly" && shape.rect.y0 > nmos.y1 && shape.rect.y1 < pmos.y0)
+        .map(|shape| shape.rect)
+        .collect();
+    let low = bars.iter().map(|bar| bar.y1).min().unwrap();
+    let high = bars.iter().map(|bar| bar.y0).max().unwrap();
+    // Gat.b 0.18
+    assert_eq!(high - low, 180);
+}
+
+#[test]
+fn default_inverter_is_2_56_by_3_755_um() {
     let cell = inverter(1000, 2000, 130, 2).unwrap().build().unwrap();
     let outline = cell.boundary.unwrap();
-    // active 2 x 0.07 + 2 x 0.51 + 0.16 = 1.32, well 0.31 on each side
-    assert_eq!(outline.width(), 1940);
-    // tie 0.30, 0.33, nmos 0.5, gap 0.62, pmos 1.0, 0.33, tie 0.30, 0.24, 0.03
-    assert_eq!(outline.height(), 3650);
+    // rows 2 x 0.07 + 2 x 0.82 + 0.16 = 1.94, 0.07 of tie and NW.e 0.24 on
+    // each side
+    assert_eq!(outline.width(), 2560);
+    // implant 0.03, tie 0.30, 0.33, nmos 0.5, gap 0.725, pmos 1.0, 0.33,
+    // tie 0.30, NW.e 0.24
+    assert_eq!(outline.height(), 3755);
     let contacts = cell.shapes.iter().filter(|shape| shape.layer == "Cont").count();
-    // nmos 3 strips x 1, pmos 3 strips x 3, ties 2 x 4, bar of 0.64 um 2
-    assert_eq!(contacts, 3 + 9 + 8 + 2);
+    // nmos 3 strips x 1, pmos 3 strips x 3, ties 2 x 6, one pad
+    assert_eq!(contacts, 3 + 9 + 12 + 1);
 }
 
 #[test]
-fn inverter_floor_has_the_well_gap() {
-    let floor = inverter(1000, 2000, 130, 2).unwrap().floor();
-    assert_eq!(floor.nmos_bottom, 630);
-    // NW.d + NW.c = 0.62 between the rows
-    assert_eq!(floor.pmos_bottom - (floor.nmos_bottom + 500), 620);
-    assert_eq!(floor.well_tie_bottom, 1750 + 1000 + 330);
+fn inverter_floor_keeps_the_well_gap() {
+    let floor = Floor::new(&rules(), &[500], &[1000], false);
+    // tie 0.30, then pSD.j 0.30 past the tie implant 0.03
+    assert_eq!(floor.nmos_top, 300 + 330 + 500);
+    // the gate landing, 0.43 tall, M1.b from each row's strips, more than
+    // the NW.d + NW.c of 0.62 that the well needs
+    assert_eq!(floor.pmos_bottom - floor.nmos_top, 725);
+    assert_eq!(floor.well_tie_bottom, 1855 + 1000 + 330);
+
+    let r = rules();
+    let cell = inverter(1000, 2000, 130, 2).unwrap().build().unwrap();
+    let well = cell.shapes.iter().find(|shape| shape.layer == "NWell").unwrap().rect;
+    let rows: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == "Activ" && shape.rect.height() >= 500).collect();
+    assert!(well.y0 - rows[0].rect.y1 >= r.nw_d);
+    assert!(rows[1].rect.y0 - well.y0 >= r.nw_c);
 }
 
 #[test]

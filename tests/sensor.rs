@@ -6,10 +6,10 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use pitchbank::block::Sensor;
+use pitchbank::block::DischargeSensor;
 use pitchbank::cell::{Cell, Direction};
 use pitchbank::geom::Rect;
-use pitchbank::sizing::{sizing_file, Edge, FallingSizing};
+use pitchbank::sizing::{sizing_file, Edge, FallingSizing, RisingSizing};
 use pitchbank::Error;
 
 fn committed() -> PathBuf {
@@ -48,12 +48,12 @@ fn set(table: &mut toml::Table, key: &str, field: &str, value: toml::Value) {
 }
 
 fn build(folder: &Path) -> Result<Cell, Error> {
-    Sensor::new(&common::kit(), read(folder, trip())?)?.build()
+    DischargeSensor::new(&common::kit(), read(folder, trip())?)?.build()
 }
 
 fn sensor() -> Cell {
     let sizing = FallingSizing::read(&committed(), trip()).unwrap();
-    Sensor::new(&common::kit(), sizing).unwrap().build().unwrap()
+    DischargeSensor::new(&common::kit(), sizing).unwrap().build().unwrap()
 }
 
 fn rule_of(error: Error) -> String {
@@ -257,6 +257,18 @@ fn names_make_sizing(error: Error) -> String {
 fn the_committed_file_is_read() {
     let sizing = FallingSizing::read(&committed(), trip()).unwrap();
     assert_eq!(sizing.path, committed());
+}
+
+#[test]
+fn both_sensor_files_hold_one_threshold_core() {
+    let falling = FallingSizing::read(&committed(), trip()).unwrap();
+    let path = sizing_file(Path::new(env!("CARGO_MANIFEST_DIR")).join("sizing").as_path(), Edge::Rising);
+    let rising_trip = std::fs::read_to_string(&path).unwrap().parse::<toml::Table>().unwrap()["trip_v"].as_float().unwrap();
+    let rising = RisingSizing::read(&path, rising_trip, true).unwrap();
+    assert_eq!(falling.core, rising.core);
+    let keys = falling.core.entries().map(|(key, _)| key);
+    let expected = ["core.pref", "core.nref", "core.n1", "core.p1", "followers.n", "followers.p", "logic.n", "logic.p"];
+    assert_eq!(keys, expected);
 }
 
 #[test]

@@ -7,7 +7,7 @@ mod common;
 use gds21::{GdsElement, GdsLibrary};
 use lef21::LefLibrary;
 use pitchbank::geom::Length;
-use pitchbank::block::Sensor;
+use pitchbank::block::DischargeSensor;
 use pitchbank::prim::{Inverter, InverterSize, Tgate, TgateSize};
 use pitchbank::sizing::FallingSizing;
 use pitchbank::views;
@@ -42,7 +42,7 @@ fn gds_uses_the_kit_layers_and_labels_every_port() {
         })
         .collect();
     labels.sort();
-    let expected = [("A", 10), ("B", 10), ("EN", 8), ("ENB", 8), ("VDD", 8), ("VSS", 8)];
+    let expected = [("A", 30), ("B", 30), ("EN", 30), ("ENB", 30), ("VDD", 8), ("VSS", 8)];
     assert_eq!(labels, expected.iter().map(|(name, layer)| (name.to_string(), *layer, 2)).collect::<Vec<_>>());
     let layers: std::collections::BTreeSet<(i16, i16)> = elements
         .iter()
@@ -70,7 +70,7 @@ fn lef_has_a_pin_per_port_and_obstructs_the_rest() {
     let library = LefLibrary::open(&path).unwrap();
     let cell_macro = &library.macros[0];
     assert!(text.contains("CLASS BLOCK"));
-    assert!(text.contains("SIZE 2.96 BY 3.46"));
+    assert!(text.contains("SIZE 4.2 BY 3.73"));
     let names: Vec<&str> = cell_macro.pins.iter().map(|pin| pin.name.as_str()).collect();
     assert_eq!(names, ["A", "B", "EN", "ENB", "VDD", "VSS"]);
     let obstructed: usize = cell_macro.obs.iter().map(|layer| layer.geometries.len()).sum();
@@ -93,7 +93,7 @@ fn sensor_pins_its_signals_on_metal3_in_port_order() {
     let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("sizing/sensor_falling.toml");
     let text = std::fs::read_to_string(&path).unwrap();
     let trip = text.parse::<toml::Table>().unwrap()["trip_v"].as_float().unwrap();
-    let cell = Sensor::new(&kit, FallingSizing::read(&path, trip).unwrap()).unwrap().build().unwrap();
+    let cell = DischargeSensor::new(&kit, FallingSizing::read(&path, trip).unwrap()).unwrap().build().unwrap();
 
     let lef = views::lef::render(&cell).unwrap();
     let folder = tempfile::tempdir().unwrap();

@@ -2,7 +2,7 @@
 // block/charge.rs          charge sensor and its divider in a guard ring
 // ============================================================================
 
-use crate::cell::{Capacitor, Cell, Device, Direction, Shape};
+use crate::cell::{Capacitor, Cell, Direction, Shape};
 use crate::draw::{stack_level, via_stack, Rules};
 use crate::error::{Error, Result};
 use crate::geom::{snap_down, Nm, Rect};
@@ -10,9 +10,10 @@ use crate::kit::Kit;
 use crate::prim::capgrid::{common_centroid, CapGrid, GridCap, GRID_SIDE_MAX};
 use crate::prim::guardring::wrap;
 use crate::row::{self, Part, Row};
-use crate::sizing::{Mos, RisingSizing};
+use crate::sizing::RisingSizing;
 
-use super::sensor::{check_entries, stack};
+use super::gates::{inverter, nor, stack};
+use super::{check_entries, threshold};
 
 pub const PORTS: [(&str, Direction); 7] = [
     ("ChSL", Direction::InOut),
@@ -43,18 +44,8 @@ pub struct ChargeSensor {
 impl ChargeSensor {
     pub fn new(kit: &Kit, sizing: RisingSizing) -> Result<ChargeSensor> {
         let rules = Rules::from_kit(kit)?;
-        let entries = [
-            ("core.pref", &sizing.pref),
-            ("core.nref", &sizing.nref),
-            ("core.n1", &sizing.n1),
-            ("core.p1", &sizing.p1),
-            ("followers.n", &sizing.follower_n),
-            ("followers.p", &sizing.follower_p),
-            ("logic.n", &sizing.logic_n),
-            ("logic.p", &sizing.logic_p),
-            ("control.reset", &sizing.reset),
-            ("control.clamp", &sizing.clamp),
-        ];
+        let mut entries = sizing.core.entries().to_vec();
+        entries.extend([("control.reset", &sizing.reset), ("control.clamp", &sizing.clamp)]);
         check_entries(&rules, &entries)?;
 
         let divider = sizing.divider;
@@ -75,64 +66,25 @@ impl ChargeSensor {
         "sensor_rise".to_string()
     }
 
-    // ---------------------------------------------------------- devices --
-    fn groups(&self) -> Vec<(&'static str, Vec<Device>, Vec<Device>)> {
+    // Parts from left to right. The reset stands at the far end from the
+    // core, so ChSL and the tap meet no long parallel run.
+    pub fn parts(&self) -> Result<Vec<Part>> {
         let s = &self.sizing;
-        let inverter = |name: &str, output: &str, input: &str, n: &Mos, p: &Mos| {
-            (stack(&format!("M{name}N"), n, [output, input, "VSS", "VSS"]), stack(&format!("M{name}P"), p, [output, input, "VDD", "VDD"]))
-        };
+        let core = &s.core;
 
-        // ChSenEn = NOR2(senb, ChSLRes) and its complement enb
-        let sense = inverter("LSEN", "senb", "ChSen", &s.logic_n, &s.logic_p);
-        let mut nor_n = stack("MLENNA", &s.logic_n, ["ChSenEn", "senb", "VSS", "VSS"]);
-        nor_n.extend(stack("MLENNB", &s.logic_n, ["ChSenEn", "ChSLRes", "VSS", "VSS"]));
-        let mut nor_p = stack("MLENPA", &s.logic_p, ["len_mid", "senb", "VDD", "VDD"]);
-        nor_p.extend(stack("MLENPB", &s.logic_p, ["ChSenEn", "ChSLRes", "len_mid", "VDD"]));
-        let enable = inverter("LENB", "enb", "ChSenEn", &s.logic_n, &s.logic_p);
-
-        // reset of ChSL and clamp of the tap, both on enb
-        let reset = stack("MRES", &s.reset, ["ChSL", "enb", "VSS", "VSS"]);
-        let clamp = stack("MCLAMP", &s.clamp, [TAP, "enb", "VSS", "VSS"]);
+        // ChSenEn = NOR2(senb, ChSLRes) and its complement enb, on which
+        // the reset of ChSL and the clamp of the tap are on
+        let reset = Part::new("reset", stack("MRES", &s.reset, ["ChSL", "enb", "VSS", "VSS"]), Vec::new())?;
+        let enable_bar = inverter("LENB", "enb", "ChSenEn", &core.logic_n, &core.logic_p)?;
+        let enable = nor("LEN", "ChSenEn", ["senb", "ChSLRes"], &core.logic_n, &core.logic_p)?;
+        let sense = inverter("LSEN", "senb", "ChSen", &core.logic_n, &core.logic_p)?;
+        let clamp = Part::new("clamp", stack("MCLAMP", &s.clamp, [TAP, "enb", "VSS", "VSS"]), Vec::new())?;
 
         // core on the tap and three inverters onto ChFin
-        let core = (stack("MNREF", &s.nref, ["x", TAP, "VSS", "VSS"]), stack("MPREF", &s.pref, ["x", TAP, "VDD", "VDD"]));
-        let first = inverter("I1", "y1", "x", &s.n1, &s.p1);
-        let second = inverter("I2", "y2", "y1", &s.follower_n, &s.follower_p);
-        let third = inverter("I3", "ChFin", "y2", &s.follower_n, &s.follower_p);
-
-        // Parts from left to right. The reset stands at the far end from
-        // the core, so ChSL and the tap meet no long parallel run.
-        vec![
-            ("reset", reset, Vec::new()),
-            ("enable", enable.0, enable.1),
-            ("nor", nor_n, nor_p),
-            ("sense", sense.0, sense.1),
-            ("clamp", clamp, Vec::new()),
-            ("core", core.0, core.1),
-            ("first", first.0, first.1),
-            ("second", second.0, second.1),
-            ("third", third.0, third.1),
-        ]
-    }
-
-    // Every transistor in the order of the study's netlist.
-    pub fn devices(&self) -> Vec<Device> {
-        let groups = self.groups();
-        let find = |name: &str| -> Vec<Device> {
-            let mut found: Vec<Device> = groups
-                .iter()
-                .flat_map(|(_, nmos, pmos)| nmos.iter().chain(pmos))
-                .filter(|device| device.name == name || device.name.starts_with(&format!("{name}_")))
-                .cloned()
-                .collect();
-            found.sort_by(|a, b| a.name.cmp(&b.name));
-            found
-        };
-        let order = [
-            "MLSENN", "MLSENP", "MLENNA", "MLENNB", "MLENPA", "MLENPB", "MLENBN", "MLENBP", "MRES", "MCLAMP", "MPREF",
-            "MNREF", "MI1N", "MI1P", "MI2N", "MI2P", "MI3N", "MI3P",
-        ];
-        order.iter().flat_map(|name| find(name)).collect()
+        let [reference, first] = threshold(core, TAP)?;
+        let second = inverter("I2", "y2", "y1", &core.follower_n, &core.follower_p)?;
+        let third = inverter("I3", "ChFin", "y2", &core.follower_n, &core.follower_p)?;
+        Ok(vec![reset, enable_bar, enable, sense, clamp, reference, first, second, third])
     }
 
     // The active units of the built divider, ChSL units first. The dummies
@@ -148,32 +100,11 @@ impl ChargeSensor {
     // ------------------------------------------------------------ build --
     pub fn build(&self) -> Result<Cell> {
         let r = &self.rules;
-        let mut cell = Cell::new(&self.name());
-        for (port, direction) in PORTS {
-            cell.port(port, direction);
-        }
-        let devices = self.devices();
         let grid = self.grid.build()?;
-        for device in &devices {
-            for net in [&device.drain, &device.gate, &device.source, &device.bulk] {
-                cell.net(net);
-            }
-        }
-        for device in devices {
-            cell.device(device);
-        }
+        let (mut cell, drawn) = row::cell(r, &self.name(), &PORTS, &self.parts()?)?;
         for unit in Self::units(&grid) {
             cell.capacitor(unit);
         }
-
-        // gate row
-        let parts = self
-            .groups()
-            .into_iter()
-            .map(|(name, nmos, pmos)| Part::new(name, nmos, pmos))
-            .collect::<Result<Vec<Part>>>()?;
-        let signals: Vec<&str> = PORTS.iter().map(|(port, _)| *port).filter(|port| !["VDD", "VSS"].contains(port)).collect();
-        let drawn = row::draw(r, &mut cell, &parts, &signals)?;
         let row_box = cell.bbox().ok_or_else(|| self.fault("the row is empty"))?;
         let track = |net: &str| drawn.tracks.get(net).copied().ok_or_else(|| self.fault(&format!("net {net} has no track")));
         let (tap_track, line_track) = (track(TAP)?, track("ChSL")?);
@@ -221,12 +152,6 @@ impl ChargeSensor {
         let sheet = outline.shift(dx, dy).y1 - (self.grid.frame() - self.grid.sheet_margin());
         cell.draw("Metal5", Rect::new(foot.x0, sheet.min(foot.y0), foot.x1, foot.y1), Some("VSS"));
         self.check_spacing(&cell, wiring)?;
-
-        for port in signals {
-            cell.pin(port, "Metal3", track(port)?);
-        }
-        cell.pin("VDD", "Metal1", drawn.vdd);
-        cell.pin("VSS", "Metal1", drawn.vss);
         wrap(r, &cell.finish()?)
     }
 

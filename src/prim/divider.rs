@@ -4,11 +4,14 @@
 
 use crate::cell::{Cell, Device, Direction, MosKind};
 use crate::draw::Rules;
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::geom::{um_tag, Length, Nm};
 use crate::kit::Kit;
-use crate::prim::{check_fingers, check_length, check_nref_length, check_series, check_width};
+use crate::prim::{check_fingers, check_length, check_nref_length, check_series, check_width, FINGERS_MAX};
 use crate::row::{self, Part};
+
+pub const PORTS: [(&str, Direction); 4] =
+    [("IN", Direction::Input), ("X", Direction::Output), ("VDD", Direction::Power), ("VSS", Direction::Ground)];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct DividerSize {
@@ -45,7 +48,7 @@ impl Divider {
         let series = check_series("divider series", size.series)?;
         let wp = check_width(&rules, "divider wp", size.wp, 1)?;
         let lp = check_length(&rules, "divider lp", size.lp)?;
-        let fingers = check_fingers("divider fingers", size.fingers)?;
+        let fingers = check_fingers("divider fingers", size.fingers, FINGERS_MAX)?;
         check_width(&rules, "divider wn", size.wn, fingers)?;
         let ln = check_nref_length(&rules, "divider ln", size.ln)?;
         Ok(Divider { rules, wp, lp, series, wn: size.wn.0, ln, fingers })
@@ -67,39 +70,15 @@ impl Divider {
         &self.rules
     }
 
-    // pRef devices, nRef devices and the inner nodes of the pRef stack.
-    pub fn devices(&self, input: &str, output: &str) -> (Vec<Device>, Vec<Device>, Vec<String>) {
-        let (pref, inner) =
-            Device::stack("MPREF", MosKind::Pmos, [output, input, "VDD", "VDD"], self.wp, self.lp, 1, self.series);
-        let nref = Device::mos("MNREF", MosKind::Nmos, [output, input, "VSS", "VSS"], self.wn, self.ln, self.fingers);
-        (pref, vec![nref], inner)
+    // nRef from X to VSS and the pRef stack from VDD to X, gates on IN.
+    pub fn part(&self) -> Result<Part> {
+        let nref = Device::mos("MNREF", MosKind::Nmos, ["X", "IN", "VSS", "VSS"], self.wn, self.ln, self.fingers);
+        let (pref, _) = Device::stack("MPREF", MosKind::Pmos, ["X", "IN", "VDD", "VDD"], self.wp, self.lp, 1, self.series);
+        Part::new("divider", vec![nref], pref)
     }
 
     pub fn build(&self) -> Result<Cell> {
-        let mut cell = Cell::new(&self.name());
-        let ports = [("IN", Direction::Input), ("X", Direction::Output), ("VDD", Direction::Power), ("VSS", Direction::Ground)];
-        for (port, direction) in ports {
-            cell.port(port, direction);
-        }
-        let (pref, nref, inner) = self.devices("IN", "X");
-        for net in &inner {
-            cell.net(net);
-        }
-        for device in nref.iter().chain(&pref) {
-            cell.device(device.clone());
-        }
-
-        let part = Part::new("divider", nref, pref)?;
-        let drawn = row::draw(&self.rules, &mut cell, &[part], &["IN", "X"])?;
-        for port in ["IN", "X"] {
-            let track = drawn.tracks.get(port).copied().ok_or_else(|| Error::BadValue {
-                what: format!("cell {}", cell.name),
-                reason: format!("port {port} has no track"),
-            })?;
-            cell.pin(port, "Metal3", track);
-        }
-        cell.pin("VDD", "Metal1", drawn.vdd);
-        cell.pin("VSS", "Metal1", drawn.vss);
+        let (cell, _) = row::cell(&self.rules, &self.name(), &PORTS, &[self.part()?])?;
         cell.finish()
     }
 }

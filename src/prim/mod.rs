@@ -69,29 +69,24 @@ pub fn check_nref_length(r: &Rules, what: &str, l: Length) -> Result<Nm> {
 }
 
 pub fn check_series(what: &str, series: u32) -> Result<u32> {
-    if series == 0 || series > SERIES_MAX {
-        return Err(Error::Rule {
-            rule: "pitchbank series range".to_string(),
-            what: what.to_string(),
-            value: series.to_string(),
-            relation: "outside",
-            limit: format!("1 to {SERIES_MAX}"),
-        });
-    }
-    Ok(series)
+    check_count("pitchbank series range", what, series, SERIES_MAX)
 }
 
-pub fn check_fingers(what: &str, fingers: u32) -> Result<u32> {
-    if fingers == 0 || fingers > FINGERS_MAX {
-        return Err(Error::Rule {
-            rule: "pitchbank finger range".to_string(),
+pub fn check_fingers(what: &str, fingers: u32, limit: u32) -> Result<u32> {
+    check_count("pitchbank finger range", what, fingers, limit)
+}
+
+fn check_count(rule: &str, what: &str, value: u32, limit: u32) -> Result<u32> {
+    if value == 0 || value > limit {
+        return Err(Error::CountRule {
+            rule: rule.to_string(),
             what: what.to_string(),
-            value: fingers.to_string(),
+            value: value.to_string(),
             relation: "outside",
-            limit: format!("1 to {FINGERS_MAX}"),
+            limit: format!("1 to {limit}"),
         });
     }
-    Ok(fingers)
+    Ok(value)
 }
 
 // Total width over the fingers; returns the width of one finger.

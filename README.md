@@ -91,6 +91,16 @@ clear area of width by height, in which no layer of the ring lies. A
 substrate ring is P+ Activ in pSD on VSS, and a well ring is N+ Activ in
 NWell on VDD.
 
+The inverter, the transmission gate and the divider are each one gate part
+on a row, drawn by the same code as the gates of the sensors. The NMOS and
+the PMOS half of a part are each one chain of fingers in one Activ, between
+a substrate tie on VSS below and a well tie on VDD above, and the devices of
+a series stack share their half's chain. The gates of a half meet a poly bar
+in the gap between the halves. A transmission gate, whose halves are on EN
+and ENB, has a bar for each half, so both halves stand over each other.
+Signal ports are pinned on Metal3 tracks, and VDD and VSS on the Metal1 of
+the ties.
+
 The generator's own ranges are given in the table below. They are not kit
 rules. A cell at each end of the first three ranges is signed off, and so is
 the divider with a 40 um nRef. The cap grid is signed off with the smallest
