@@ -309,7 +309,7 @@ fn a_label_on_the_edge_of_its_pin_is_refused() {
             move_label(elements, at, pin.x1);
         });
         let fault = answer.unwrap_err();
-        assert!(fault.contains("label A of") && fault.contains("outside every Metal2 pin"), "{purpose:?}: {fault}");
+        assert!(fault.contains("label A of") && fault.contains("outside every Metal3 pin"), "{purpose:?}: {fault}");
     }
 }
 
@@ -356,7 +356,7 @@ fn a_label_off_the_metal_purposes_is_refused() {
             text.texttype = 1;
         }
     });
-    assert!(answer.unwrap_err().contains("on 8/1, neither a pin nor a text purpose"));
+    assert!(answer.unwrap_err().contains("on 30/1, neither a pin nor a text purpose"));
 }
 
 #[test]
