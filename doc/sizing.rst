@@ -147,12 +147,217 @@ view to the devices of the sizing file.
 5 Switches
 ==========
 
-``python3 -m sizing.switches`` sizes the switches on VBANK, unchanged
-since attempt 1. Every NMOS half is at 0.13 um and stacked two high in
-2 um fingers, and width goes into the PMOS halves. The charge PMOS is the
-narrowest that charges 60 pF from 0.4 V to 1.0 V within 46 ns at tt, and the
-discharge NMOS is the widest that the 18 nA budget then leaves. The budget
-counts inflow and outflow alike, with the far side of every gate at 0 V.
+Every switch on VBANK has its NMOS halves at 0.13 um, stacked two high in
+fingers of 2 um, because an off lv NMOS leaks more at longer L in this
+kit. NMOS gates are driven from VDD. Every PMOS gate is driven by an
+inverter on VSRC, so an off PMOS gate sits at VSRC. The charge PMOS has
+its n-well on VSRC, and the PMOS halves of the discharge gate, SW1, SW2
+and the ChSen gate have theirs on VDD. The DsChSen gate is NMOS only.
+``python3 -m sizing.switches --workers 3`` sizes the switches, runs the
+figures of sections 5.1 to 5.4 in ngspice and writes
+sizing/switches.toml, which gives each device as an entry of the same
+form as the sensor files (total width over the fingers, finger count and
+stack height). Those figures come from its run of 2026-12-23, which made
+85 ngspice runs.
+
+5.1 Sizes
+---------
+
+The sizes written by that run are listed below. Every device is at
+L 0.13 um, and widths are totals over the fingers of one device.
+
+==============  =============================  ==================  ===========
+Part            NMOS halves                    PMOS half           PMOS n-well
+==============  =============================  ==================  ===========
+Charge switch   none                           6.0 um, 1 finger    VSRC
+Discharge gate  6.0 um, 3 fingers, 2 stacked   200 um, 40 fingers  VDD
+SW1, SW2        10.0 um, 5 fingers, 2 stacked  40 um, 8 fingers    VDD
+ChSen gate      2.0 um, 1 finger, 2 stacked    5.0 um, 1 finger    VDD
+DsChSen gate    2.0 um, 1 finger, 2 stacked    none
+==============  =============================  ==================  ===========
+
+The charge PMOS is the narrowest that charges 60 pF from 0.4 V to 1.0 V
+within 46 ns at tt 27 C. The discharge gate keeps the size with which both
+sensors were confirmed in section 6, because a wider gate shortens the
+discharge and moves the discharge trip. SW1 and SW2 come from the study of
+section 5.3.
+
+5.2 Hold budget and leakage
+---------------------------
+
+The hold budget is 18 nA of outflow from VBANK, which droops CapA
+(18.01 pF at cap_bcs) by 10 mV in 10 us. It counts the current out of
+VBANK through every device except the charge PMOS, and an inflow through
+a device is never netted against it. The inflow through the charge PMOS
+is bounded separately by the rise of the hold bench. Each device's
+current is measured at ff 85 C by its own 0 V source from VBANK, with
+every switch off, VBANK at 1.0 V and the far side of every gate at 0 V
+(the load, empty CapB1 and CapB2, and sense lines held by the line reset
+and the idle pull-down).
+
+The currents of the chosen sizes are given below in nA, positive out of
+VBANK, at three settings of VSRC and VDD (V).
+
+===========================  =================  =================  ==================
+Device                       VSRC 1.2, VDD 1.2  VSRC 1.0, VDD 1.2  VSRC 1.2, VDD 1.08
+===========================  =================  =================  ==================
+Charge PMOS                  -7.974             0.000              -7.974
+Discharge gate, NMOS halves  2.509              2.509              2.509
+Discharge gate, PMOS half    2.625              231.386            4.961
+SW1, NMOS halves             4.182              4.182              4.182
+SW1, PMOS half               0.525              46.277             0.992
+SW2, NMOS halves             4.182              4.182              4.182
+SW2, PMOS half               0.525              46.277             0.992
+ChSen gate, NMOS halves      0.836              0.836              0.836
+ChSen gate, PMOS half        0.066              5.785              0.124
+DsChSen gate, NMOS halves    0.836              0.836              0.836
+Outflow (budget 18 nA)       16.288             342.272            19.616
+Charge PMOS inflow           7.974              0.000              7.974
+===========================  =================  =================  ==================
+
+With VSRC and VDD at 1.2 V the outflow of 16.29 nA leaves 1.71 nA of the
+budget and droops CapA by 9.04 mV in 10 us. With VSRC at 1.0 V the off
+PMOS gates sit at the bank voltage, so the PMOS halves conduct at zero
+gate-source voltage (1.16 nA/um) and the outflow is 19 times the budget.
+At VDD 1.08 V, the low supply of the crossing study, the wells of the
+bank-range PMOS halves sit closer to the bank and the outflow of
+19.62 nA is over the budget. Both cases are open (section 5.6).
+
+5.3 SW1 and SW2
+---------------
+
+CapB1 and CapB2 reach VBANK only through SW1 and SW2 while the load draws
+from CapA, so they lag VBANK during a discharge, and the bank rises once
+the discharge gate opens. The study discharges CapA, CapB1 and CapB2 from
+1.0 V through SW1, SW2 and the discharge gate into 1.5 kOhm and 1 pF, with
+the other switches off. Each capacitor is 64 cap_cmim units of 14.38 um
+at the cap corner of the process corner (20.00 pF at cap_typ, 21.98 pF at
+cap_wcs with ss and 18.01 pF at cap_bcs with ff). A second run opens the
+discharge gate when VBANK first reads 0.40 V and lets the three capacitors
+settle for 3 us, by which time they must lie within 1 mV of each other. A
+third run opens it 5 ns after VBANK reads the discharge sensor's 60 pF
+bench trip at that point (0.446 V at ss -40 C, 0.437 V at tt 27 C and
+0.441 V at ff 85 C, read from sizing/confirm.toml), as the bench does. The
+PMOS halves of SW1 and SW2 stay at 40 um.
+
+The results at ss -40 C are listed below: when VBANK first reads 0.40 V,
+CapB1 and CapB2 and the average of the three capacitors at that instant,
+the settled bank from that instant and from the sensor's trip, and the
+outflow of each set of switches at ff 85 C.
+
+=======  =========  ============  ========  ========  =============  =========
+SW NMOS  0.40 V at  CapB1, CapB2  Average   Settled   From the trip  Outflow
+=======  =========  ============  ========  ========  =============  =========
+2 um     88.43 ns   0.5915 V      0.5277 V  0.5286 V  0.5411 V       9.596 nA
+4 um     95.21 ns   0.5614 V      0.5076 V  0.5085 V  0.5338 V       11.269 nA
+6 um     107.88 ns  0.5055 V      0.4703 V  0.4714 V  0.5244 V       12.942 nA
+8 um     117.41 ns  0.4626 V      0.4417 V  0.4428 V  0.5116 V       14.615 nA
+10 um    121.29 ns  0.4442 V      0.4295 V  0.4306 V  0.4948 V       16.288 nA
+12 um    123.26 ns  0.4344 V      0.4229 V  0.4241 V  0.4787 V       17.960 nA
+=======  =========  ============  ========  ========  =============  =========
+
+The same voltages (V) at tt 27 C and ff 85 C are given below for the
+record.
+
+=======  ==========  ==========  ============  ==========  ==========  ============
+SW NMOS  tt average  tt settled  tt from trip  ff average  ff settled  ff from trip
+=======  ==========  ==========  ============  ==========  ==========  ============
+2 um     0.4688      0.4700      0.4810        0.4359      0.4379      0.4517
+4 um     0.4486      0.4498      0.4696        0.4270      0.4291      0.4463
+6 um     0.4333      0.4346      0.4593        0.4210      0.4231      0.4421
+8 um     0.4244      0.4257      0.4513        0.4169      0.4190      0.4389
+10 um    0.4190      0.4203      0.4455        0.4140      0.4161      0.4365
+12 um    0.4156      0.4169      0.4414        0.4119      0.4141      0.4345
+=======  ==========  ==========  ============  ==========  ==========  ============
+
+The width chosen is the narrowest whose bank at ss -40 C settles at least
+20 mV inside the discharge window (0.30 V to 0.50 V) from the 0.40 V
+reading, settles inside the window from the sensor's trip, and keeps the
+outflow within 18 nA. The trip case binds. From the 0.40 V reading 6 um
+already settles at 0.471 V, but from the trip the bank settles at
+0.524 V with 6 um and 0.512 V with 8 um, outside the window, because
+CapB1 and CapB2 lag further while the bank is still near 0.45 V. With
+10 um it settles at 0.495 V, 5 mV inside, and 12 um would use 17.96 nA of
+the budget. SW1 and SW2 therefore have 10 um of stacked NMOS. The 2 um
+average of 0.528 V agrees with the third review (pitchbank design review,
+section 4, finding T2), which gave 0.496 V and 0.427 V at 4 um and 8 um
+against 0.508 V and 0.442 V here.
+
+5.4 Event times and drop
+------------------------
+
+The event times of 60 pF with the chosen sizes are listed below in ns.
+The discharge runs into 1.5 kOhm and 1 pF. Both are shorter than the
+times that the energy model of section 2.2 takes from the plan.
+
+=========================  =======  ========  =======
+Event                      tt 27 C  ss -40 C  ff 85 C
+=========================  =======  ========  =======
+Charge, 0.4 V to 1.0 V     42.47    47.84     34.61
+Discharge, 1.0 V to 0.4 V  95.00    110.41    87.43
+=========================  =======  ========  =======
+
+The drop across the discharge gate with the bank held at 0.5 V and the
+gate on into 1.5 kOhm (the dsw bench) is listed below in percent of
+0.5 V.
+
+======  =====  =====  =====
+Corner  -40 C  27 C   85 C
+======  =====  =====  =====
+tt      32.58  25.92  16.81
+ss      38.33  35.91  32.12
+ff      21.09  11.25  7.06
+======  =====  =====  =====
+
+5.5 Hand checks
+---------------
+
+Two figures are held to hand arithmetic by the sizing tests, each within
+30 %, so that a factor of two fails either way. The hold droop is the
+outflow at ff 85 C times 10 us over CapA at cap_bcs, against a 10 us
+ngspice transient of the same off switches on CapA alone, without the
+charge PMOS. The drop is R / (R + 1.5 kOhm), with R the on-resistance of
+the discharge gate from a DC operating point with 100 mV across it
+(0.5 V to 0.4 V), against the dsw figure of section 5.4. The results of
+``pytest -q -s sizing/tests/test_switches.py -k by_hand`` of 2026-12-23
+are listed below.
+
+==========================  ========  ========  ==========  ===========
+Check                       Hand      ngspice   Difference  Result
+==========================  ========  ========  ==========  ===========
+Droop in 10 us, ff 85 C     9.042 mV  8.689 mV  +4 %        pass
+Drop, tt 27 C, R 515 Ohm    25.57 %   25.92 %   -1 %        pass
+Drop, ss -40 C, R 1290 Ohm  46.24 %   38.33 %   +21 %       pass
+Drop, ff 85 C, R 152 Ohm    9.22 %    7.06 %    +31 %       listed miss
+==========================  ========  ========  ==========  ===========
+
+At ff 85 C the gate drops only 35 mV, a third of the 100 mV at which R is
+taken, so the hand figure reads high there. That case is kept as a
+strict expected failure.
+
+5.6 Open points
+---------------
+
+The points below are open after this sizing.
+
+* The hold bench with VSRC at 1.0 V cannot hold CapA with these PMOS
+  halves. Their 285 um in all leak 330 nA at zero gate-source voltage at
+  ff 85 C, and the NMOS halves leave about 5.5 nA of the budget, which
+  would allow about 5 um of PMOS on VBANK in all.
+* At VDD 1.08 V the outflow is 19.62 nA, over the budget.
+* The bank at ss -40 C settles 5 mV inside the window from the sensor's
+  60 pF bench trip, and that trip was measured with the former switch
+  file. The settled_v row of the discharge bench on the extracted tile
+  will hold it.
+* The discharge gate could take about 4 um more of stacked NMOS within
+  the budget, which would lower the drop, but it would also speed the
+  discharge, so the study above and the sensor confirmation would have to
+  be run again.
+* The confirmation of section 6 ran with the former switch file, in which
+  the DsChSen gate had a 5 um PMOS half and every PMOS well was on VSRC.
+  A sizing test runs the discharge bench at ss -40 C with 60 pF and the
+  new file and holds its trip to the window. The full confirmation has
+  not been run again.
 
 6 Results
 =========

@@ -14,11 +14,9 @@ from pathlib import Path
 
 import numpy
 
-from sizing import core, limits, netlist, spice, toml
-from sizing.model import Mos
+from sizing import core, design, limits, netlist, spice, toml
 
 DESIGNS = {edge: spice.ROOT / "sizing" / f"sensor_{edge}.toml" for edge in ("rising", "falling")}
-SWITCHES = spice.ROOT / "sizing" / "switches.toml"
 REPORT = spice.ROOT / "sizing" / "confirm.toml"
 FOLDER = spice.BUILD / "confirm"
 WAVES = "waves.txt"
@@ -245,33 +243,39 @@ def pwl(windows, high, edge=EDGE_NS):
     return "PWL(" + " ".join(f"{at:.6g}n {value:.6g}" for at, value in points) + ")"
 
 
-def gate_subckt(name, entry):
-    """Transmission gate a to b; the PMOS well is on VSRC."""
-    length = float(entry["l_um"])
-    fingers = int(entry["nmos_fingers"])
-    n = Mos(round(float(entry["nmos_w_um"]) / fingers, 4), length, fingers, int(entry["nmos_stack"]))
-    fingers = int(entry["pmos_fingers"])
-    p = Mos(round(float(entry["pmos_w_um"]) / fingers, 4), length, fingers)
-    return "\n".join([f".subckt {name} a b on off vsrc", n.spice("XN", "a", "on", "b", "0", "nmos"),
-                      p.spice("XP", "a", "off", "b", "vsrc", "pmos"), f".ends {name}"])
+def gate_subckt(name, part):
+    """Switch from a to b with its NMOS halves stacked as the sizing file
+    gives them. A PMOS half, where the part has one, has its n-well on port
+    well."""
+    lines = [f".subckt {name} a b on off well"]
+    if "n" in part:
+        lines.append(netlist.mos_of(part["n"]).spice("XN", "a", "on", "b", "0", "nmos"))
+    if "p" in part:
+        lines.append(netlist.mos_of(part["p"]).spice("XP", "a", "off", "b", "well", "pmos"))
+    return "\n".join(lines + [f".ends {name}"])
+
+
+def sense_lines(document, part, bank, line, on):
+    """The sense gate from bank to line, with the VSRC inverter that drives
+    its PMOS half where it has one."""
+    if "p" not in part:
+        return [f"Xsense {bank} {line} {on} 0 0 sense_gate"]
+    logic_n, logic_p = netlist.mos_of(document["logic"]["n"]), netlist.mos_of(document["logic"]["p"])
+    return [f"Xsense {bank} {line} {on} sense_off vddl sense_gate",
+            logic_n.spice("XSINVN", "sense_off", on, "0", "0", "nmos"),
+            logic_p.spice("XSINVP", "sense_off", on, "vsrc", "vsrc", "pmos")]
 
 
 def bench_parts(document, switches, sense):
-    """Switch subcircuits, the load, the sense gate's inverter and the
-    digital models shared by both benches."""
-    charge = switches["charge"]
-    fingers = int(charge["pmos_fingers"])
-    pmos = Mos(round(float(charge["pmos_w_um"]) / fingers, 4), float(charge["l_um"]), fingers)
-    logic_n, logic_p = netlist.mos_of(document["logic"]["n"]), netlist.mos_of(document["logic"]["p"])
+    """Switch subcircuits, the load, the sense gate and its driver, shared
+    by both benches. Bank-range PMOS wells are on VDD (vddl)."""
+    charge = netlist.mos_of(switches["charge"]["p"])
     return [gate_subckt("discharge_gate", switches["discharge"]), gate_subckt("sense_gate", switches[sense]),
             f"Vsrc vsrc 0 {SOURCE_V}",
             f"Rload vout 0 {LOAD_OHM:g}", f"Cload vout 0 {LOAD_PF:g}p",
-            "Xdischarge vbank vout dsw dswb vsrc discharge_gate",
-            pmos.spice("XCHARGE", "vbank", "chg", "vsrc", "vsrc", "pmos"),
-            "Vsense vbank sense_in 0",
-            "Xsense sense_in line sense_on sense_off vsrc sense_gate",
-            logic_n.spice("XSINVN", "sense_off", "sense_on", "0", "0", "nmos"),
-            logic_p.spice("XSINVP", "sense_off", "sense_on", "vddl", "vddl", "pmos")]
+            "Xdischarge vbank vout dsw dswb vddl discharge_gate",
+            charge.spice("XCHARGE", "vbank", "chg", "vsrc", "vsrc", "pmos"),
+            "Vsense vbank sense_in 0"] + sense_lines(document, switches[sense], "sense_in", "line", "sense_on")
 
 
 def digital_models(vdd):
@@ -501,11 +505,9 @@ def ramp_deck(document, switches, corner, temp, seed=None):
     lines = header("charge sensor static trip", corner, temp, seed) + [netlist.drawn(document)]
     lines += [gate_subckt("sense_gate", switches["charge_sense"]), f"Vsrc vsrc 0 {SOURCE_V}",
               f"Vbank vbank 0 PWL(0 {RAMP_FROM_V:g} {GATE_OPEN_NS:g}n {RAMP_FROM_V:g} {stop:g}n {RAMP_TO_V:g})",
-              f"Vsensor vdds 0 {VDD_V:g}", f"Vlogic vddl 0 {VDD_V:g}",
-              "Xsense vbank line enable sense_off vsrc sense_gate",
-              netlist.mos_of(document["logic"]["n"]).spice("XSINVN", "sense_off", "enable", "0", "0", "nmos"),
-              netlist.mos_of(document["logic"]["p"]).spice("XSINVP", "sense_off", "enable", "vddl", "vddl", "pmos"),
-              f"Vres chslres 0 {pwl([(0.0, GATE_OPEN_NS)], VDD_V)}", f"Vsen chsen 0 {VDD_V:g}",
+              f"Vsensor vdds 0 {VDD_V:g}", f"Vlogic vddl 0 {VDD_V:g}"]
+    lines += sense_lines(document, switches["charge_sense"], "vbank", "line", "enable")
+    lines += [f"Vres chslres 0 {pwl([(0.0, GATE_OPEN_NS)], VDD_V)}", f"Vsen chsen 0 {VDD_V:g}",
               "Xs line chslres chsen fin enable vdds 0 sensor_rise"]
     analysis = f"tran 1n {stop + 10.0:g}n 0 2n"
     return "\n".join(lines + control(stop + 10.0, [("bank", "v(vbank)"), ("fin", "v(fin)")], analysis))
@@ -549,10 +551,8 @@ def dead_deck(document, switches, corner, temp, power_up):
     lines = header(f"{LABELS[edge]} sensor on a dead line", corner, temp) + [netlist.drawn(document)]
     sense = "charge_sense" if edge == "rising" else "discharge_sense"
     lines += [gate_subckt("sense_gate", switches[sense]), f"Vsrc vsrc 0 {SOURCE_V}",
-              "Cbank vbank 0 60p", ".ic v(vbank)=0", f"Vsensor vdds 0 {vdd}", "Vlogic vddl vdds 0",
-              "Xsense vbank line enable sense_off vsrc sense_gate",
-              netlist.mos_of(document["logic"]["n"]).spice("XSINVN", "sense_off", "enable", "0", "0", "nmos"),
-              netlist.mos_of(document["logic"]["p"]).spice("XSINVP", "sense_off", "enable", "vddl", "vddl", "pmos")]
+              "Cbank vbank 0 60p", ".ic v(vbank)=0", f"Vsensor vdds 0 {vdd}", "Vlogic vddl vdds 0"]
+    lines += sense_lines(document, switches[sense], "vbank", "line", "enable")
     if edge == "rising":
         lines += [f"Vres chslres 0 {pwl([(0.0, GATE_OPEN_NS)], VDD_V)}" if not power_up else "Vres chslres 0 0",
                   "Vsen chsen vddl 0", "Xs line chslres chsen fin enable vdds 0 sensor_rise"]
@@ -850,7 +850,7 @@ def measure(rising, falling, workers=WORKERS, cases=CASES, folder=FOLDER, switch
         raise ValueError(f"unknown cases {sorted(unknown)}")
     if "supplies" in cases and "transients" not in cases:
         raise ValueError("the supply points come from the transients")
-    switches = switches or toml.read(SWITCHES, ("charge", "discharge", "charge_sense", "discharge_sense"))
+    switches = switches or design.read_switches()
     documents = {"rising": rising, "falling": falling}
     for edge, document in documents.items():
         if document["edge"] != edge:
@@ -1087,14 +1087,12 @@ def pick(candidates, workers, folder=FOLDER / "pick"):
     """Candidates by their least ngspice window margin over both sensors at
     1.2 V, best first. The pick runs no reset study, so its second charge
     event follows the long reset."""
-    from sizing import search
-
     candidates = list(candidates)
-    switches = toml.read(SWITCHES, ("charge", "discharge", "charge_sense", "discharge_sense"))
+    switches = design.read_switches()
     jobs = []
     for index, candidate in enumerate(candidates):
         for edge in ("rising", "falling"):
-            document = search.design_file(edge, candidate, {})
+            document = design.design_file(edge, candidate, {})
             for corner, temp in spice.PVT:
                 for bank in BANKS_PF:
                     job = transient_job("pick", document, switches, corner, temp, bank, STARTS_V[edge][0],

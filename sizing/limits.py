@@ -42,11 +42,12 @@ def idle_met(mean_na):
 
 
 def hold_used(currents):
-    """Budget use in nA: outflow and inflow both count."""
+    """Budget use in nA: the currents out of VBANK. An inflow is bounded
+    apart and nets nothing here."""
     values = list(currents)
     if not values:
         raise ValueError("no device current to sum")
-    return sum(abs(value) for value in values)
+    return sum(max(0.0, value) for value in values)
 
 
 def hold_met(currents):

@@ -7,7 +7,7 @@ import math
 import numpy
 import pytest
 
-from sizing import confirm, limits, netlist, spice, toml
+from sizing import confirm, design, limits, netlist, spice, toml
 
 
 def charge_waves(fin):
@@ -175,13 +175,22 @@ def test_seeds_differ_and_repeat(falling, tmp_path):
 
 
 def test_charge_event_trips_in_window_and_closes_after_5_ns(rising, tmp_path):
-    switches = toml.read(confirm.SWITCHES)
+    switches = design.read_switches()
     job = confirm.transient_job("transients", rising, switches, "tt", 27, 20.0, 0.85, tmp_path, 10.0)
     _, row = confirm.execute(job)
     assert row["tripped"] and row["tripped2"], row
     assert confirm.window_margin("rising", [row]) >= 0
     assert row["hold_ns"] == pytest.approx(confirm.HOLD_NS, abs=0.05)
     assert 0 < row["sensor_pct"] <= limits.ENERGY_PCT["rising"]
+
+
+def test_discharge_event_trips_in_window_through_the_nmos_sense_gate(falling, tmp_path):
+    switches = design.read_switches()
+    assert "p" not in switches["discharge_sense"]
+    job = confirm.transient_job("transients", falling, switches, "ss", -40, 60.0, 1.0, tmp_path)
+    _, row = confirm.execute(job)
+    assert row["tripped"] and row["acknowledged"], row
+    assert confirm.window_margin("falling", [row]) >= 0
 
 
 # ------------------------------------------------------------ one netlist --

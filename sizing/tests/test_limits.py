@@ -58,11 +58,17 @@ def test_sigma_just_past_the_limit():
 
 
 # ------------------------------------------------------------------- hold --
-def test_hold_budget_counts_inflow_and_outflow():
-    assert limits.hold_used([-8.0, 5.0, 1.0]) == pytest.approx(14.0)
-    assert limits.hold_met([-9.0, 9.0])
-    assert not limits.hold_met([-9.0, 9.001])
-    assert not limits.hold_met([9.001, -9.0])
+def test_hold_budget_counts_outflow_alone():
+    assert limits.hold_used([-8.0, 5.0, 1.0]) == pytest.approx(6.0)
+    assert limits.hold_met([9.0, 9.0])
+    assert not limits.hold_met([9.0, 9.001])
+    assert not limits.hold_met([9.001, 9.0])
+
+
+def test_an_inflow_does_not_net_an_outflow_past_the_budget():
+    assert not limits.hold_met([-5.0, 18.001])
+    assert not limits.hold_met([18.001, -5.0])
+    assert limits.hold_met([-5.0, 18.0])
 
 
 def test_hold_budget_needs_currents():
