@@ -149,16 +149,46 @@ view to the devices of the sizing file.
 
 Every switch on VBANK has its NMOS halves at 0.13 um, stacked two high in
 fingers of 2 um, because an off lv NMOS leaks more at longer L in this
-kit. NMOS gates are driven from VDD. Every PMOS gate is driven by an
-inverter on VSRC, so an off PMOS gate sits at VSRC. The charge PMOS has
-its n-well on VSRC, and the PMOS halves of the discharge gate, SW1, SW2
-and the ChSen gate have theirs on VDD. The DsChSen gate is NMOS only.
+kit. NMOS gates are driven from VDD. Each PMOS gate is driven by an
+inverter, and the supply of that inverter sets where an off gate sits.
+The drive and n-well of each part are listed below.
+
+==============  ===========  =====================  =============
+Part            PMOS n-well  PMOS gate driver       Off PMOS gate
+==============  ===========  =====================  =============
+Charge switch   VSRC         inverter on VSRC       VSRC
+Discharge gate  VDD          inverter on VDD        VDD
+SW1, SW2        VDD          inverter on VDD        VDD
+ChSen gate      VDD          inverter on VDD        VDD
+DsChSen gate    no PMOS      NMOS halves only       none
+==============  ===========  =====================  =============
+
+The charge PMOS inverter takes ChSwOn, so the charge PMOS is off with its
+gate exactly at VSRC whenever ChSwOn is low, also while VDD is absent.
+The other PMOS halves have both terminals in the bank range, and an off
+half has its gate at VDD (1.2 V), above every bank-range node whatever
+VSRC is. An on PMOS gate is at VSS under either driver.
+
+An earlier run of this sizing drove every PMOS gate from an inverter on
+VSRC. With VSRC at 1.0 V and the bank at 1.0 V, the off bank-range halves
+then sat at zero gate-source voltage, and that previous run measured
+342.3 nA out of VBANK at ff 85 C against the 18 nA budget, 231.4 nA of it
+through the 200 um PMOS of the discharge gate. The VDD drivers remove that
+path. They also change the unpowered cases. With VDD absent the
+bank-range halves are on, but the charge PMOS is off, so the bank and
+VOUT stay at 0 V, and the gate of the discharge PMOS no longer follows a
+VSRC edge (Design review of the first release, section 4, finding T3).
+With VDD up first and VSRC at 0 V every bank-range half is off, which
+also closes the ChSLRes path of finding R18 (same review, section 1).
+These two cases follow from the drive and were not run here.
+
 ``python3 -m sizing.switches --workers 3`` sizes the switches, runs the
 figures of sections 5.1 to 5.4 in ngspice and writes
 sizing/switches.toml, which gives each device as an entry of the same
 form as the sensor files (total width over the fingers, finger count and
-stack height). Those figures come from its run of 2026-12-23, which made
-85 ngspice runs.
+stack height) together with the drive above. The figures below come from
+its run of 2026-12-23 with this drive, which made 95 ngspice runs with
+one thread each on three workers.
 
 5.1 Sizes
 ---------
@@ -166,21 +196,22 @@ stack height). Those figures come from its run of 2026-12-23, which made
 The sizes written by that run are listed below. Every device is at
 L 0.13 um, and widths are totals over the fingers of one device.
 
-==============  =============================  ==================  ===========
-Part            NMOS halves                    PMOS half           PMOS n-well
-==============  =============================  ==================  ===========
-Charge switch   none                           6.0 um, 1 finger    VSRC
-Discharge gate  6.0 um, 3 fingers, 2 stacked   200 um, 40 fingers  VDD
-SW1, SW2        10.0 um, 5 fingers, 2 stacked  40 um, 8 fingers    VDD
-ChSen gate      2.0 um, 1 finger, 2 stacked    5.0 um, 1 finger    VDD
+==============  =============================  ==================
+Part            NMOS halves                    PMOS half
+==============  =============================  ==================
+Charge switch   none                           6.0 um, 1 finger
+Discharge gate  6.0 um, 3 fingers, 2 stacked   200 um, 40 fingers
+SW1, SW2        10.0 um, 5 fingers, 2 stacked  40 um, 8 fingers
+ChSen gate      2.0 um, 1 finger, 2 stacked    5.0 um, 1 finger
 DsChSen gate    2.0 um, 1 finger, 2 stacked    none
-==============  =============================  ==================  ===========
+==============  =============================  ==================
 
 The charge PMOS is the narrowest that charges 60 pF from 0.4 V to 1.0 V
 within 46 ns at tt 27 C. The discharge gate keeps the size with which both
 sensors were confirmed in section 6, because a wider gate shortens the
 discharge and moves the discharge trip. SW1 and SW2 come from the study of
-section 5.3.
+section 5.3. The budget with VSRC at 1.0 V did not force a change, so
+they stay at 10 um.
 
 5.2 Hold budget and leakage
 ---------------------------
@@ -191,37 +222,50 @@ VBANK through every device except the charge PMOS, and an inflow through
 a device is never netted against it. The inflow through the charge PMOS
 is bounded separately by the rise of the hold bench. Each device's
 current is measured at ff 85 C by its own 0 V source from VBANK, with
-every switch off, VBANK at 1.0 V and the far side of every gate at 0 V
-(the load, empty CapB1 and CapB2, and sense lines held by the line reset
-and the idle pull-down).
+every switch off, CapA alone at 1.0 V and the far side of every gate at
+0 V (VOUT through the load, empty CapB1 and CapB2, and ChSL and DsChSL
+held by the line reset and the idle pull-down). The budget must hold at
+VSRC 1.2 V and 1.0 V with VDD at 1.2 V. VDD 1.08 V, the low supply of the
+crossing study, is recorded and not held.
 
-The currents of the chosen sizes are given below in nA, positive out of
-VBANK, at three settings of VSRC and VDD (V).
+The outflow of the chosen sizes is given below in nA, positive out of
+VBANK, at each pair of VSRC and VDD (V).
 
 ===========================  =================  =================  ==================
 Device                       VSRC 1.2, VDD 1.2  VSRC 1.0, VDD 1.2  VSRC 1.2, VDD 1.08
 ===========================  =================  =================  ==================
-Charge PMOS                  -7.974             0.000              -7.974
 Discharge gate, NMOS halves  2.509              2.509              2.509
-Discharge gate, PMOS half    2.625              231.386            4.961
+Discharge gate, PMOS half    2.625              2.625              66.027
 SW1, NMOS halves             4.182              4.182              4.182
-SW1, PMOS half               0.525              46.277             0.992
+SW1, PMOS half               0.525              0.525              13.205
 SW2, NMOS halves             4.182              4.182              4.182
-SW2, PMOS half               0.525              46.277             0.992
+SW2, PMOS half               0.525              0.525              13.205
 ChSen gate, NMOS halves      0.836              0.836              0.836
-ChSen gate, PMOS half        0.066              5.785              0.124
+ChSen gate, PMOS half        0.066              0.066              1.651
 DsChSen gate, NMOS halves    0.836              0.836              0.836
-Outflow (budget 18 nA)       16.288             342.272            19.616
-Charge PMOS inflow           7.974              0.000              7.974
+Outflow                      16.288             16.288             106.635
+Budget                       18                 18                 not held
+Droop of CapA in 10 us (mV)  9.042              9.042              59.197
 ===========================  =================  =================  ==================
 
-With VSRC and VDD at 1.2 V the outflow of 16.29 nA leaves 1.71 nA of the
-budget and droops CapA by 9.04 mV in 10 us. With VSRC at 1.0 V the off
-PMOS gates sit at the bank voltage, so the PMOS halves conduct at zero
-gate-source voltage (1.16 nA/um) and the outflow is 19 times the budget.
-At VDD 1.08 V, the low supply of the crossing study, the wells of the
-bank-range PMOS halves sit closer to the bank and the outflow of
-19.62 nA is over the budget. Both cases are open (section 5.6).
+The current through the charge PMOS at the same supplies is given below
+in nA, negative into VBANK.
+
+==================  ===========  =======
+Supply (V)          Charge PMOS  Inflow
+==================  ===========  =======
+VSRC 1.2, VDD 1.2   -7.974       7.974
+VSRC 1.0, VDD 1.2   0.000        0.000
+VSRC 1.2, VDD 1.08  -7.974       7.974
+==================  ===========  =======
+
+Both held supplies give the same 16.29 nA, which leaves 1.71 nA of the
+budget, because every off bank-range gate sits at VDD either way. With
+VSRC at 1.0 V the charge PMOS has no voltage across it and carries
+nothing. At VDD 1.08 V the off bank-range gates sit only 80 mV above the
+bank, and the outflow is 5.9 times the budget. The earlier all-VSRC drive
+kept those gates at 1.2 V there and leaked 19.6 nA in the previous run,
+so this drive trades the low-VSRC case for the low-VDD one (section 5.6).
 
 5.3 SW1 and SW2
 ---------------
@@ -238,23 +282,26 @@ settle for 3 us, by which time they must lie within 1 mV of each other. A
 third run opens it 5 ns after VBANK reads the discharge sensor's 60 pF
 bench trip at that point (0.446 V at ss -40 C, 0.437 V at tt 27 C and
 0.441 V at ff 85 C, read from sizing/confirm.toml), as the bench does. The
-PMOS halves of SW1 and SW2 stay at 40 um.
+PMOS halves of SW1 and SW2 stay at 40 um. The study runs at VSRC and VDD
+of 1.2 V, where both drives put the same levels on every gate, and its
+voltages repeat those of the previous run to the last digit.
 
 The results at ss -40 C are listed below: when VBANK first reads 0.40 V,
 CapB1 and CapB2 and the average of the three capacitors at that instant,
 the settled bank from that instant and from the sensor's trip, and the
-outflow of each set of switches at ff 85 C.
+outflow of each set of switches at ff 85 C. The held outflow is the same
+at both held supplies.
 
-=======  =========  ============  ========  ========  =============  =========
-SW NMOS  0.40 V at  CapB1, CapB2  Average   Settled   From the trip  Outflow
-=======  =========  ============  ========  ========  =============  =========
-2 um     88.43 ns   0.5915 V      0.5277 V  0.5286 V  0.5411 V       9.596 nA
-4 um     95.21 ns   0.5614 V      0.5076 V  0.5085 V  0.5338 V       11.269 nA
-6 um     107.88 ns  0.5055 V      0.4703 V  0.4714 V  0.5244 V       12.942 nA
-8 um     117.41 ns  0.4626 V      0.4417 V  0.4428 V  0.5116 V       14.615 nA
-10 um    121.29 ns  0.4442 V      0.4295 V  0.4306 V  0.4948 V       16.288 nA
-12 um    123.26 ns  0.4344 V      0.4229 V  0.4241 V  0.4787 V       17.960 nA
-=======  =========  ============  ========  ========  =============  =========
+=======  =========  ============  ========  ========  =============  =========  ===========
+SW NMOS  0.40 V at  CapB1, CapB2  Average   Settled   From the trip  Held       VDD 1.08 V
+=======  =========  ============  ========  ========  =============  =========  ===========
+2 um     88.43 ns   0.5915 V      0.5277 V  0.5286 V  0.5411 V       9.596 nA   99.943 nA
+4 um     95.21 ns   0.5614 V      0.5076 V  0.5085 V  0.5338 V       11.269 nA  101.616 nA
+6 um     107.88 ns  0.5055 V      0.4703 V  0.4714 V  0.5244 V       12.942 nA  103.289 nA
+8 um     117.41 ns  0.4626 V      0.4417 V  0.4428 V  0.5116 V       14.615 nA  104.962 nA
+10 um    121.29 ns  0.4442 V      0.4295 V  0.4306 V  0.4948 V       16.288 nA  106.635 nA
+12 um    123.26 ns  0.4344 V      0.4229 V  0.4241 V  0.4787 V       17.960 nA  108.308 nA
+=======  =========  ============  ========  ========  =============  =========  ===========
 
 The same voltages (V) at tt 27 C and ff 85 C are given below for the
 record.
@@ -273,22 +320,24 @@ SW NMOS  tt average  tt settled  tt from trip  ff average  ff settled  ff from t
 The width chosen is the narrowest whose bank at ss -40 C settles at least
 20 mV inside the discharge window (0.30 V to 0.50 V) from the 0.40 V
 reading, settles inside the window from the sensor's trip, and keeps the
-outflow within 18 nA. The trip case binds. From the 0.40 V reading 6 um
-already settles at 0.471 V, but from the trip the bank settles at
-0.524 V with 6 um and 0.512 V with 8 um, outside the window, because
-CapB1 and CapB2 lag further while the bank is still near 0.45 V. With
-10 um it settles at 0.495 V, 5 mV inside, and 12 um would use 17.96 nA of
-the budget. SW1 and SW2 therefore have 10 um of stacked NMOS. The 2 um
-average of 0.528 V agrees with the third review (pitchbank design review,
-section 4, finding T2), which gave 0.496 V and 0.427 V at 4 um and 8 um
-against 0.508 V and 0.442 V here.
+outflow within 18 nA at both held supplies. The trip case binds. From the
+0.40 V reading 6 um already settles at 0.471 V, but from the trip the
+bank settles at 0.524 V with 6 um and 0.512 V with 8 um, outside the
+window, because CapB1 and CapB2 lag further while the bank is still near
+0.45 V. With 10 um it settles at 0.495 V, 5 mV inside, and 12 um would use
+17.96 nA of the budget. SW1 and SW2 therefore have 10 um of stacked NMOS.
+The 2 um average of 0.528 V agrees with the third review round (Design
+review of the first release, section 4, finding T2), which gave 0.496 V
+and 0.427 V at 4 um and 8 um against 0.508 V and 0.442 V here.
 
 5.4 Event times and drop
 ------------------------
 
 The event times of 60 pF with the chosen sizes are listed below in ns.
 The discharge runs into 1.5 kOhm and 1 pF. Both are shorter than the
-times that the energy model of section 2.2 takes from the plan.
+times that the energy model of section 2.2 takes from the plan. An on
+PMOS gate is at VSS under either drive, and these figures repeat those of
+the previous run exactly.
 
 =========================  =======  ========  =======
 Event                      tt 27 C  ss -40 C  ff 85 C
@@ -299,7 +348,7 @@ Discharge, 1.0 V to 0.4 V  95.00    110.41    87.43
 
 The drop across the discharge gate with the bank held at 0.5 V and the
 gate on into 1.5 kOhm (the dsw bench) is listed below in percent of
-0.5 V.
+0.5 V. It is also unchanged.
 
 ======  =====  =====  =====
 Corner  -40 C  27 C   85 C
@@ -316,20 +365,24 @@ Two figures are held to hand arithmetic by the sizing tests, each within
 30 %, so that a factor of two fails either way. The hold droop is the
 outflow at ff 85 C times 10 us over CapA at cap_bcs, against a 10 us
 ngspice transient of the same off switches on CapA alone, without the
-charge PMOS. The drop is R / (R + 1.5 kOhm), with R the on-resistance of
-the discharge gate from a DC operating point with 100 mV across it
-(0.5 V to 0.4 V), against the dsw figure of section 5.4. The results of
-``pytest -q -s sizing/tests/test_switches.py -k by_hand`` of 2026-12-23
-are listed below.
+charge PMOS. With VSRC at 1.0 V the charge PMOS carries nothing at the
+start and refills the bank only as it droops, so that case is also run
+with the charge PMOS in place. The drop is R / (R + 1.5 kOhm), with R the
+on-resistance of the discharge gate from a DC operating point with 100 mV
+across it (0.5 V to 0.4 V), against the dsw figure of section 5.4. The
+results of ``pytest -q -s sizing/tests/test_switches.py -k by_hand`` of
+2026-12-23 are listed below.
 
-==========================  ========  ========  ==========  ===========
-Check                       Hand      ngspice   Difference  Result
-==========================  ========  ========  ==========  ===========
-Droop in 10 us, ff 85 C     9.042 mV  8.689 mV  +4 %        pass
-Drop, tt 27 C, R 515 Ohm    25.57 %   25.92 %   -1 %        pass
-Drop, ss -40 C, R 1290 Ohm  46.24 %   38.33 %   +21 %       pass
-Drop, ff 85 C, R 152 Ohm    9.22 %    7.06 %    +31 %       listed miss
-==========================  ========  ========  ==========  ===========
+===================================================  ========  ========  ==========  ===========
+Check                                                Hand      ngspice   Difference  Result
+===================================================  ========  ========  ==========  ===========
+Droop in 10 us, VSRC 1.2 V, VDD 1.2 V                9.042 mV  8.689 mV  +4 %        pass
+Droop in 10 us, VSRC 1.0 V, VDD 1.2 V                9.042 mV  8.689 mV  +4 %        pass
+Droop in 10 us, VSRC 1.0 V, VDD 1.2 V, charge PMOS   9.042 mV  8.273 mV  +9 %        pass
+Drop, tt 27 C, R 515 Ohm                             25.57 %   25.92 %   -1 %        pass
+Drop, ss -40 C, R 1290 Ohm                           46.24 %   38.33 %   +21 %       pass
+Drop, ff 85 C, R 152 Ohm                             9.22 %    7.06 %    +31 %       listed miss
+===================================================  ========  ========  ==========  ===========
 
 At ff 85 C the gate drops only 35 mV, a third of the 100 mV at which R is
 taken, so the hand figure reads high there. That case is kept as a
@@ -340,11 +393,22 @@ strict expected failure.
 
 The points below are open after this sizing.
 
-* The hold bench with VSRC at 1.0 V cannot hold CapA with these PMOS
-  halves. Their 285 um in all leak 330 nA at zero gate-source voltage at
-  ff 85 C, and the NMOS halves leave about 5.5 nA of the budget, which
-  would allow about 5 um of PMOS on VBANK in all.
-* At VDD 1.08 V the outflow is 19.62 nA, over the budget.
+* At VDD 1.08 V the outflow is 106.6 nA, 5.9 times the budget, because
+  the off bank-range PMOS gates sit 80 mV above the bank. The outflow
+  rises steeply as VDD approaches VBANK, so a bank held above 1.0 V or a
+  VDD below 1.2 V inside the sensors' supply range also uses more of the
+  budget than the table of section 5.2 shows. Only the three supplies of
+  that table were run.
+* With VSRC up and a charged bank, a loss of VDD turns the bank-range
+  PMOS halves on, so the bank discharges into the load and CapB1 and
+  CapB2. No bench covers that case.
+* The unpowered cases of section 5 (VDD absent, and VDD first with VSRC
+  at 0 V) have not been run with this drive.
+* The confirmation benches of section 4 still drive the PMOS half of the
+  ChSen gate from an inverter on VSRC, and the charge bench holds the
+  discharge PMOS gate at VSRC. Both levels equal VDD at 1.2 V, so only
+  the runs at VDD 1.14 V, 1.26 V and 1.08 V and the power-up run differ
+  from this drive. They have not been run again.
 * The bank at ss -40 C settles 5 mV inside the window from the sensor's
   60 pF bench trip, and that trip was measured with the former switch
   file. The settled_v row of the discharge bench on the extracted tile

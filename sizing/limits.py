@@ -2,6 +2,8 @@
 # sizing/limits.py         limits of the specification and the picks on them
 # ============================================================================
 
+import math
+
 BANK_PJ = 25.2
 WINDOWS = {"rising": (0.90, 1.10), "falling": (0.30, 0.50)}
 ENERGY_PCT = {"rising": 3.0, "falling": 5.0}
@@ -47,6 +49,10 @@ def hold_used(currents):
     values = list(currents)
     if not values:
         raise ValueError("no device current to sum")
+    # max() would count a NaN as no outflow, so every value is checked first.
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{value!r} is no device current")
     return sum(max(0.0, value) for value in values)
 
 

@@ -18,8 +18,6 @@ WORKERS = 3
 # ------------------------------------------------------------------- bank --
 SOURCE_V = 1.2
 VDD_V = 1.2
-LOW_SOURCE_V = 1.0
-LOW_VDD_V = 1.08
 BANK_V = 1.0
 LOAD_OHM = 1500.0
 LOAD_F = 1e-12
@@ -32,6 +30,19 @@ SPOT_PVT = (("tt", 27), ("ss", -40), ("ff", 85))
 CHARGE_EVENT = (0.4, 1.0)
 DISCHARGE_EVENT = (1.0, 0.4)
 DROP_BANK_V = 0.5
+
+# ---------------------------------------------------------------- supplies --
+# (VSRC, VDD) of the leakage runs. The hold budget holds at the first two.
+# VDD 1.08 V is the low supply of the crossing study and is only recorded.
+SUPPLIES = {
+    "vsrc_1p2_vdd_1p2":  (1.2, 1.2),
+    "vsrc_1p0_vdd_1p2":  (1.0, 1.2),
+    "vsrc_1p2_vdd_1p08": (1.2, 1.08),
+}
+HELD_SUPPLIES = ("vsrc_1p2_vdd_1p2", "vsrc_1p0_vdd_1p2")
+NOMINAL = "vsrc_1p2_vdd_1p2"
+LOW_SOURCE = "vsrc_1p0_vdd_1p2"
+LOW_VDD = "vsrc_1p2_vdd_1p08"
 
 # ---------------------------------------------------------------- devices --
 LENGTH_UM = 0.13
@@ -46,15 +57,17 @@ SW_PMOS_FINGERS = 8
 SENSE_FINGERS = 1
 CHARGE_PROBE = "charge_p"
 
-# Far node of each part with every switch off, and the n-well of its PMOS
-# half. Only the charge PMOS has its well on VSRC.
+# Far node of each part with every switch off, the n-well of its PMOS half
+# and the supply of the inverter that drives that PMOS gate. Only the charge
+# PMOS has its well and driver on VSRC. A bank-range PMOS that is off has
+# its gate at VDD, above every bank-range node whatever VSRC is.
 SIDES = {
-    "charge":          ("vsrc", "vsrc"),
-    "discharge":       ("vout", "vdd"),
-    "sw1":             ("capb1", "vdd"),
-    "sw2":             ("capb2", "vdd"),
-    "charge_sense":    ("chsl", "vdd"),
-    "discharge_sense": ("dschsl", None),
+    "charge":          ("vsrc",   "vsrc", "vsrc"),
+    "discharge":       ("vout",   "vdd",  "vdd"),
+    "sw1":             ("capb1",  "vdd",  "vdd"),
+    "sw2":             ("capb2",  "vdd",  "vdd"),
+    "charge_sense":    ("chsl",   "vdd",  "vdd"),
+    "discharge_sense": ("dschsl", None,   None),
 }
 ROLES = {
     ("charge", "p"):          "charge switch, VSRC to VBANK, n-well on VSRC",
@@ -133,11 +146,12 @@ def capacitor_f(corner):
 
 
 # ---------------------------------------------------------------- netlist --
-def gate_node(half, on):
-    """NMOS gates are driven from VDD, PMOS gates by inverters on VSRC."""
+def gate_node(part, half, on):
+    """NMOS gates are driven from VDD, PMOS gates by inverters on the
+    driver supply of their part."""
     if half == "n":
         return "vdd" if on else "0"
-    return "0" if on else "vsrc"
+    return "0" if on else SIDES[part][2]
 
 
 def half_line(part, half, device, bank, far, gate):
@@ -147,7 +161,7 @@ def half_line(part, half, device, bank, far, gate):
 
 
 def part_lines(part, halves, far, on):
-    return [half_line(part, half, device, "vbank", far, gate_node(half, on)) for half, device in halves.items()]
+    return [half_line(part, half, device, "vbank", far, gate_node(part, half, on)) for half, device in halves.items()]
 
 
 def header(title, corner, temp, source_v=SOURCE_V, vdd_v=VDD_V):
@@ -173,10 +187,10 @@ def printing(names):
 
 
 # ---------------------------------------------------------------- leakage --
-def leakage_deck(parts, source_v=SOURCE_V, vdd_v=VDD_V):
+def leakage_deck(parts, supply=NOMINAL):
     """Every switch off at ff 85 C with VBANK at 1.0 V. Each device has its
     own 0 V source from VBANK, so its current reads positive out of VBANK."""
-    lines = header("off currents out of VBANK", *LEAK_PVT, source_v, vdd_v) + [f"Vbank vbank 0 {BANK_V:g}"]
+    lines = header("off currents out of VBANK", *LEAK_PVT, *SUPPLIES[supply]) + [f"Vbank vbank 0 {BANK_V:g}"]
     probes = []
     for part, halves in parts.items():
         far = SIDES[part][0]
@@ -185,7 +199,7 @@ def leakage_deck(parts, source_v=SOURCE_V, vdd_v=VDD_V):
         for half, device in halves.items():
             probe = f"{part}_{half}"
             lines += [f"Vm_{probe} vbank tap_{probe} 0",
-                      half_line(part, half, device, f"tap_{probe}", far, gate_node(half, False))]
+                      half_line(part, half, device, f"tap_{probe}", far, gate_node(part, half, False))]
             probes.append(probe)
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"let {probe}_na = i(Vm_{probe}) * 1e9" for probe in probes]
@@ -193,8 +207,8 @@ def leakage_deck(parts, source_v=SOURCE_V, vdd_v=VDD_V):
     return "\n".join(lines), probes
 
 
-def leakage_job(key, parts, folder, source_v=SOURCE_V, vdd_v=VDD_V):
-    deck, probes = leakage_deck(parts, source_v, vdd_v)
+def leakage_job(key, parts, folder, supply=NOMINAL):
+    deck, probes = leakage_deck(parts, supply)
 
     def read(output, where):
         values = spice.figures(output, [f"{probe}_na" for probe in probes])
@@ -209,7 +223,37 @@ def outflow(currents):
 
 
 def inflow(currents):
-    return max(0.0, -currents[CHARGE_PROBE])
+    value = currents[CHARGE_PROBE]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{value!r} is no charge PMOS current")
+    return max(0.0, -value)
+
+
+def held_outflow(by_supply):
+    """Greatest outflow over the supplies at which the budget holds; a
+    missing supply raises."""
+    missing = [supply for supply in HELD_SUPPLIES if supply not in by_supply]
+    if missing:
+        raise SizingError(f"no leakage run at {', '.join(missing)}")
+    return max(outflow(by_supply[supply]) for supply in HELD_SUPPLIES)
+
+
+def leakage_of(document, path=design.SWITCHES):
+    """{supply: {probe: nA}} from the leakage tables of a switch file. A
+    missing table or probe, or a current that is no finite number, raises."""
+    tables = document.get("leakage", {})
+    probes = [f"{part}_{half}" for part, halves in design.SWITCH_PARTS.items() for half in halves]
+    found = {}
+    for supply in SUPPLIES:
+        table = tables.get(f"{supply}_na")
+        if not isinstance(table, dict):
+            raise SizingError(f"{path} has no leakage at {supply}")
+        for probe in probes:
+            value = table.get(probe)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"{path}: leakage {supply} {probe} is {value!r}, not a current")
+        found[supply] = {probe: float(table[probe]) for probe in probes}
+    return found
 
 
 def droop_mv(current_na, capacitance_f, seconds=HOLD_S):
@@ -246,11 +290,12 @@ def figure_job(key, deck, folder, name):
 
 
 # ------------------------------------------------------------- hand check --
-def hold_deck(parts, capacitance_f, seconds=HOLD_S):
+def hold_deck(parts, capacitance_f, supply=NOMINAL, seconds=HOLD_S):
     """CapA alone from 1.0 V with the given parts off, at ff 85 C. The
     operating point starts every node in the switches where the bank at
     1.0 V puts it, so no junction charge moves at the start."""
-    lines = header("hold droop", *LEAK_PVT) + [f"Ccapa vbank 0 {capacitance_f:g}", f".ic v(vbank)={BANK_V:g}"]
+    lines = header("hold droop", *LEAK_PVT, *SUPPLIES[supply])
+    lines += [f"Ccapa vbank 0 {capacitance_f:g}", f".ic v(vbank)={BANK_V:g}"]
     lines += off_parts(parts)
     lines += [".control", "set num_threads=1", f"tran 10n {seconds:g}",
               "meas tran start_v find v(vbank) at=0", f"meas tran end_v find v(vbank) at={seconds:g}",
@@ -291,7 +336,7 @@ def gate_drive(release_ns):
         if release_ns is not None:
             points += [(release_ns, high), (release_ns + EDGE_NS, low)]
         return "PWL(" + " ".join(f"{at:.6g}n {value:g}" for at, value in points) + ")"
-    return [f"Vdsw dsw 0 {pwl(0.0, VDD_V)}", f"Vdswb dswb 0 {pwl(SOURCE_V, 0.0)}"]
+    return [f"Vdsw dsw 0 {pwl(0.0, VDD_V)}", f"Vdswb dswb 0 {pwl(VDD_V, 0.0)}"]
 
 
 def study_deck(parts, corner, temp, release_ns=None):
@@ -369,7 +414,8 @@ def settled_met(settled_v, margin):
 def pick(rows, leaks, point=STUDY_PVT):
     """Narrowest SW NMOS whose bank at the study point settles inside the
     window, with its margin from the 0.40 V reading and without one from the
-    sensor's trip, and whose set of switches stays within the hold budget."""
+    sensor's trip, and whose set of switches stays within the hold budget
+    at every held supply."""
     fitting = []
     for row in rows:
         if (row["corner"], row["temp_c"]) != point:
@@ -378,7 +424,7 @@ def pick(rows, leaks, point=STUDY_PVT):
         if width not in leaks:
             raise SizingError(f"no leakage run for {width:g} um")
         if (settled_met(row["settled_v"], SETTLED_MARGIN_V) and settled_met(row["settled_at_trip_v"], 0.0)
-                and limits.hold_met([outflow(leaks[width])])):
+                and limits.hold_met([held_outflow(leaks[width])])):
             fitting.append(width)
     if not fitting:
         raise SizingError("no SW1 and SW2 width settles the bank inside the discharge window within the hold budget")
@@ -420,8 +466,9 @@ def charge_width(workers, folder):
 def study(charge_um, trips, workers, folder):
     """Leakage and the discharge of every SW width, at the spot points."""
     sets = {fingers * NMOS_FINGER_UM: make_parts(charge_um, fingers) for fingers in SW_NMOS_FINGERS}
-    leaks = run_jobs([leakage_job(width, parts, folder / confirm.run_name("leak_sw", width))
-                      for width, parts in sets.items()], workers)
+    currents = run_jobs([leakage_job((width, supply), parts, folder / confirm.run_name("leak", width, supply), supply)
+                         for width, parts in sets.items() for supply in SUPPLIES], workers)
+    leaks = {width: {supply: currents[(width, supply)] for supply in SUPPLIES} for width in sets}
     points = [(width, corner, temp) for width in sets for corner, temp in SPOT_PVT]
     reached = run_jobs([waves_job(point, study_deck(sets[point[0]], *point[1:]),
                                   folder / confirm.run_name("reach", *point),
@@ -448,13 +495,14 @@ def study(charge_um, trips, workers, folder):
                      "settled_v": round(settled[(point, "reading")], 4),
                      "trip_v": trips[(corner, temp)],
                      "settled_at_trip_v": round(settled[(point, "trip")], 4),
-                     "outflow_na": round(outflow(leaks[width]), 3)})
+                     "outflow_na": round(outflow(leaks[width][NOMINAL]), 3),
+                     "outflow_vsrc_1p0_na": round(outflow(leaks[width][LOW_SOURCE]), 3),
+                     "outflow_vdd_1p08_na": round(outflow(leaks[width][LOW_VDD]), 3)})
     return rows, leaks
 
 
 def figures(parts, workers, folder):
-    jobs = [leakage_job("vsrc_1p0", parts, folder / "leak_vsrc_1p0", LOW_SOURCE_V),
-            leakage_job("vdd_1p08", parts, folder / "leak_vdd_1p08", vdd_v=LOW_VDD_V)]
+    jobs = []
     for kind in ("charge", "discharge"):
         for corner, temp in SPOT_PVT:
             jobs.append(figure_job(f"{kind}_{corner}_{temp}", event_deck(parts, kind, corner, temp),
@@ -470,31 +518,29 @@ def rounded(currents):
     return {probe: round(value, 3) for probe, value in currents.items()}
 
 
+def budget_of(by_supply, hold_f):
+    """Outflow, headroom, droop and charge inflow at each supply."""
+    budget = {"hold_na": limits.HOLD_NA, "hold_pf": round(hold_f * 1e12, 3), "hold_us": HOLD_S * 1e6,
+              "worst_held_outflow_na": round(held_outflow(by_supply), 3)}
+    for supply, (source_v, vdd_v) in SUPPLIES.items():
+        used = outflow(by_supply[supply])
+        budget[supply] = {"vsrc_v": source_v, "vdd_v": vdd_v, "held": supply in HELD_SUPPLIES,
+                          "outflow_na": round(used, 3), "headroom_na": round(limits.HOLD_NA - used, 3),
+                          "droop_mv": round(droop_mv(used, hold_f), 3),
+                          "charge_inflow_na": round(inflow(by_supply[supply]), 3)}
+    return budget
+
+
 def document_of(parts, chosen_um, rows, leaks, found):
-    currents = leaks[chosen_um]
-    hold_f = capacitor_f(LEAK_PVT[0])
-    used = outflow(currents)
-    low_source, low_vdd = found["vsrc_1p0"], found["vdd_1p08"]
+    by_supply = leaks[chosen_um]
     return {
-        "budget": {
-            "hold_na": limits.HOLD_NA,
-            "hold_pf": round(hold_f * 1e12, 3),
-            "hold_us": HOLD_S * 1e6,
-            "outflow_na": round(used, 3),
-            "headroom_na": round(limits.HOLD_NA - used, 3),
-            "droop_mv": round(droop_mv(used, hold_f), 3),
-            "charge_inflow_na": round(inflow(currents), 3),
-            "outflow_vsrc_1p0_na": round(outflow(low_source), 3),
-            "charge_inflow_vsrc_1p0_na": round(inflow(low_source), 3),
-            "outflow_vdd_1p08_na": round(outflow(low_vdd), 3),
-        },
+        "budget": budget_of(by_supply, capacitor_f(LEAK_PVT[0])),
+        "drive": {"nmos_gate_on": "VDD", "charge_pmos_driver": "VSRC", "bank_pmos_driver": "VDD"},
         **entries(parts),
         "leakage": {
             "corner": LEAK_PVT[0], "temp_c": LEAK_PVT[1], "bank_v": BANK_V, "far_v": 0.0,
             "sign": "positive out of VBANK",
-            "vsrc_1p2_vdd_1p2_na": rounded(currents),
-            "vsrc_1p0_vdd_1p2_na": rounded(low_source),
-            "vsrc_1p2_vdd_1p08_na": rounded(low_vdd),
+            **{f"{supply}_na": rounded(by_supply[supply]) for supply in SUPPLIES},
         },
         "event_ns": {key: round(found[key], 2) for kind in ("charge", "discharge")
                      for key in (f"{kind}_{corner}_{temp}" for corner, temp in SPOT_PVT)},
@@ -528,9 +574,12 @@ def main(argv=None):
     print(f"charge PMOS {charge_um:g} um ({charge_ns:.1f} ns at tt 27 C); SW1 and SW2 NMOS {chosen_um:g} um")
     for row in rows:
         print(f"  SW {row['nmos_w_um']:g} um, {row['corner']} {row['temp_c']} C: average {row['average_v']:.4f} V, "
-              f"settled {row['settled_v']:.4f} V, from the trip {row['settled_at_trip_v']:.4f} V, outflow {row['outflow_na']:.2f} nA")
-    print(f"outflow {budget['outflow_na']:.2f} of {limits.HOLD_NA:g} nA, charge inflow {budget['charge_inflow_na']:.2f} nA; "
-          f"with VSRC {LOW_SOURCE_V:g} V outflow {budget['outflow_vsrc_1p0_na']:.2f} nA")
+              f"settled {row['settled_v']:.4f} V, from the trip {row['settled_at_trip_v']:.4f} V, "
+              f"outflow {row['outflow_na']:.2f}, {row['outflow_vsrc_1p0_na']:.2f} and "
+              f"{row['outflow_vdd_1p08_na']:.2f} nA")
+    for supply, (source_v, vdd_v) in SUPPLIES.items():
+        print(f"VSRC {source_v:g} V, VDD {vdd_v:g} V: outflow {budget[supply]['outflow_na']:.3f} of "
+              f"{limits.HOLD_NA:g} nA, charge inflow {budget[supply]['charge_inflow_na']:.3f} nA")
     print(f"drop at {DROP_BANK_V:g} V {min(document['drop_pct_at_0p5v'].values()):.1f} to "
           f"{max(document['drop_pct_at_0p5v'].values()):.1f} %; {design.SWITCHES.name}")
     return 0

@@ -76,6 +76,12 @@ def test_hold_budget_needs_currents():
         limits.hold_used([])
 
 
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "2.5", None, True])
+def test_a_current_that_is_no_figure_fails(value):
+    with pytest.raises(ValueError):
+        limits.hold_used([1.0, value])
+
+
 # ------------------------------------------------------------------- pick --
 def test_best_picks_the_greatest_in_both_orders():
     assert limits.best([1, 3, 2], key=lambda value: value) == 3

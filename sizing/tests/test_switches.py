@@ -48,11 +48,32 @@ def test_the_discharge_sense_gate_has_no_pmos_half(document, parts):
 
 
 def test_pmos_wells_and_off_gates(parts):
-    charge = switches.half_line("charge", "p", parts["charge"]["p"], "vbank", "vsrc", switches.gate_node("p", False))
+    charge = switches.half_line("charge", "p", parts["charge"]["p"], "vbank", "vsrc",
+                                switches.gate_node("charge", "p", False))
     assert charge.split()[1:5] == ["vbank", "vsrc", "vsrc", "vsrc"]
     for part in ("discharge", "sw1", "sw2", "charge_sense"):
-        line = switches.half_line(part, "p", parts[part]["p"], "vbank", "far", switches.gate_node("p", False))
-        assert line.split()[2] == "vsrc" and line.split()[4] == "vdd"
+        line = switches.half_line(part, "p", parts[part]["p"], "vbank", "far", switches.gate_node(part, "p", False))
+        assert line.split()[2] == "vdd" and line.split()[4] == "vdd"
+
+
+def test_on_gates_do_not_depend_on_the_driver_supply():
+    for part in ("charge", "discharge", "sw1", "sw2", "charge_sense"):
+        assert switches.gate_node(part, "p", True) == "0"
+    assert switches.gate_node("sw1", "n", True) == "vdd" and switches.gate_node("sw1", "n", False) == "0"
+
+
+def test_the_leakage_decks_hold_the_off_gates_at_their_drivers(parts):
+    deck, _ = switches.leakage_deck(parts, "vsrc_1p0_vdd_1p2")
+    assert "Vsrc vsrc 0 1" in deck.splitlines() and "Vdd vdd 0 1.2" in deck.splitlines()
+    gates = {line.split()[0]: line.split()[2] for line in deck.splitlines() if line.startswith("X")}
+    assert gates["Xcharge_p"] == "vsrc"
+    assert all(gates[f"X{part}_p"] == "vdd" for part in ("discharge", "sw1", "sw2", "charge_sense"))
+    assert all(gate == "0" for name, gate in gates.items() if name.endswith("_n"))
+
+
+def test_a_leakage_deck_at_an_unknown_supply_fails(parts):
+    with pytest.raises(KeyError):
+        switches.leakage_deck(parts, "vsrc_0p9_vdd_1p2")
 
 
 def test_bench_wells(document, falling):
@@ -117,14 +138,48 @@ def test_droop_by_hand():
     assert switches.droop_mv(18.0, 18e-12) == pytest.approx(10.0)
 
 
+def supplies(nominal, low_source, low_vdd=50.0):
+    return {"vsrc_1p2_vdd_1p2": {"charge_p": -8.0, "sw1_n": nominal},
+            "vsrc_1p0_vdd_1p2": {"charge_p": 0.0, "sw1_n": low_source},
+            "vsrc_1p2_vdd_1p08": {"charge_p": -8.0, "sw1_n": low_vdd}}
+
+
+def test_held_outflow_takes_the_worst_held_supply_in_both_orders():
+    assert switches.held_outflow(supplies(3.0, 7.0)) == pytest.approx(7.0)
+    assert switches.held_outflow(supplies(7.0, 3.0)) == pytest.approx(7.0)
+    reordered = dict(reversed(list(supplies(3.0, 7.0).items())))
+    assert switches.held_outflow(reordered) == pytest.approx(7.0)
+
+
+def test_the_low_vdd_supply_is_recorded_not_held():
+    assert switches.held_outflow(supplies(3.0, 3.0, low_vdd=500.0)) == pytest.approx(3.0)
+
+
+def test_held_outflow_just_past_the_budget_at_vsrc_1p0():
+    assert limits.hold_met([switches.held_outflow(supplies(1.0, 18.0))])
+    assert not limits.hold_met([switches.held_outflow(supplies(1.0, 18.001))])
+
+
+def test_held_outflow_without_the_vsrc_1p0_run_fails():
+    by_supply = supplies(1.0, 1.0)
+    del by_supply["vsrc_1p0_vdd_1p2"]
+    with pytest.raises(switches.SizingError, match="vsrc_1p0_vdd_1p2"):
+        switches.held_outflow(by_supply)
+
+
+def test_a_charge_current_that_is_no_figure_fails():
+    with pytest.raises(ValueError):
+        switches.inflow({"charge_p": float("nan")})
+
+
 # ------------------------------------------------------------------- pick --
 def rows(*widths, settled=0.43, at_trip=0.48, point=("ss", -40)):
     return [{"nmos_w_um": width, "corner": point[0], "temp_c": point[1], "settled_v": settled,
              "settled_at_trip_v": at_trip} for width in widths]
 
 
-def leaks(*widths, current=1.0):
-    return {width: {"charge_p": -8.0, "sw1_n": current} for width in widths}
+def leaks(*widths, current=1.0, low_source=1.0):
+    return {width: supplies(current, low_source) for width in widths}
 
 
 def test_pick_takes_the_narrowest_fit_in_both_orders():
@@ -151,6 +206,18 @@ def test_pick_just_past_the_hold_budget():
     assert switches.pick(rows(4.0), leaks(4.0, current=18.0)) == 4.0
     with pytest.raises(switches.SizingError):
         switches.pick(rows(4.0), leaks(4.0, current=18.001))
+
+
+def test_pick_just_past_the_hold_budget_at_vsrc_1p0():
+    assert switches.pick(rows(4.0), leaks(4.0, low_source=18.0)) == 4.0
+    with pytest.raises(switches.SizingError):
+        switches.pick(rows(4.0), leaks(4.0, low_source=18.001))
+
+
+def test_pick_skips_a_width_over_the_budget_at_vsrc_1p0_in_both_orders():
+    by_width = {4.0: supplies(1.0, 18.001), 6.0: supplies(1.0, 2.0)}
+    assert switches.pick(rows(4.0, 6.0), by_width) == 6.0
+    assert switches.pick(rows(6.0, 4.0), by_width) == 6.0
 
 
 def test_pick_reads_only_the_study_point():
@@ -220,26 +287,54 @@ def test_a_garbled_figure_never_agrees(hand, measured):
         switches.agrees(hand, measured)
 
 
-def test_hold_droop_by_hand_matches_a_transient(parts, tmp_path):
-    _, deck, folder, read = switches.leakage_job("hold", parts, tmp_path / "leak")
+# With VSRC at 1.0 V the charge PMOS carries nothing at the start and only
+# refills the bank as it droops, so that case is also run with it in place.
+@pytest.mark.parametrize("supply, with_charge", [("vsrc_1p2_vdd_1p2", False), ("vsrc_1p0_vdd_1p2", False),
+                                                 ("vsrc_1p0_vdd_1p2", True)])
+def test_hold_droop_by_hand_matches_a_transient(parts, supply, with_charge, tmp_path):
+    _, deck, folder, read = switches.leakage_job("hold", parts, tmp_path / "leak", supply)
     currents = read(spice.run(deck, folder), folder)
     capacitance = switches.capacitor_f("ff")
     assert capacitance == pytest.approx(18e-12, rel=0.01)
     hand = switches.droop_mv(switches.outflow(currents), capacitance)
-    held = {part: halves for part, halves in parts.items() if part != "charge"}
-    output = spice.run(switches.hold_deck(held, capacitance), tmp_path / "hold")
+    held = {part: halves for part, halves in parts.items() if with_charge or part != "charge"}
+    output = spice.run(switches.hold_deck(held, capacitance, supply), tmp_path / "hold")
     measured = spice.figures(output, ["droop_mv"])["droop_mv"]
-    print(f"droop in 10 us: hand {hand:.3f} mV, ngspice {measured:.3f} mV")
+    print(f"droop in 10 us, {supply}, charge PMOS {'in' if with_charge else 'out'}: "
+          f"hand {hand:.3f} mV, ngspice {measured:.3f} mV")
     assert switches.agrees(hand, measured), (hand, measured)
 
 
-def test_the_committed_budget_is_that_of_the_committed_sizes(document, parts, tmp_path):
-    _, deck, folder, read = switches.leakage_job("budget", parts, tmp_path / "leak")
+@pytest.mark.parametrize("supply", list(switches.SUPPLIES))
+def test_the_committed_leakage_is_that_of_the_committed_sizes(document, parts, supply, tmp_path):
+    _, deck, folder, read = switches.leakage_job("budget", parts, tmp_path / "leak", supply)
     currents = read(spice.run(deck, folder), folder)
-    assert currents["charge_p"] < 0
     assert all(value > 0 for probe, value in currents.items() if probe != "charge_p")
-    assert switches.outflow(currents) == pytest.approx(document["budget"]["outflow_na"], abs=0.01)
-    assert limits.hold_met([document["budget"]["outflow_na"]])
+    for probe, value in currents.items():
+        assert value == pytest.approx(document["leakage"][f"{supply}_na"][probe], abs=0.002)
+    assert switches.outflow(currents) == pytest.approx(document["budget"][supply]["outflow_na"], abs=0.01)
+
+
+def test_the_committed_file_meets_the_budget_at_every_held_supply(document):
+    by_supply = switches.leakage_of(document)
+    worst = switches.held_outflow(by_supply)
+    assert worst == pytest.approx(document["budget"]["worst_held_outflow_na"], abs=0.002)
+    assert limits.hold_met([worst])
+    for supply in switches.SUPPLIES:
+        assert document["budget"][supply]["held"] == (supply in switches.HELD_SUPPLIES)
+
+
+@pytest.mark.parametrize("old, new", [("[leakage.vsrc_1p0_vdd_1p2_na]", "[leakage.vsrc_1p0_vdd_1p1_na]"),
+                                      ("charge_sense_p = ", "charge_sense_p = 'x' #"),
+                                      ("discharge_sense_n = ", "discharge_sense_m = ")])
+def test_a_garbled_leakage_table_fails(tmp_path, old, new):
+    with pytest.raises(switches.SizingError):
+        switches.leakage_of(toml.read(garbled(tmp_path, old, new)))
+
+
+def test_a_leakage_current_of_nan_fails(tmp_path):
+    with pytest.raises(switches.SizingError, match="sw1_n"):
+        switches.leakage_of(toml.read(garbled(tmp_path, "sw1_n = ", "sw1_n = nan #")))
 
 
 @pytest.mark.parametrize("corner, temp", [
