@@ -135,6 +135,22 @@ def parts_of(document):
             for part, halves in design.SWITCH_PARTS.items()}
 
 
+# Gate drivers of the switch block: control gates, NMOS-gate drivers and the
+# drivers of the 40 um and 200 um PMOS halves.
+DRIVERS = {
+    "logic":       (Mos(0.3, LENGTH_UM, 1), Mos(0.5, LENGTH_UM, 1), "control gates"),
+    "drive":       (Mos(0.5, LENGTH_UM, 1), Mos(1.0, LENGTH_UM, 1), "NMOS-gate and charge-gate drivers"),
+    "drive_mid":   (Mos(1.0, LENGTH_UM, 1), Mos(2.0, LENGTH_UM, 1), "SW1 and SW2 PMOS-gate drivers"),
+    "drive_large": (Mos(1.0, LENGTH_UM, 2), Mos(2.0, LENGTH_UM, 2), "discharge PMOS-gate driver"),
+}
+
+
+def driver_entries():
+    return {name: {"n": design.device_table(nmos_device, "nmos", role),
+                   "p": design.device_table(pmos_device, "pmos", role)}
+            for name, (nmos_device, pmos_device, role) in DRIVERS.items()}
+
+
 def entries(parts):
     return {part: {half: design.device_table(device, "nmos" if half == "n" else "pmos", ROLES[(part, half)])
                    for half, device in halves.items()} for part, halves in parts.items()}
@@ -535,8 +551,9 @@ def document_of(parts, chosen_um, rows, leaks, found):
     by_supply = leaks[chosen_um]
     return {
         "budget": budget_of(by_supply, capacitor_f(LEAK_PVT[0])),
-        "drive": {"nmos_gate_on": "VDD", "charge_pmos_driver": "VSRC", "bank_pmos_driver": "VDD"},
+        "supplies": {"nmos_gate_on": "VDD", "charge_pmos_driver": "VSRC", "bank_pmos_driver": "VDD"},
         **entries(parts),
+        **driver_entries(),
         "leakage": {
             "corner": LEAK_PVT[0], "temp_c": LEAK_PVT[1], "bank_v": BANK_V, "far_v": 0.0,
             "sign": "positive out of VBANK",
