@@ -12,7 +12,7 @@ PRIM      := build/prim
 BANK_GRID := capgrid_r18_c14_d1_s14p38
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views lef test signoff check-structure check-capacitance trip-sweep probes sizing venv clean
+.PHONY: all views lef test signoff check-structure check-capacitance check-antenna trip-sweep probes sizing venv clean
 
 all: views
 
@@ -48,7 +48,7 @@ test: views venv
 	$(CARGO) test --locked
 	$(PYTHON) -m pytest -q sizing/tests
 	$(PYTHON) -m pytest -q checks/tests
-	$(MAKE) check-structure check-capacitance
+	$(MAKE) check-structure check-capacitance check-antenna
 	$(SIGNOFF) run signoff/pitchbank.toml
 
 signoff: views
@@ -72,6 +72,14 @@ check-capacitance: venv
 	$(SIGNOFF) extract signoff/pitchbank.toml $(BANK_GRID)
 	$(PYTHON) checks/capacitance.py --netlist build/extracted/$(BANK_GRID).spice --cell $(BANK_GRID) \
 	    --unit-um 14.38 --caps CapA:64,CapB1:64,CapB2:64
+
+# ---------------------------------------------------------------- antenna --
+# The kit's antenna deck on every cell in build/prim, as last drawn. The
+# cells named here must be among them.
+ANTENNA_CELLS := sensor_fall sensor_rise $(BANK_GRID)
+
+check-antenna: venv
+	$(PYTHON) checks/antenna.py cells $(PRIM) --expect $(ANTENNA_CELLS)
 
 # ------------------------------------------------------------- trip sweep --
 # Slow-ramp trip of each extracted sensor against its bench trip, a study

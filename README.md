@@ -18,8 +18,9 @@ whole sign-off.
 
 `make` writes the SPICE, GDS and LEF views of the signed-off cells into
 build/prim. `make test` runs `cargo test`, the pytest suites of the sizing
-(sizing/tests) and of the own checks (checks/tests), the structure and
-capacitance checks below, and then `signoff run signoff/pitchbank.toml`.
+(sizing/tests) and of the own checks (checks/tests), the structure,
+capacitance and antenna checks below, and then
+`signoff run signoff/pitchbank.toml`.
 
 The other targets are listed below.
 
@@ -29,6 +30,7 @@ The other targets are listed below.
 | `make lef` | renews the committed LEF views in lef/ after a drawing change |
 | `make check-structure` | looks for the guard ring around every MOS of both sensors and for the full dummy rings of the charge divider and of the bank's cap grid, around exactly 49 and 192 active units |
 | `make check-capacitance` | holds the bank grid's extracted capacitors to their hand value within 2 % |
+| `make check-antenna` | runs the kit's KLayout antenna deck on every cell in build/prim, which must hold both sensors and the bank grid, and fails on any violation ("pitchbank antenna check") |
 | `make sizing` | reruns the sizing study, about 10 minutes on 6 workers |
 | `make trip-sweep` | slow-ramp trip of both extracted sensors against their bench trips, a study outside CI |
 | `make probes` | the device probes quoted in the design review findings, section 5 |
