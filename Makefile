@@ -12,6 +12,9 @@ PRIM      := build/prim
 BANK_GRID := capgrid_r18_c14_d1_s14p38
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
+# Sizing file of the switch block; a candidate file can be named instead.
+SWITCH_SIZING ?= sizing/switches.toml
+
 .PHONY: all views lef test signoff check-structure check-capacitance trip-sweep probes sizing venv clean
 
 all: views
@@ -21,7 +24,8 @@ $(PITCHBANK): $(SOURCES)
 
 # ------------------------------------------------------------------ views --
 # Default sizes, then the small and large ends of each range, both sensors
-# from their sizing files, and the bank's cap grid with the smallest grid.
+# and the switch block from their sizing files, and the bank's cap grid
+# with the smallest grid.
 views: $(PITCHBANK)
 	rm -rf $(PRIM)
 	$(PITCHBANK) prim inverter --wn 1.0 --wp 2.0 --l 0.13 --fingers 2 --out $(PRIM)
@@ -35,6 +39,7 @@ views: $(PITCHBANK)
 	$(PITCHBANK) prim guardring --width 10 --height 10 --tie substrate --out $(PRIM)
 	$(PITCHBANK) block sensor --edge falling --trip 0.4 --out $(PRIM)
 	$(PITCHBANK) block sensor --edge rising --reset yes --trip 1.0 --out $(PRIM)
+	$(PITCHBANK) block switches --sizing $(SWITCH_SIZING) --out $(PRIM)
 	$(PITCHBANK) prim capgrid --unit cap_cmim --rows 18 --cols 14 --dummies 1 --unit-um 14.38 --out $(PRIM)
 	$(PITCHBANK) prim capgrid --unit cap_cmim --rows 3 --cols 3 --dummies 1 --unit-um 1.145 --caps Cap --out $(PRIM)
 

@@ -7,14 +7,14 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use pitchbank::block::{ChargeSensor, DischargeSensor};
+use pitchbank::block::{ChargeSensor, DischargeSensor, Switches};
 use pitchbank::geom::Length;
 use pitchbank::kit::{Kit, KIT_NAME};
 use pitchbank::draw::Tie;
 use pitchbank::prim::{
     CapGrid, CapGridSize, Divider, DividerSize, GuardRing, GuardRingSize, Inverter, InverterSize, Tgate, TgateSize,
 };
-use pitchbank::sizing::{sizing_file, Edge, FallingSizing, RisingSizing};
+use pitchbank::sizing::{sizing_file, Edge, FallingSizing, RisingSizing, SwitchSizing};
 use pitchbank::views;
 
 #[derive(Parser)]
@@ -51,6 +51,14 @@ enum Block {
         #[arg(long)]
         trip: f64,
         /// Sizing file, sizing/sensor_EDGE.toml by default
+        #[arg(long)]
+        sizing: Option<PathBuf>,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Bank switches, their gate drivers and the charge interlock, in a substrate guard ring
+    Switches {
+        /// Sizing file, sizing/switches.toml by default
         #[arg(long)]
         sizing: Option<PathBuf>,
         #[command(flatten)]
@@ -210,6 +218,12 @@ fn run(arguments: Arguments) -> pitchbank::Result<Vec<PathBuf>> {
                     ChargeSensor::new(&kit, design)?.build()?
                 }
             };
+            views::write_all(&kit, &cell, &common.out)
+        }
+        Command::Block { block: Block::Switches { sizing, common } } => {
+            let path = sizing.unwrap_or_else(|| Path::new("sizing").join("switches.toml"));
+            let kit = Kit::open(&common.kit)?;
+            let cell = Switches::new(&kit, SwitchSizing::read(&path)?)?.build()?;
             views::write_all(&kit, &cell, &common.out)
         }
         Command::Prim { primitive } => match primitive {

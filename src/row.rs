@@ -16,7 +16,8 @@ use crate::route::{column_x, route, Pin};
 // one chain of fingers in a single active, in any order in which each device
 // shares a node with the next, so a stack of series devices shares one
 // chain. Every finger of a half has the same width and length, and the two
-// halves may differ. Either half may be empty.
+// halves may differ. Either half may be empty. The NMOS half is on VSS, and
+// the PMOS half on one n-well net, which the row must have.
 #[derive(Clone, Debug)]
 pub struct Part {
     pub name: String,
@@ -39,9 +40,13 @@ impl Part {
         if finger_limit == 0 {
             return Err(part.fault("has a finger limit of 0"));
         }
-        for (devices, kind, bulk) in [(&part.nmos, MosKind::Nmos, "VSS"), (&part.pmos, MosKind::Pmos, "VDD")] {
+        for (devices, kind) in [(&part.nmos, MosKind::Nmos), (&part.pmos, MosKind::Pmos)] {
             let Some(first) = devices.first() else {
                 continue;
+            };
+            let bulk = match kind {
+                MosKind::Nmos => "VSS",
+                MosKind::Pmos => first.bulk.as_str(),
             };
             for device in devices {
                 let what = format!("part {} device {} fingers", part.name, device.name);
@@ -72,6 +77,11 @@ impl Part {
             devices.iter().all(|device| device.gate == first.gate).then(|| first.gate.clone())
         };
         matches!((gate(&self.nmos), gate(&self.pmos)), (Some(nmos), Some(pmos)) if nmos != pmos)
+    }
+
+    // The n-well net of the PMOS half, if there is one.
+    pub fn well(&self) -> Option<&str> {
+        self.pmos.first().map(|device| device.bulk.as_str())
     }
 
     fn fault(&self, reason: &str) -> Error {
@@ -344,8 +354,10 @@ fn pad(r: &Rules, drawing: &mut Drawing, column: i64, middle: Nm, net: &str) -> 
     let width = r.landing_width();
     let left = snap_down(x - width / 2, r.grid);
     let bottom = middle - r.up((landing_height(r) + 1) / 2);
-    drawing.shape("Metal1", Rect::new(left, bottom, left + width, bottom + landing_height(r)), Some(net));
-    drawing.pins.push(Pin { net: net.to_string(), column, via_bottom: snap_down(middle - r.v1_a / 2, r.grid) });
+    let top = bottom + landing_height(r);
+    drawing.shape("Metal1", Rect::new(left, bottom, left + width, top), Some(net));
+    let via_bottom = snap_down(middle - r.v1_a / 2, r.grid);
+    drawing.pins.push(Pin { net: net.to_string(), column, via_bottom, span: (bottom, top) });
     poly
 }
 
@@ -396,7 +408,7 @@ fn bar(r: &Rules, drawing: &mut Drawing, gates: &[&Gate], middle: Nm) -> Option<
 // The part with the first strip of each chain at column column0 + offset,
 // or None where two nets would meet. A strip gets a pin when its net is
 // shared with other parts or lies on more than one strip here.
-fn layout(r: &Rules, floor: &Floor, arrangement: &Arrangement, column0: i64, shared: &BTreeSet<String>) -> Option<Drawing> {
+fn layout(r: &Rules, floor: &Floor, arrangement: &Arrangement, column0: i64, shared: &BTreeSet<String>, well: &str) -> Option<Drawing> {
     let pitch = r.column_pitch();
     let mut drawing = Drawing::default();
     let mut strips: BTreeMap<&str, usize> = BTreeMap::new();
@@ -427,15 +439,18 @@ fn layout(r: &Rules, floor: &Floor, arrangement: &Arrangement, column0: i64, sha
             }
             drawing.shape("Metal1", strip.metal, Some(net));
             let metal = strip.metal;
-            match (chain.kind, net) {
-                (MosKind::Nmos, "VSS") => drawing.shape("Metal1", Rect::new(metal.x0, 0, metal.x1, metal.y1), Some(net)),
-                (MosKind::Pmos, "VDD") => {
+            match chain.kind {
+                MosKind::Nmos if net == "VSS" => {
+                    drawing.shape("Metal1", Rect::new(metal.x0, 0, metal.x1, metal.y1), Some(net));
+                }
+                MosKind::Pmos if net == well => {
                     let top = floor.well_tie_bottom + r.tap_height();
                     drawing.shape("Metal1", Rect::new(metal.x0, metal.y0, metal.x1, top), Some(net));
                 }
                 _ if routed(net) => {
                     let via_bottom = snap_down((metal.y0 + metal.y1) / 2 - r.v1_a / 2, r.grid);
-                    drawing.pins.push(Pin { net: net.to_string(), column: first + index as i64 * columns, via_bottom });
+                    let column = first + index as i64 * columns;
+                    drawing.pins.push(Pin { net: net.to_string(), column, via_bottom, span: (metal.y0, metal.y1) });
                 }
                 _ => {}
             }
@@ -480,7 +495,7 @@ fn layout(r: &Rules, floor: &Floor, arrangement: &Arrangement, column0: i64, sha
 }
 
 // The narrowest clean arrangement, then the one with the fewest pins.
-fn arrange(r: &Rules, floor: &Floor, part: &Part, shared: &BTreeSet<String>) -> Result<Arrangement> {
+fn arrange(r: &Rules, floor: &Floor, part: &Part, shared: &BTreeSet<String>, well: &str) -> Result<Arrangement> {
     let options = |devices: &[Device]| -> Vec<Option<Chain>> {
         if devices.is_empty() {
             vec![None]
@@ -497,7 +512,7 @@ fn arrange(r: &Rules, floor: &Floor, part: &Part, shared: &BTreeSet<String>) -> 
             let offsets = if nmos.is_some() && pmos.is_some() { -span(&pmos) - 2..=span(&nmos) + 2 } else { 0..=0 };
             for offset in offsets {
                 let arrangement = Arrangement { nmos: nmos.clone().map(|chain| (chain, 0)), pmos: pmos.clone().map(|chain| (chain, offset)) };
-                let Some(drawing) = layout(r, floor, &arrangement, 0, shared) else {
+                let Some(drawing) = layout(r, floor, &arrangement, 0, shared, well) else {
                     continue;
                 };
                 let first = if nmos.is_some() && pmos.is_some() { offset.min(0) } else { 0 };
@@ -513,18 +528,49 @@ fn arrange(r: &Rules, floor: &Floor, part: &Part, shared: &BTreeSet<String>) -> 
 }
 
 // -------------------------------------------------------------------- row --
+// The rails, the n-well and the Metal3 track of every routed net. The upper
+// rail and the well are on the row's well net.
 #[derive(Clone, Debug)]
 pub struct Row {
     pub vss: Rect,
-    pub vdd: Rect,
+    pub upper: Rect,
+    pub well: Rect,
     pub tracks: BTreeMap<String, Rect>,
+}
+
+// The net of a row's upper rail and n-well, on which every PMOS half of the
+// row must lie, and the nets whose Metal3 tracks are drawn wider than the
+// least, with their widths.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct RowOptions {
+    pub well: String,
+    pub wide: BTreeMap<String, Nm>,
+}
+
+impl Default for RowOptions {
+    fn default() -> Self {
+        RowOptions { well: "VDD".to_string(), wide: BTreeMap::new() }
+    }
 }
 
 // Parts placed left to right at the kit's spacing, on one substrate tie and
 // one well tie, with every net of more than one pin routed. Ports other than
 // the supplies always get a track, which carries their pin.
 pub fn draw(r: &Rules, cell: &mut Cell, parts: &[Part], ports: &[&str]) -> Result<Row> {
-    let rails = ["VDD", "VSS"];
+    draw_with(r, cell, parts, ports, &RowOptions::default())
+}
+
+pub fn draw_with(r: &Rules, cell: &mut Cell, parts: &[Part], ports: &[&str], options: &RowOptions) -> Result<Row> {
+    let well_net = options.well.as_str();
+    if well_net == "VSS" {
+        return Err(Error::BadValue { what: format!("row of cell {}", cell.name), reason: "has its n-well on VSS".to_string() });
+    }
+    for part in parts {
+        if let Some(bulk) = part.well().filter(|bulk| *bulk != well_net) {
+            return Err(part.fault(&format!("has its PMOS half on {bulk}, and the row's n-well is on {well_net}")));
+        }
+    }
+    let rails = [well_net, "VSS"];
 
     // nets that need pins wherever they are drawn
     let mut parts_of: BTreeMap<&str, BTreeSet<&str>> = BTreeMap::new();
@@ -558,14 +604,15 @@ pub fn draw(r: &Rules, cell: &mut Cell, parts: &[Part], ports: &[&str]) -> Resul
     let mut pins = Vec::new();
     let (mut left, mut right) = (Nm::MAX, Nm::MIN);
     for part in parts {
-        let arrangement = arrange(r, &floor, part, &shared)?;
-        let alone = layout(r, &floor, &arrangement, 0, &shared).ok_or_else(|| part.fault("arrangement lost"))?;
+        let arrangement = arrange(r, &floor, part, &shared, well_net)?;
+        let lost = || part.fault("arrangement lost");
+        let alone = layout(r, &floor, &arrangement, 0, &shared, well_net).ok_or_else(lost)?;
         let (part_left, part_right) = alone.extent();
         let column0 = match edge {
             None => 0,
             Some(edge) => (edge + spacing - part_left + pitch - 1).div_euclid(pitch),
         };
-        let placed = layout(r, &floor, &arrangement, column0, &shared).ok_or_else(|| part.fault("arrangement lost"))?;
+        let placed = layout(r, &floor, &arrangement, column0, &shared, well_net).ok_or_else(lost)?;
         for (layer, rect, net) in &placed.shapes {
             cell.draw(layer, *rect, net.as_deref());
         }
@@ -581,14 +628,14 @@ pub fn draw(r: &Rules, cell: &mut Cell, parts: &[Part], ports: &[&str]) -> Resul
     let margin = (r.nw_c - r.nw_e).max(0);
     let (left, right) = (left - margin, right + margin);
     let vss = tie_row(r, cell, Tie::Substrate, left, right, 0, "VSS");
-    let vdd = tie_row(r, cell, Tie::Well, left, right, floor.well_tie_bottom, "VDD");
-    let well = Rect::new(left - r.nw_e, floor.pmos_bottom - r.nw_c, right + r.nw_e, vdd.y1 + r.nw_e);
+    let upper = tie_row(r, cell, Tie::Well, left, right, floor.well_tie_bottom, well_net);
+    let well = Rect::new(left - r.nw_e, floor.pmos_bottom - r.nw_c, right + r.nw_e, upper.y1 + r.nw_e);
     cell.draw("NWell", well, None);
     let implant_end = r.psd_i.max(r.psd_c);
     cell.draw("pSD", Rect::new(well.x0, floor.pmos_bottom - implant_end, well.x1, floor.pmos_top + implant_end), None);
 
-    let tracks = route(r, cell, &pins, (vss.y0 + vdd.y1) / 2)?;
-    Ok(Row { vss, vdd, tracks })
+    let tracks = route(r, cell, &pins, (vss.y0 + upper.y1) / 2, &options.wide)?;
+    Ok(Row { vss, upper, well, tracks })
 }
 
 // ------------------------------------------------------------------- cell --
@@ -621,7 +668,7 @@ pub fn cell(r: &Rules, name: &str, ports: &[(&str, Direction)], parts: &[Part]) 
         })?;
         cell.pin(port, "Metal3", track);
     }
-    cell.pin("VDD", "Metal1", drawn.vdd);
+    cell.pin("VDD", "Metal1", drawn.upper);
     cell.pin("VSS", "Metal1", drawn.vss);
     Ok((cell, drawn))
 }

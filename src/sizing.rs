@@ -161,6 +161,13 @@ pub struct SwitchSize {
     pub pmos: Option<Mos>,
 }
 
+// One inverter size of the gate drivers, an NMOS and a PMOS entry.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Driver {
+    pub n: Mos,
+    pub p: Mos,
+}
+
 #[derive(Clone, Debug)]
 pub struct SwitchSizing {
     pub path: PathBuf,
@@ -170,6 +177,10 @@ pub struct SwitchSizing {
     pub sw2: SwitchSize,
     pub charge_sense: SwitchSize,
     pub discharge_sense: SwitchSize,
+    pub logic: Driver,
+    pub drive: Driver,
+    pub drive_mid: Driver,
+    pub drive_large: Driver,
 }
 
 impl SwitchSizing {
@@ -186,7 +197,39 @@ impl SwitchSizing {
             sw2: file.switch("sw2", true, true)?,
             charge_sense: file.switch("charge_sense", true, true)?,
             discharge_sense: file.switch("discharge_sense", true, false)?,
+            logic: file.driver("logic")?,
+            drive: file.driver("drive")?,
+            drive_mid: file.driver("drive_mid")?,
+            drive_large: file.driver("drive_large")?,
         })
+    }
+
+    // Each entry under its key in the file, switches first.
+    pub fn entries(&self) -> Vec<(String, Mos)> {
+        let switches = [
+            ("charge", &self.charge),
+            ("discharge", &self.discharge),
+            ("sw1", &self.sw1),
+            ("sw2", &self.sw2),
+            ("charge_sense", &self.charge_sense),
+            ("discharge_sense", &self.discharge_sense),
+        ];
+        let drivers = [
+            ("logic", &self.logic),
+            ("drive", &self.drive),
+            ("drive_mid", &self.drive_mid),
+            ("drive_large", &self.drive_large),
+        ];
+        let mut entries = Vec::new();
+        for (key, switch) in switches {
+            entries.extend(switch.nmos.map(|mos| (format!("{key}.n"), mos)));
+            entries.extend(switch.pmos.map(|mos| (format!("{key}.p"), mos)));
+        }
+        for (key, driver) in drivers {
+            entries.push((format!("{key}.n"), driver.n));
+            entries.push((format!("{key}.p"), driver.p));
+        }
+        entries
     }
 }
 
@@ -286,6 +329,10 @@ impl SizingFile {
             Ok(None)
         };
         Ok(SwitchSize { nmos: half("n", MosKind::Nmos, nmos)?, pmos: half("p", MosKind::Pmos, pmos)? })
+    }
+
+    fn driver(&self, key: &str) -> Result<Driver> {
+        Ok(Driver { n: self.mos(&format!("{key}.n"), MosKind::Nmos)?, p: self.mos(&format!("{key}.p"), MosKind::Pmos)? })
     }
 }
 

@@ -331,29 +331,11 @@ fn ports_follow_the_study_netlist() {
 #[test]
 fn every_mos_and_every_unit_lies_inside_the_guard_ring() {
     let cell = sensor().build().unwrap();
-    let outline = cell.boundary.unwrap();
-    // the ring's implant, tap and implant: 0.03 + 0.30 + 0.03
-    let clear = outline.grow(-360);
-    let actives: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == "Activ").map(|s| s.rect).collect();
-    let mut gates = 0;
-    for poly in cell.shapes.iter().filter(|s| s.layer == "GatPoly") {
-        for active in &actives {
-            if poly.rect.overlaps(active) && poly.rect.y0 < active.y0 && poly.rect.y1 > active.y1 {
-                assert!(clear.contains(active), "{active:?} outside the ring");
-                gates += 1;
-            }
-        }
-    }
-    let fingers: u32 = cell.devices.iter().map(|device| device.fingers).sum();
-    assert_eq!(gates, fingers as usize);
+    common::assert_guard_ring(&cell);
+    let clear = cell.boundary.unwrap().grow(-360);
     let mims: Vec<&Rect> = cell.shapes.iter().filter(|s| s.layer == "MIM").map(|s| &s.rect).collect();
     assert_eq!(mims.len(), 81);
     assert!(mims.iter().all(|mim| clear.contains(mim)));
-
-    let (width, height) = (outline.width(), outline.height());
-    let ring: Vec<&Rect> = on_net(&cell, "Metal1", "VSS").into_iter().filter(|rect| !clear.contains(rect)).collect();
-    assert!(ring.iter().any(|side| side.y0 == 30 && side.x0 == 30 && side.width() == width - 60));
-    assert!(ring.iter().any(|side| side.y1 == height - 30 && side.x0 == 30 && side.width() == width - 60));
 }
 
 #[test]

@@ -2,7 +2,7 @@
 // tests/gates.rs           inverter, NAND2 and NOR2 parts of the sensors
 // ============================================================================
 
-use pitchbank::block::gates::{inverter, nand, nor};
+use pitchbank::block::gates::{inverter, inverter_on, nand, nor};
 use pitchbank::cell::MosKind;
 use pitchbank::geom::Length;
 use pitchbank::row::Part;
@@ -71,4 +71,12 @@ fn a_stacked_entry_stacks_every_device_of_the_gate() {
 fn an_entry_of_the_wrong_kind_fails() {
     let n = entry(MosKind::Nmos, 300, 1);
     assert!(inverter("I1", "y1", "x", &n, &n).is_err());
+}
+
+#[test]
+fn an_inverter_on_another_supply_has_its_pmos_source_and_well_there() {
+    let part = inverter_on("DRIVE", "gate", "On", &entry(MosKind::Nmos, 500, 1), &entry(MosKind::Pmos, 1000, 1), "VSRC").unwrap();
+    assert_eq!(netlist(&part), rows(&[["MDRIVEN", "gate", "On", "VSS"], ["MDRIVEP", "gate", "On", "VSRC"]]));
+    assert_eq!((part.nmos[0].bulk.as_str(), part.pmos[0].bulk.as_str()), ("VSS", "VSRC"));
+    assert_eq!(part.well(), Some("VSRC"));
 }

@@ -7,7 +7,7 @@ mod common;
 use pitchbank::cell::Cell;
 use pitchbank::draw::{Rules, Tie};
 use pitchbank::geom::{Length, Rect};
-use pitchbank::prim::guardring::{wrap, wrap_clearance};
+use pitchbank::prim::guardring::{wrap, wrap_clearance, wrap_reach};
 use pitchbank::prim::{GuardRing, GuardRingSize, Inverter, InverterSize, RING_SIDE_MAX};
 use pitchbank::Error;
 
@@ -169,4 +169,13 @@ fn wrapping_a_cell_without_vss_adds_the_port() {
     let wrapped = wrap(&rules(), &ring_cell).unwrap();
     let names: Vec<&str> = wrapped.ports.iter().map(|port| port.name.as_str()).collect();
     assert_eq!(names, ["VDD", "VSS"]);
+}
+
+#[test]
+fn wrap_reach_is_how_far_the_outline_grows() {
+    let r = rules();
+    let inner = Inverter::new(&common::kit(), InverterSize::default()).unwrap().build().unwrap();
+    let wrapped = wrap(&r, &inner).unwrap();
+    assert_eq!(wrap_reach(&r), 670);
+    assert_eq!(wrapped.boundary.unwrap().width(), inner.boundary.unwrap().width() + 2 * wrap_reach(&r));
 }

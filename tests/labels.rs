@@ -159,8 +159,10 @@ fn check_views(folder: &Path, cell: &str) -> Result<usize, String> {
 
 // ---------------------------------------------------------- view commands --
 // The pitchbank command lines of the views target, with the output folder
-// put in place of $(PRIM).
+// put in place of $(PRIM). The switch block is drawn from the sizing test
+// case, which holds every entry that the block reads.
 fn view_commands(out: &Path) -> Vec<Vec<String>> {
+    let switch_sizing = common::case("switches.toml").display().to_string();
     let makefile = Path::new(env!("CARGO_MANIFEST_DIR")).join("Makefile");
     let text = std::fs::read_to_string(&makefile).unwrap();
     let recipe = text
@@ -171,13 +173,15 @@ fn view_commands(out: &Path) -> Vec<Vec<String>> {
     let commands: Vec<Vec<String>> = recipe
         .filter_map(|line| line.trim().strip_prefix("$(PITCHBANK) "))
         .map(|command| {
-            let words = command.split_whitespace().map(|word| word.replace("$(PRIM)", &out.display().to_string()));
+            let words = command.split_whitespace().map(|word| {
+                word.replace("$(PRIM)", &out.display().to_string()).replace("$(SWITCH_SIZING)", &switch_sizing)
+            });
             let words: Vec<String> = words.collect();
             assert!(words.iter().all(|word| !word.contains("$(")), "unknown variable in '{command}'");
             words
         })
         .collect();
-    assert!(commands.len() >= 13, "{} pitchbank commands in the views target", commands.len());
+    assert!(commands.len() >= 14, "{} pitchbank commands in the views target", commands.len());
     commands
 }
 

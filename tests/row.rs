@@ -4,11 +4,13 @@
 
 mod common;
 
+use std::collections::BTreeMap;
+
 use pitchbank::cell::{Cell, Device, Direction, MosKind};
 use pitchbank::draw::Rules;
 use pitchbank::geom::Rect;
 use pitchbank::prim::FINGERS_MAX;
-use pitchbank::row::{self, Floor, Part};
+use pitchbank::row::{self, Floor, Part, RowOptions};
 use pitchbank::Error;
 
 fn rules() -> Rules {
@@ -237,4 +239,79 @@ fn a_width_that_does_not_split_into_fingers_fails() {
     assert!(fault_of(Part::new("odd", vec![odd], Vec::new())).contains("not a whole finger"));
     let empty = nmos("MN", ["Y", "A", "VSS", "VSS"], 0, 1);
     assert!(fault_of(Part::new("zero", vec![empty], Vec::new())).contains("not a whole finger"));
+}
+
+// ------------------------------------------------------------------ wells --
+fn inverter_on(supply: &str) -> Part {
+    let nmos = nmos("MN", ["Y", "A", "VSS", "VSS"], 500, 1);
+    let pmos = pmos("MP", ["Y", "A", supply, supply], 1000, 1);
+    Part::new("driver", vec![nmos], vec![pmos]).unwrap()
+}
+
+fn well_row(well: &str) -> RowOptions {
+    RowOptions { well: well.to_string(), wide: BTreeMap::new() }
+}
+
+#[test]
+fn a_row_on_vsrc_has_its_upper_rail_and_well_on_vsrc() {
+    let mut cell = Cell::new("source");
+    let drawn = row::draw_with(&rules(), &mut cell, &[inverter_on("VSRC")], &["A", "Y"], &well_row("VSRC")).unwrap();
+    let upper: Vec<(Rect, Option<String>)> = on(&cell, "Metal1").into_iter().filter(|(rect, _)| *rect == drawn.upper).collect();
+    assert_eq!(upper, [(drawn.upper, Some("VSRC".to_string()))]);
+    assert!(drawn.well.contains(&drawn.upper));
+    assert!(on(&cell, "Metal1").iter().all(|(_, net)| net.as_deref() != Some("VDD")));
+
+    // the PMOS source strip runs up onto the rail
+    let source = on(&cell, "Metal1").into_iter().filter(|(rect, net)| net.as_deref() == Some("VSRC") && rect.y1 == drawn.upper.y1);
+    assert_eq!(source.count(), 2);
+}
+
+#[test]
+fn a_part_off_its_rows_well_is_refused_in_either_direction() {
+    let refusal = |part: Part, well: &str| {
+        let mut cell = Cell::new("rows");
+        row::draw_with(&rules(), &mut cell, &[part], &["A", "Y"], &well_row(well)).unwrap_err().to_string()
+    };
+    let text = refusal(inverter_on("VSRC"), "VDD");
+    assert!(text.contains("part driver: has its PMOS half on VSRC, and the row's n-well is on VDD"), "{text}");
+    let text = refusal(inverter_on("VDD"), "VSRC");
+    assert!(text.contains("has its PMOS half on VDD, and the row's n-well is on VSRC"), "{text}");
+    let mut cell = Cell::new("rows");
+    assert!(row::draw(&rules(), &mut cell, &[inverter_on("VSRC")], &["A", "Y"]).is_err());
+    assert!(refusal(inverter_on("VDD"), "VSS").contains("n-well on VSS"));
+}
+
+#[test]
+fn a_half_on_two_wells_fails() {
+    let one = pmos("MPA", ["Y", "A", "VDD", "VDD"], 1000, 1);
+    let other = pmos("MPB", ["Y", "B", "VDD", "VSRC"], 1000, 1);
+    assert!(fault_of(Part::new("wells", Vec::new(), vec![one, other])).contains("device MPB is not a sg13_lv_pmos on VDD"));
+}
+
+// ------------------------------------------------------------ wide tracks --
+#[test]
+fn wide_nets_get_tracks_of_their_width_a_wide_space_apart() {
+    let r = rules();
+    let part = discharge_gate(40, 8).unwrap();
+    let wide: BTreeMap<String, i64> = [("A".to_string(), 3000), ("B".to_string(), 2000)].into();
+    let options = RowOptions { well: "VDD".to_string(), wide };
+    let mut cell = Cell::new("wide");
+    let drawn = row::draw_with(&r, &mut cell, &[part], &["A", "B", "ON", "ONB"], &options).unwrap();
+    let (a, b, gate) = (drawn.tracks["A"], drawn.tracks["B"], drawn.tracks["ON"]);
+    assert_eq!((a.height(), b.height(), gate.height()), (3000, 2000, 200));
+    assert!(a.clear_of(&b, r.m3_e) && a.clear_of(&gate, r.m3_e) && b.clear_of(&gate, r.m3_e));
+    assert!(gate.y1 < a.y0.min(b.y0), "wide tracks stand above the others");
+
+    // a line of Via1 cuts along every strip of a wide net, a line of Via2
+    // cuts up its track
+    let cuts = |layer: &str, x: i64| on(&cell, layer).into_iter().filter(|(cut, _)| cut.x0 <= x && x <= cut.x1).count();
+    let columns: Vec<Rect> = on(&cell, "Metal2").into_iter().filter(|(_, net)| net.as_deref() == Some("A")).map(|(rect, _)| rect).collect();
+    assert!(!columns.is_empty());
+    for column in columns {
+        let x = (column.x0 + column.x1) / 2;
+        assert!(cuts("Via1", x) > 3, "{column:?}");
+        assert_eq!(cuts("Via2", x), r.cuts(a.y0 + r.m3_c1, a.y1 - r.m3_c1, r.v2_a, r.v2_b).len());
+    }
+    assert_spaced(&cell, "Metal2", r.m2_b);
+    assert_spaced(&cell, "Metal3", r.m3_b);
 }

@@ -8,7 +8,6 @@ use std::path::{Path, PathBuf};
 
 use pitchbank::block::DischargeSensor;
 use pitchbank::cell::{Cell, Direction};
-use pitchbank::geom::Rect;
 use pitchbank::sizing::{sizing_file, Edge, FallingSizing, RisingSizing};
 use pitchbank::Error;
 
@@ -176,35 +175,7 @@ fn ports_follow_the_study_netlist() {
 
 #[test]
 fn every_mos_lies_inside_the_guard_ring() {
-    let cell = sensor();
-    let outline = cell.boundary.unwrap();
-    // the ring's implant, tap and implant: 0.03 + 0.30 + 0.03
-    let clear = outline.grow(-360);
-    let actives: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == "Activ").map(|s| s.rect).collect();
-    let mut gates = 0;
-    for poly in cell.shapes.iter().filter(|s| s.layer == "GatPoly") {
-        for active in &actives {
-            if poly.rect.overlaps(active) && poly.rect.y0 < active.y0 && poly.rect.y1 > active.y1 {
-                assert!(clear.contains(active), "{active:?} outside the ring");
-                gates += 1;
-            }
-        }
-    }
-    let fingers: u32 = cell.devices.iter().map(|device| device.fingers).sum();
-    assert_eq!(gates, fingers as usize);
-
-    // the ring's four Metal1 sides, on VSS
-    let ring: Vec<&Rect> = cell
-        .shapes
-        .iter()
-        .filter(|s| s.layer == "Metal1" && !clear.contains(&s.rect) && s.net.as_deref() == Some("VSS"))
-        .map(|s| &s.rect)
-        .collect();
-    let (width, height) = (outline.width(), outline.height());
-    assert!(ring.iter().any(|side| side.y0 == 30 && side.x0 == 30 && side.width() == width - 60));
-    assert!(ring.iter().any(|side| side.y1 == height - 30 && side.x0 == 30 && side.width() == width - 60));
-    assert!(ring.iter().any(|side| side.x0 == 30 && side.y0 == 330 && side.height() == height - 660));
-    assert!(ring.iter().any(|side| side.x1 == width - 30 && side.y0 == 330 && side.height() == height - 660));
+    common::assert_guard_ring(&sensor());
 }
 
 #[test]

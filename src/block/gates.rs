@@ -15,8 +15,13 @@ pub fn stack(name: &str, mos: &Mos, terminals: [&str; 4]) -> Vec<Device> {
 
 // Devices MnameN and MnameP.
 pub fn inverter(name: &str, output: &str, input: &str, n: &Mos, p: &Mos) -> Result<Part> {
+    inverter_on(name, output, input, n, p, "VDD")
+}
+
+// As inverter, with the PMOS source and n-well on supply.
+pub fn inverter_on(name: &str, output: &str, input: &str, n: &Mos, p: &Mos, supply: &str) -> Result<Part> {
     let nmos = stack(&format!("M{name}N"), n, [output, input, "VSS", "VSS"]);
-    let pmos = stack(&format!("M{name}P"), p, [output, input, "VDD", "VDD"]);
+    let pmos = stack(&format!("M{name}P"), p, [output, input, supply, supply]);
     Part::new(name, nmos, pmos)
 }
 

@@ -5,9 +5,11 @@
 pub mod charge;
 pub mod discharge;
 pub mod gates;
+pub mod switches;
 
 pub use charge::ChargeSensor;
 pub use discharge::DischargeSensor;
+pub use switches::Switches;
 
 use crate::draw::Rules;
 use crate::error::Result;
@@ -20,15 +22,24 @@ use crate::sizing::{Mos, ThresholdCore};
 pub(crate) fn check_entries(rules: &Rules, entries: &[(&str, &Mos)]) -> Result<()> {
     for (key, mos) in entries {
         let what = format!("sensor {key}");
-        check_fingers(&format!("{what} fingers"), mos.fingers, FINGERS_MAX)?;
-        check_width(rules, &format!("{what} w"), mos.w, mos.fingers)?;
         if *key == "core.nref" {
+            check_fingers(&format!("{what} fingers"), mos.fingers, FINGERS_MAX)?;
+            check_width(rules, &format!("{what} w"), mos.w, mos.fingers)?;
             check_nref_length(rules, &format!("{what} l"), mos.l)?;
+            check_series(&format!("{what} series"), mos.series)?;
         } else {
-            check_length(rules, &format!("{what} l"), mos.l)?;
+            check_entry(rules, &what, mos, FINGERS_MAX)?;
         }
-        check_series(&format!("{what} series"), mos.series)?;
     }
+    Ok(())
+}
+
+// One entry against the generator's ranges, with a finger limit of its own.
+pub(crate) fn check_entry(rules: &Rules, what: &str, mos: &Mos, finger_limit: u32) -> Result<()> {
+    check_fingers(&format!("{what} fingers"), mos.fingers, finger_limit)?;
+    check_width(rules, &format!("{what} w"), mos.w, mos.fingers)?;
+    check_length(rules, &format!("{what} l"), mos.l)?;
+    check_series(&format!("{what} series"), mos.series)?;
     Ok(())
 }
 

@@ -151,6 +151,12 @@ pub fn wrap_clearance(r: &Rules) -> Nm {
     r.up(space.into_iter().max().unwrap_or(0))
 }
 
+// How far the outline of a wrapped cell lies outside the child's outline:
+// the clearance, then the ring's implant, tap and implant.
+pub fn wrap_reach(r: &Rules) -> Nm {
+    wrap_clearance(r) + 2 * r.tie_implant() + r.tap_height()
+}
+
 // The cell inside a substrate ring on VSS. Every Metal1 pin of VSS is
 // strapped out to the ring on each side where no other Metal1 is in the way.
 // A cell without VSS gains the port, pinned on the ring.

@@ -77,3 +77,59 @@ l_um = 0.13
 fingers = 1
 series = 2
 role = "DsChSen gate, VBANK to DsChSL"
+
+[logic.n]
+model = "sg13_lv_nmos"
+w_um = 0.3
+l_um = 0.13
+fingers = 1
+role = "input inverters and the interlock NAND2"
+
+[logic.p]
+model = "sg13_lv_pmos"
+w_um = 0.5
+l_um = 0.13
+fingers = 1
+role = "input inverters and the interlock NAND2"
+
+[drive.n]
+model = "sg13_lv_nmos"
+w_um = 0.5
+l_um = 0.13
+fingers = 1
+role = "NMOS gate drivers and the charge PMOS driver on VSRC"
+
+[drive.p]
+model = "sg13_lv_pmos"
+w_um = 1.0
+l_um = 0.13
+fingers = 1
+role = "NMOS gate drivers and the charge PMOS driver on VSRC"
+
+[drive_mid.n]
+model = "sg13_lv_nmos"
+w_um = 1.0
+l_um = 0.13
+fingers = 1
+role = "PMOS gate drivers of SW1 and SW2"
+
+[drive_mid.p]
+model = "sg13_lv_pmos"
+w_um = 2.0
+l_um = 0.13
+fingers = 1
+role = "PMOS gate drivers of SW1 and SW2"
+
+[drive_large.n]
+model = "sg13_lv_nmos"
+w_um = 2.0
+l_um = 0.13
+fingers = 2
+role = "PMOS gate driver of the discharge gate"
+
+[drive_large.p]
+model = "sg13_lv_pmos"
+w_um = 4.0
+l_um = 0.13
+fingers = 2
+role = "PMOS gate driver of the discharge gate"

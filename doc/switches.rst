@@ -1,0 +1,273 @@
+========================================
+pitchbank switch block
+========================================
+
+The switch block ``switches`` holds every device of the tile that touches
+VBANK apart from the capacitors and the sensors. These are the charge
+switch, the discharge gate, the gates SW1 and SW2 of the extra capacitors,
+the ChSen and DsChSen sense-line gates, the drivers of their gates and the
+charge interlock. The block sits inside a substrate guard ring on VSS.
+``pitchbank block switches`` draws it from sizing/switches.toml, or from the
+file given by ``--sizing``, and writes switches.spice, switches.gds and
+switches.lef into build/prim, or into the folder given by ``--out``. A file
+that is missing or garbled, or that lacks an entry, is refused with a
+message that names ``make sizing``, and nothing is written.
+
+1 Ports
+=======
+
+The ports are listed below in their SPICE order. Controls are active high
+in the VDD domain. Every pin is on Metal4 at the top or bottom edge of the
+outline, except VSS, which is pinned on the Metal1 of the guard ring's
+bottom side.
+
+.. list-table:: Ports of switches
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Edge
+     - Function
+   * - VSRC
+     - supply
+     - bottom
+     - charging source, 1.2 V, on the source and n-well of the charge
+       PMOS and on its driver
+   * - VOUT
+     - out
+     - bottom
+     - load connection, the far side of the discharge gate
+   * - VBANK
+     - inout
+     - top
+     - bank node, on one side of every switch
+   * - VDD
+     - supply
+     - bottom
+     - 1.2 V, every driver but that of the charge PMOS, and the n-well of
+       the other PMOS halves
+   * - VSS
+     - ground
+     - bottom
+     - substrate and guard ring
+   * - ChSwOn
+     - in
+     - bottom
+     - turns the charge switch on and holds the discharge gate off
+   * - DsChSwOn
+     - in
+     - bottom
+     - turns the discharge gate on while ChSwOn is low
+   * - SW1
+     - in
+     - bottom
+     - joins CapB1 to VBANK
+   * - SW2
+     - in
+     - bottom
+     - joins CapB2 to VBANK
+   * - DsChSen
+     - in
+     - bottom
+     - joins DsChSL to VBANK
+   * - ChSenEn
+     - in
+     - bottom
+     - joins ChSL to VBANK, driven by the ChSenEn output of the charge
+       sensor
+   * - CapB1
+     - inout
+     - top
+     - first extra capacitor
+   * - CapB2
+     - inout
+     - top
+     - second extra capacitor
+   * - ChSL
+     - inout
+     - bottom
+     - charge sense line
+   * - DsChSL
+     - inout
+     - bottom
+     - discharge sense line
+
+2 Parts and sizes
+=================
+
+The devices are listed below in the order of the netlist, with the entry
+of the sizing file that each one takes. Every channel is 0.13 um long,
+widths are totals over the fingers, and a stacked half is two devices of
+that size in series. The switch entries are those of the sizing study
+(pitchbank sensor and switch sizing, section 5.1). The driver entries
+(logic, drive, drive_mid and drive_large) hold the sizes given in the table.
+
+.. list-table:: Devices of switches
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Entry
+     - Size
+   * - Charge interlock
+     - inverter from ChSwOn onto chsw_b, NAND2 of DsChSwOn and chsw_b onto
+       dsw_b
+     - logic
+     - NMOS 0.3 um, PMOS 0.5 um, 1 finger
+   * -
+     - inverter from dsw_b onto dsw_on
+     - drive
+     - NMOS 0.5 um, PMOS 1.0 um, 1 finger
+   * -
+     - inverter from dsw_on onto dsw_pg
+     - drive_large
+     - NMOS 2.0 um, PMOS 4.0 um, 2 fingers
+   * - Discharge gate
+     - NMOS halves on dsw_on, VBANK to VOUT
+     - discharge.n
+     - 6.0 um, 3 fingers, stacked
+   * -
+     - PMOS half on dsw_pg, n-well on VDD
+     - discharge.p
+     - 200 um, 40 fingers
+   * - SW1, SW2
+     - inverter from SW1 onto sw1_b (SW2 onto sw2_b)
+     - logic
+     - as above
+   * -
+     - inverter from sw1_b onto sw1_on
+     - drive
+     - as above
+   * -
+     - inverter from sw1_on onto sw1_pg
+     - drive_mid
+     - NMOS 1.0 um, PMOS 2.0 um, 1 finger
+   * -
+     - NMOS halves on sw1_on, VBANK to CapB1 (CapB2)
+     - sw1.n, sw2.n
+     - 10 um, 5 fingers, stacked
+   * -
+     - PMOS half on sw1_pg, n-well on VDD
+     - sw1.p, sw2.p
+     - 40 um, 8 fingers
+   * - ChSen gate
+     - inverter from ChSenEn onto chsen_pg
+     - logic
+     - as above
+   * -
+     - NMOS halves on ChSenEn, VBANK to ChSL
+     - charge_sense.n
+     - 2.0 um, 1 finger, stacked
+   * -
+     - PMOS half on chsen_pg, n-well on VDD
+     - charge_sense.p
+     - 5.0 um, 1 finger
+   * - DsChSen gate
+     - inverters from DsChSen onto dschsen_b and onto dschsen_on
+     - logic
+     - as above
+   * -
+     - NMOS halves on dschsen_on, VBANK to DsChSL, no PMOS half
+     - discharge_sense.n
+     - 2.0 um, 1 finger, stacked
+   * - Charge switch
+     - inverter on VSRC from ChSwOn onto charge_gate
+     - drive
+     - as above
+   * -
+     - PMOS on charge_gate, VSRC to VBANK, source and n-well on VSRC
+     - charge.p
+     - 6.0 um, 1 finger
+
+The generator holds every entry to its own ranges (1 to 16 fingers, 10 um
+per finger, 0.13 um to 10 um of length, 1 to 8 devices in series), except
+the PMOS half of the discharge gate, which may have up to 40 fingers.
+
+3 Drive
+=======
+
+Every NMOS half is driven from VDD, so an off half has its gate at VSS.
+The PMOS halves of the discharge gate, SW1, SW2 and the ChSen gate have
+both terminals in the bank range. Their gates are driven by inverters on
+VDD and their n-wells are on VDD, so an off half has its gate at VDD, above
+every bank voltage, whatever VSRC is. Only the charge PMOS has its driver on
+VSRC, and its source and n-well are on VSRC too, so it is off with its gate
+exactly at VSRC while ChSwOn is low, also while VDD is absent. The DsChSen
+gate has no PMOS half, which closes the path from VDD through the set PMOS
+of the discharge sensor into the bank (pitchbank design review findings,
+section 3, finding R18).
+
+The sizing study of 2026-12-23 first drove every PMOS gate from an inverter
+on VSRC. With VSRC at 1.0 V and the bank at 1.0 V, the off bank-range
+halves then sat at zero gate-source voltage, and 342.3 nA flowed out of
+VBANK at ff and 85 C, against a hold budget of 18 nA (pitchbank sensor and
+switch sizing, section 5). The drive on VDD removes that path. In turn, the
+bank-range PMOS halves are on while VDD is absent.
+
+The discharge gate is on only while DsChSwOn is high and ChSwOn is low.
+dsw_b is the NAND2 of DsChSwOn and the inverse of ChSwOn. An inverter
+drives the NMOS halves from it (dsw_on), and a second inverter on dsw_on
+drives the PMOS half (dsw_pg). A controller that raises both controls
+therefore gets the charge switch on and the discharge gate off. Note that
+the charge PMOS turns on one gate delay after ChSwOn rises, while the
+discharge gate turns off three (NMOS halves) and four (PMOS half) gate
+delays after it, so for that short time a rise of ChSwOn during a discharge
+joins VSRC to VOUT through the bank. This follows from the gate count and
+was not simulated. SW1 and SW2 are driven the same way from an input
+inverter, and the DsChSen gate from two inverters in series. The ChSen gate
+takes ChSenEn directly on its NMOS halves and through one inverter on its
+PMOS half.
+
+4 Layout
+========
+
+The block is two rows of gate parts, each between a substrate tie on VSS
+and a well tie. The bank row holds every part on VDD, from left to right
+the interlock, the discharge gate, SW1, SW2, the ChSen gate and the DsChSen
+gate, each after its drivers. The source row stands to its left, with the
+charge PMOS at the outer end and its driver next to the interlock, and its
+upper rail and n-well are on VSRC. The rows stand 1.8 um apart with their
+substrate ties in line, which is rule NW.b1 for n-wells of different nets.
+A part whose PMOS half lies on another net than its row's n-well is
+refused.
+
+VBANK, VOUT, CapB1 and CapB2 carry the bank current of up to about 1 mA.
+They run on Metal3 tracks 3 um wide, each strip of these nets reaches its
+track through a line of Via1 cuts and a line of Via2 cuts, and Metal4
+straps 3 um wide take them to the edges. VBANK, CapB1 and CapB2 leave on
+the top edge, so that all three meet the cap grid on one side. The VBANK
+pin is one Metal4 band 3 um deep along the top edge, which joins the
+straps of both rows. Every other port leaves on the bottom edge, VOUT and
+VSRC on 3 um straps and the rest on straps of 0.38 um. ChSwOn is pinned on
+a Metal4 band along the bottom edge, which joins the inputs of both rows.
+VSRC reaches the source row's rail from a plate of 3 by 3 um left of the
+row. The widths of the straps were not checked against a current-density
+rule.
+
+The figures below were measured by ``signoff run signoff/pitchbank.toml
+--only drc,lvs,pex,lef,rebuilt -j 3`` of 2026-12-23, which passed DRC, LVS,
+extraction and the LEF check for the block. The block was drawn from a copy
+of the study's sizing/switches.toml of that day, to which the driver
+entries of section 2 were added, because the study did not yet write them.
+
+.. list-table:: Figures of switches
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Outline
+     - 94.13 x 11.185 um
+   * - Area
+     - 1,052.8 um2
+   * - Extracted wiring of the block
+     - 165.5 fF
+   * - Extracted wiring on VBANK
+     - 94.2 fF, 40.3 fF of it to VOUT
+   * - Extracted wiring between VBANK and ChSL
+     - 0.77 fF
+
+5 Leakage and rows
+==================
+
+This section holds the leakage of each device into VBANK and the rows of
+the benches on the extracted block.
