@@ -81,7 +81,7 @@ check-capacitance: venv
 # ---------------------------------------------------------------- antenna --
 # The kit's antenna deck on every cell in build/prim, as last drawn. The
 # cells named here must be among them.
-ANTENNA_CELLS := sensor_fall sensor_rise $(BANK_GRID)
+ANTENNA_CELLS := sensor_fall sensor_rise $(BANK_GRID) switches
 
 check-antenna: venv
 	$(PYTHON) checks/antenna.py cells $(PRIM) --expect $(ANTENNA_CELLS)
