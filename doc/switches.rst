@@ -110,8 +110,9 @@ that size in series. The switch entries are those of the sizing study
      - Entry
      - Size
    * - Charge interlock
-     - inverter from ChSwOn onto chsw_b, NAND2 of DsChSwOn and chsw_b onto
-       dsw_b
+     - inverter from ChSwOn onto chsw_b, NOR2 of chsw_b and dsw_on onto
+       chg_en, NOR2 of ChSwOn and chg_en onto dsw_ok, NAND2 of DsChSwOn
+       and dsw_ok onto dsw_b
      - logic
      - NMOS 0.3 um, PMOS 0.5 um, 1 finger
    * -
@@ -171,7 +172,7 @@ that size in series. The switch entries are those of the sizing study
      - discharge_sense.n
      - 2.0 um, 1 finger, stacked
    * - Charge switch
-     - inverter on VSRC from ChSwOn onto charge_gate
+     - inverter on VSRC from chg_en onto charge_gate
      - drive
      - as above
    * -
@@ -204,16 +205,26 @@ VBANK at ff and 85 C, against a hold budget of 18 nA (pitchbank sensor and
 switch sizing, section 5). The drive on VDD removes that path. In turn, the
 bank-range PMOS halves are on while VDD is absent.
 
-The discharge gate is on only while DsChSwOn is high and ChSwOn is low.
-dsw_b is the NAND2 of DsChSwOn and the inverse of ChSwOn. An inverter
-drives the NMOS halves from it (dsw_on), and a second inverter on dsw_on
-drives the PMOS half (dsw_pg). A controller that raises both controls
-therefore gets the charge switch on and the discharge gate off. Note that
-the charge PMOS turns on one gate delay after ChSwOn rises, while the
-discharge gate turns off three (NMOS halves) and four (PMOS half) gate
-delays after it, so for that short time a rise of ChSwOn during a discharge
-joins VSRC to VOUT through the bank. This follows from the gate count and
-was not simulated. SW1 and SW2 are driven the same way from an input
+The discharge gate is on only while DsChSwOn is high and ChSwOn is low,
+and the interlock breaks before it makes in both directions. The charge
+PMOS is enabled (chg_en) only while ChSwOn is high and dsw_on is low, and
+the discharge gate (dsw_ok) only while ChSwOn and chg_en are both low. dsw_b
+is the NAND2 of DsChSwOn and dsw_ok, an inverter drives the NMOS halves from
+it (dsw_on), and a second inverter on dsw_on drives the PMOS half (dsw_pg).
+The inverter on VSRC takes chg_en, a VDD-domain signal that is low while VDD
+is absent, so the charge PMOS stays off then. A controller that raises both
+controls gets the charge switch on and the discharge gate off.
+
+The order is measured on the extracted block by benches/interlock.sp, which
+raises ChSwOn during a discharge and lowers it again (rows interlock_make_gap
+and interlock_break_gap, section 5). In ``signoff sim signoff/pitchbank.toml
+interlock`` of 2026-12-23, the discharge PMOS gate passed half VDD 47 to
+105 ps before the charge PMOS gate passed 0.6 V, and the charge PMOS gate
+passed 0.6 V 275 to 463 ps before the discharge NMOS gate passed half VDD,
+over tt, ss and ff at -40, 27 and 85 C. A first drawing drove the charge
+PMOS from ChSwOn directly and turned it on three to four gate delays before
+the discharge gate turned off, so it was changed.
+SW1 and SW2 are driven the same way from an input
 inverter, and the DsChSen gate from two inverters in series. The ChSen gate
 takes ChSenEn directly on its NMOS halves and through one inverter on its
 PMOS half.
@@ -238,17 +249,18 @@ straps 3 um wide take them to the edges. VBANK, CapB1 and CapB2 leave on
 the top edge, so that all three meet the cap grid on one side. The VBANK
 pin is one Metal4 band 3 um deep along the top edge, which joins the
 straps of both rows. Every other port leaves on the bottom edge, VOUT and
-VSRC on 3 um straps and the rest on straps of 0.38 um. ChSwOn is pinned on
-a Metal4 band along the bottom edge, which joins the inputs of both rows.
+VSRC on 3 um straps and the rest on straps of 0.38 um. chg_en, the one
+net between the rows, runs on a Metal4 band along the bottom edge without
+a pin.
 VSRC reaches the source row's rail from a plate of 3 by 3 um left of the
 row. The widths of the straps were not checked against a current-density
 rule.
 
 The figures below were measured by ``signoff run signoff/pitchbank.toml
 --only drc,lvs,pex,lef,rebuilt -j 3`` of 2026-12-23, which passed DRC, LVS,
-extraction and the LEF check for the block. The block was drawn from a copy
-of the study's sizing/switches.toml of that day, to which the driver
-entries of section 2 were added, because the study did not yet write them.
+extraction and the LEF check for the block drawn from sizing/switches.toml
+with its driver entries. The wiring figures were summed from the extracted
+netlist of that run.
 
 .. list-table:: Figures of switches
    :header-rows: 1
@@ -256,15 +268,15 @@ entries of section 2 were added, because the study did not yet write them.
    * - Figure
      - Value
    * - Outline
-     - 94.13 x 11.185 um
+     - 99.05 x 11.185 um
    * - Area
-     - 1,052.8 um2
+     - 1,107.9 um2
    * - Extracted wiring of the block
-     - 165.5 fF
+     - 172.4 fF
    * - Extracted wiring on VBANK
-     - 94.2 fF, 40.3 fF of it to VOUT
+     - 93.1 fF, 40.5 fF of it to VOUT
    * - Extracted wiring between VBANK and ChSL
-     - 0.77 fF
+     - 0.76 fF
 
 5 Leakage and rows
 ==================

@@ -238,11 +238,19 @@ fn expected_lines() -> Vec<String> {
     };
 
     // interlock and discharge gate
+    add("MCHARGEENABLENA", "logic.n", ["chg_en", "chsw_b", "VSS", "VSS"]);
+    add("MCHARGEENABLENB", "logic.n", ["chg_en", "dsw_on", "VSS", "VSS"]);
+    add("MCHARGEENABLEPA", "logic.p", ["chargeenable_mid", "chsw_b", "VDD", "VDD"]);
+    add("MCHARGEENABLEPB", "logic.p", ["chg_en", "dsw_on", "chargeenable_mid", "VDD"]);
     inverter(&mut add, "CHARGEBAR", "logic", "chsw_b", "ChSwOn");
+    add("MDISCHARGEENABLENA", "logic.n", ["dsw_ok", "ChSwOn", "VSS", "VSS"]);
+    add("MDISCHARGEENABLENB", "logic.n", ["dsw_ok", "chg_en", "VSS", "VSS"]);
+    add("MDISCHARGEENABLEPA", "logic.p", ["dischargeenable_mid", "ChSwOn", "VDD", "VDD"]);
+    add("MDISCHARGEENABLEPB", "logic.p", ["dsw_ok", "chg_en", "dischargeenable_mid", "VDD"]);
     add("MINTERLOCKNA", "logic.n", ["dsw_b", "DsChSwOn", "interlock_mid", "VSS"]);
-    add("MINTERLOCKNB", "logic.n", ["interlock_mid", "chsw_b", "VSS", "VSS"]);
+    add("MINTERLOCKNB", "logic.n", ["interlock_mid", "dsw_ok", "VSS", "VSS"]);
     add("MINTERLOCKPA", "logic.p", ["dsw_b", "DsChSwOn", "VDD", "VDD"]);
-    add("MINTERLOCKPB", "logic.p", ["dsw_b", "chsw_b", "VDD", "VDD"]);
+    add("MINTERLOCKPB", "logic.p", ["dsw_b", "dsw_ok", "VDD", "VDD"]);
     inverter(&mut add, "DISCHARGEON", "drive", "dsw_on", "dsw_b");
     inverter(&mut add, "DISCHARGEDRIVE", "drive_large", "dsw_pg", "dsw_on");
     add("MDISCHARGEN", "discharge.n", ["VBANK", "dsw_on", "VOUT", "VSS"]);
@@ -268,8 +276,8 @@ fn expected_lines() -> Vec<String> {
     add("MDISCHARGESENSEN", "discharge_sense.n", ["VBANK", "dschsen_on", "DsChSL", "VSS"]);
 
     // charge switch and its driver on VSRC
-    add("MCHARGEDRIVEN", "drive.n", ["charge_gate", "ChSwOn", "VSS", "VSS"]);
-    add("MCHARGEDRIVEP", "drive.p", ["charge_gate", "ChSwOn", "VSRC", "VSRC"]);
+    add("MCHARGEDRIVEN", "drive.n", ["charge_gate", "chg_en", "VSS", "VSS"]);
+    add("MCHARGEDRIVEP", "drive.p", ["charge_gate", "chg_en", "VSRC", "VSRC"]);
     add("MCHARGEP", "charge.p", ["VBANK", "charge_gate", "VSRC", "VSRC"]);
     lines
 }

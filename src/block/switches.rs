@@ -15,7 +15,7 @@ use crate::row::{self, Part, Row, RowOptions};
 use crate::sizing::{Mos, SwitchSize, SwitchSizing};
 
 use super::check_entry;
-use super::gates::{inverter, inverter_on, nand, stack};
+use super::gates::{inverter, inverter_on, nand, nor, stack};
 
 pub const NAME: &str = "switches";
 
@@ -40,6 +40,9 @@ pub const PORTS: [(&str, Direction); 15] = [
 // Ports pinned on the top edge, toward the cap grid. Every other port but
 // VSS is pinned on the bottom edge, and VSS on the guard ring's bottom side.
 pub const TOP_PORTS: [&str; 3] = ["VBANK", "CapB1", "CapB2"];
+
+// The one net between the two rows.
+const CROSSING: &str = "chg_en";
 
 // Nets of the bank current, on tracks and straps of this width, and VSRC on
 // a plate and strap of it
@@ -96,8 +99,13 @@ impl Switches {
 
     // Parts in the order of the netlist, each with its row. The bank row is
     // placed in this order from left to right, and the source row to its
-    // left in the reverse order, so that both drivers of ChSwOn meet across
+    // left in the reverse order, so that both ends of chg_en meet across
     // the gap.
+    //
+    // The interlock breaks before it makes in both directions. The charge
+    // PMOS is enabled (chg_en) only once dsw_on has fallen, and the
+    // discharge gate (dsw_ok) only once chg_en has fallen, so neither
+    // switch turns on while the other is still conducting.
     pub fn parts(&self) -> Result<Vec<Placed>> {
         let s = &self.sizing;
         let (logic, drive) = (&s.logic, &s.drive);
@@ -105,8 +113,10 @@ impl Switches {
 
         // charge interlock and discharge gate
         let mut parts = vec![
+            bank(nor("CHARGEENABLE", "chg_en", ["chsw_b", "dsw_on"], &logic.n, &logic.p)?),
             bank(inverter("CHARGEBAR", "chsw_b", "ChSwOn", &logic.n, &logic.p)?),
-            bank(nand("INTERLOCK", "dsw_b", ["DsChSwOn", "chsw_b"], &logic.n, &logic.p)?),
+            bank(nor("DISCHARGEENABLE", "dsw_ok", ["ChSwOn", "chg_en"], &logic.n, &logic.p)?),
+            bank(nand("INTERLOCK", "dsw_b", ["DsChSwOn", "dsw_ok"], &logic.n, &logic.p)?),
             bank(inverter("DISCHARGEON", "dsw_on", "dsw_b", &drive.n, &drive.p)?),
             bank(inverter("DISCHARGEDRIVE", "dsw_pg", "dsw_on", &s.drive_large.n, &s.drive_large.p)?),
             bank(Self::gate("DISCHARGE", &s.discharge, "VOUT", "VDD", [Some("dsw_on"), Some("dsw_pg")])?),
@@ -131,7 +141,7 @@ impl Switches {
 
         // charge switch and its driver, both on VSRC
         let source = |part: Part| Placed { row: Supply::Source, part };
-        parts.push(source(inverter_on("CHARGEDRIVE", "charge_gate", "ChSwOn", &drive.n, &drive.p, "VSRC")?));
+        parts.push(source(inverter_on("CHARGEDRIVE", "charge_gate", "chg_en", &drive.n, &drive.p, "VSRC")?));
         parts.push(source(Self::gate("CHARGE", &s.charge, "VSRC", "VSRC", [None, Some("charge_gate")])?));
         Ok(parts)
     }
@@ -175,8 +185,9 @@ impl Switches {
         }
 
         // rows, the source row to the left of the bank row
-        let signals: Vec<&str> =
+        let mut signals: Vec<&str> =
             PORTS.iter().map(|(port, _)| *port).filter(|port| !["VSRC", "VDD", "VSS"].contains(port)).collect();
+        signals.push(CROSSING);
         let in_row = |row: Supply| -> Vec<Part> {
             parts.iter().filter(|placed| placed.row == row).map(|placed| placed.part.clone()).collect()
         };
@@ -289,15 +300,15 @@ impl Straps<'_> {
         self.cell.draw("Metal4", join, Some("VBANK"));
         self.cell.pin("VBANK", "Metal4", join);
 
-        // ChSwOn from both drivers to one pin along the bottom edge
-        let (source_on, bank_on) = (track(source, "ChSwOn")?, track(bank, "ChSwOn")?);
-        let source_x = self.place("ChSwOn", source_on, narrow, Edge::Bottom, source_on.x1)?;
-        let left_strap = self.strap_at("ChSwOn", source_on, source_x, narrow, Edge::Bottom, false);
-        let bank_x = self.place("ChSwOn", bank_on, narrow, Edge::Bottom, bank_on.x0)?;
-        let right_strap = self.strap_at("ChSwOn", bank_on, bank_x, narrow, Edge::Bottom, false);
+        // chg_en from the interlock to the charge driver, joined along the
+        // bottom edge without a pin
+        let (source_on, bank_on) = (track(source, CROSSING)?, track(bank, CROSSING)?);
+        let source_x = self.place(CROSSING, source_on, narrow, Edge::Bottom, source_on.x1)?;
+        let left_strap = self.strap_at(CROSSING, source_on, source_x, narrow, Edge::Bottom, false);
+        let bank_x = self.place(CROSSING, bank_on, narrow, Edge::Bottom, bank_on.x0)?;
+        let right_strap = self.strap_at(CROSSING, bank_on, bank_x, narrow, Edge::Bottom, false);
         let join = Rect::new(left_strap.x0, self.bottom, right_strap.x1, self.bottom + narrow);
-        self.cell.draw("Metal4", join, Some("ChSwOn"));
-        self.cell.pin("ChSwOn", "Metal4", join);
+        self.cell.draw("Metal4", join, Some(CROSSING));
 
         // bank-current ports, then the controls and sense lines
         for (net, edge) in [("CapB1", Edge::Top), ("CapB2", Edge::Top), ("VOUT", Edge::Bottom)] {
@@ -305,7 +316,7 @@ impl Straps<'_> {
             let x = self.place(net, on, STRAP, edge, (on.x0 + on.x1 - STRAP) / 2)?;
             self.strap_at(net, on, x, STRAP, edge, true);
         }
-        for net in ["DsChSwOn", "SW1", "SW2", "ChSenEn", "DsChSen", "ChSL", "DsChSL"] {
+        for net in ["ChSwOn", "DsChSwOn", "SW1", "SW2", "ChSenEn", "DsChSen", "ChSL", "DsChSL"] {
             let on = track(bank, net)?;
             let x = self.place(net, on, narrow, Edge::Bottom, (on.x0 + on.x1 - narrow) / 2)?;
             self.strap_at(net, on, x, narrow, Edge::Bottom, true);
