@@ -73,6 +73,16 @@ check-capacitance: venv
 	$(PYTHON) checks/capacitance.py --netlist build/extracted/$(BANK_GRID).spice --cell $(BANK_GRID) \
 	    --unit-um 14.38 --caps CapA:64,CapB1:64,CapB2:64
 
+# ------------------------------------------------------------ GDS figures --
+# GDS size and write time of the bank grid, flattened and with its units
+# placed by reference, and the size of the kit's cmim PCell placed by
+# reference on the same grid, in one run into build/figures.
+.PHONY: gds-figures
+gds-figures: venv
+	$(CARGO) run --release --locked --example grid_gds -- build/figures 100
+	$(PYTHON) checks/cmim_array.py --rows 18 --columns 14 --side 14.38 --pitch 14.98 \
+	    --out build/figures/cmim_array.gds
+
 # ------------------------------------------------------------- trip sweep --
 # Slow-ramp trip of each extracted sensor against its bench trip, a study
 # outside CI; writes doc/trip_sweep_falling.rst and doc/trip_sweep_rising.rst.

@@ -1,5 +1,5 @@
 // ============================================================================
-// geom.rs                  nanometre coordinates, rectangles and the grid
+// geom.rs                  nanometre coordinates, rectangles, transforms, the grid
 // ============================================================================
 
 use crate::error::{Error, Result};
@@ -62,6 +62,117 @@ impl Rect {
 
     pub fn on_grid(&self, grid: Nm) -> bool {
         [self.x0, self.y0, self.x1, self.y1].iter().all(|value| value.rem_euclid(grid) == 0)
+    }
+}
+
+// ------------------------------------------------------------- transforms --
+// Orientations of a placed cell by their OpenAccess names: R90 turns it a
+// quarter counter-clockwise, MX mirrors it about the x axis and MY about
+// the y axis, and MXR90 and MYR90 turn the mirrored cell a quarter.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash)]
+pub enum Orientation {
+    #[default]
+    R0,
+    R90,
+    R180,
+    R270,
+    MX,
+    MY,
+    MXR90,
+    MYR90,
+}
+
+impl Orientation {
+    pub const ALL: [Orientation; 8] = [
+        Orientation::R0,
+        Orientation::R90,
+        Orientation::R180,
+        Orientation::R270,
+        Orientation::MX,
+        Orientation::MY,
+        Orientation::MXR90,
+        Orientation::MYR90,
+    ];
+
+    // Columns of the matrix: where (1, 0) and (0, 1) go
+    fn matrix(&self) -> [[Nm; 2]; 2] {
+        match self {
+            Orientation::R0 => [[1, 0], [0, 1]],
+            Orientation::R90 => [[0, 1], [-1, 0]],
+            Orientation::R180 => [[-1, 0], [0, -1]],
+            Orientation::R270 => [[0, -1], [1, 0]],
+            Orientation::MX => [[1, 0], [0, -1]],
+            Orientation::MY => [[-1, 0], [0, 1]],
+            Orientation::MXR90 => [[0, 1], [1, 0]],
+            Orientation::MYR90 => [[0, -1], [-1, 0]],
+        }
+    }
+
+    pub fn apply(&self, x: Nm, y: Nm) -> (Nm, Nm) {
+        let [across, up] = self.matrix();
+        (across[0] * x + up[0] * y, across[1] * x + up[1] * y)
+    }
+
+    // This orientation applied after `inner`
+    pub fn after(&self, inner: Orientation) -> Orientation {
+        let [across, up] = inner.matrix();
+        let (across, up) = (self.apply(across[0], across[1]), self.apply(up[0], up[1]));
+        let wanted = [[across.0, across.1], [up.0, up.1]];
+        Orientation::ALL.into_iter().find(|one| one.matrix() == wanted).unwrap_or_default()
+    }
+
+    // As GDS STRANS has it: a reflection about the x axis, then a turn
+    // counter-clockwise in degrees.
+    pub fn reflection_and_angle(&self) -> (bool, u16) {
+        match self {
+            Orientation::R0 => (false, 0),
+            Orientation::R90 => (false, 90),
+            Orientation::R180 => (false, 180),
+            Orientation::R270 => (false, 270),
+            Orientation::MX => (true, 0),
+            Orientation::MY => (true, 180),
+            Orientation::MXR90 => (true, 90),
+            Orientation::MYR90 => (true, 270),
+        }
+    }
+}
+
+// A child's point (x, y) lands at orientation.apply(x, y) + (dx, dy).
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash)]
+pub struct Transform {
+    pub dx: Nm,
+    pub dy: Nm,
+    pub orientation: Orientation,
+}
+
+impl Transform {
+    pub fn new(dx: Nm, dy: Nm, orientation: Orientation) -> Transform {
+        Transform { dx, dy, orientation }
+    }
+
+    pub fn at(dx: Nm, dy: Nm) -> Transform {
+        Transform::new(dx, dy, Orientation::R0)
+    }
+
+    pub fn point(&self, x: Nm, y: Nm) -> (Nm, Nm) {
+        let (x, y) = self.orientation.apply(x, y);
+        (x + self.dx, y + self.dy)
+    }
+
+    pub fn rect(&self, rect: &Rect) -> Rect {
+        let (x0, y0) = self.point(rect.x0, rect.y0);
+        let (x1, y1) = self.point(rect.x1, rect.y1);
+        Rect::new(x0, y0, x1, y1)
+    }
+
+    pub fn shift(&self, dx: Nm, dy: Nm) -> Transform {
+        Transform::new(self.dx + dx, self.dy + dy, self.orientation)
+    }
+
+    // This transform applied after `inner`, as one
+    pub fn after(&self, inner: &Transform) -> Transform {
+        let (dx, dy) = self.point(inner.dx, inner.dy);
+        Transform::new(dx, dy, self.orientation.after(inner.orientation))
     }
 }
 
@@ -196,5 +307,43 @@ mod tests {
         assert_eq!(snap_up(7, 5), 10);
         assert_eq!(snap_down(-7, 5), -10);
         assert_eq!(snap_up(-7, 5), -5);
+    }
+
+    #[test]
+    fn orientations_turn_and_mirror_about_the_origin() {
+        assert_eq!(Orientation::R90.apply(2, 1), (-1, 2));
+        assert_eq!(Orientation::R180.apply(2, 1), (-2, -1));
+        assert_eq!(Orientation::R270.apply(2, 1), (1, -2));
+        assert_eq!(Orientation::MX.apply(2, 1), (2, -1));
+        assert_eq!(Orientation::MY.apply(2, 1), (-2, 1));
+        assert_eq!(Orientation::MXR90.apply(2, 1), (1, 2));
+        assert_eq!(Orientation::MYR90.apply(2, 1), (-1, -2));
+    }
+
+    #[test]
+    fn gds_strans_gives_the_same_point() {
+        for orientation in Orientation::ALL {
+            let (reflected, angle) = orientation.reflection_and_angle();
+            let (x, y) = if reflected { (2, -1) } else { (2, 1) };
+            let turned = match angle {
+                0 => (x, y),
+                90 => (-y, x),
+                180 => (-x, -y),
+                _ => (y, -x),
+            };
+            assert_eq!(turned, orientation.apply(2, 1), "{orientation:?}");
+        }
+    }
+
+    #[test]
+    fn transforms_compose_in_order() {
+        let inner = Transform::new(10, 0, Orientation::MX);
+        let outer = Transform::new(0, 100, Orientation::R90);
+        let both = outer.after(&inner);
+        let (x, y) = inner.point(3, 4);
+        assert_eq!(both.point(3, 4), outer.point(x, y));
+        assert_eq!(both.orientation, Orientation::MXR90);
+        assert_eq!(Transform::at(5, 7).rect(&Rect::new(0, 0, 2, 3)), Rect::new(5, 7, 7, 10));
+        assert_eq!(Transform::new(0, 0, Orientation::R90).rect(&Rect::new(0, 0, 2, 3)), Rect::new(-3, 0, 0, 2));
     }
 }

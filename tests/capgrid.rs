@@ -89,7 +89,7 @@ fn bank_outline_is_212_42_by_272_34_um() {
     assert_eq!(grid.frame(), 1_650);
     // Metal5 past the MIM: 0.6 + 0.21 + 0.42 + TV1.c 0.1
     assert_eq!(grid.sheet_margin(), 1_330);
-    let cell = grid.build().unwrap();
+    let cell = grid.build().unwrap().flatten();
     let outline = cell.boundary.unwrap();
     assert_eq!((outline.width(), outline.height()), (212_420, 272_340));
     assert_eq!(outline.area(), 57_850_462_800);
@@ -116,7 +116,7 @@ fn bank_ring_holds_60_dummies_around_192_actives() {
 
 #[test]
 fn bank_unit_has_10_by_10_vmim() {
-    let cell = bank().build().unwrap();
+    let cell = bank().build().unwrap().flatten();
     // cuts between 0.52 + 0.42 and 14.38 - 0.94, a span of 12.5 um:
     // (12.5 - 0.42) / (0.42 + 0.84) + 1, rounded down
     assert_eq!(on(&cell, "Vmim").len(), 252 * 100);
@@ -131,7 +131,7 @@ fn smallest_grid_widens_its_pitch_for_the_outlet() {
     assert_eq!(grid.inset, -380);
     assert_eq!(grid.plate(0, 0).width(), 1_905);
     assert_eq!(grid.pitch, 4_000);
-    let cell = grid.build().unwrap();
+    let cell = grid.build().unwrap().flatten();
     let outline = cell.boundary.unwrap();
     // 2 x 4.0 + 1.145 + 2 x 1.65
     assert_eq!((outline.width(), outline.height()), (12_445, 12_445));
@@ -215,7 +215,7 @@ fn one_row_of_three_units_without_dummies_is_drawn() {
     for index in 0..3 {
         assert_eq!((grid.units_of(index), grid.owner(index as u32, 0)), (1, Some(index)));
     }
-    let cell = grid.build().unwrap();
+    let cell = grid.build().unwrap().flatten();
     assert_eq!(cell.name, "capgrid_r1_c3_d0_s2p0");
     let ports: Vec<&str> = cell.ports.iter().map(|port| port.name.as_str()).collect();
     assert_eq!(ports, ["CapA", "CapB1", "CapB2", "VSS"]);
@@ -230,7 +230,7 @@ fn one_row_of_three_units_without_dummies_is_drawn() {
 
 #[test]
 fn one_row_of_three_units_of_one_capacitor_is_joined() {
-    let cell = grid(1, 3, 0, 2_000, &["Cap"]).unwrap().build().unwrap();
+    let cell = grid(1, 3, 0, 2_000, &["Cap"]).unwrap().build().unwrap().flatten();
     let ports: Vec<&str> = cell.ports.iter().map(|port| port.name.as_str()).collect();
     assert_eq!(ports, ["Cap", "VSS"]);
     assert_eq!(cell.capacitors.len(), 3);
@@ -240,7 +240,7 @@ fn one_row_of_three_units_of_one_capacitor_is_joined() {
 
 #[test]
 fn one_column_of_three_units_is_drawn() {
-    let cell = grid(3, 1, 0, 2_000, &["Cap"]).unwrap().build().unwrap();
+    let cell = grid(3, 1, 0, 2_000, &["Cap"]).unwrap().build().unwrap().flatten();
     assert_eq!(cell.name, "capgrid_r3_c1_d0_s2p0_Cap");
     assert_eq!(on(&cell, "MIM").len(), 3);
     assert_eq!(pieces(&on_net(&cell, "TopMetal1", "Cap")), 1);
@@ -323,7 +323,7 @@ fn runs_snake_up_and_down_the_columns() {
     assert_eq!(owners[&2], [(3, 3), (4, 1), (4, 2), (4, 3)]);
     assert_eq!(grid.outlets(), [(1, 3), (2, 2), (3, 3)]);
 
-    let cell = grid.build().unwrap();
+    let cell = grid.build().unwrap().flatten();
     for cap in &grid.caps {
         assert_eq!(pieces(&on_net(&cell, "TopMetal1", cap)), 1, "{cap} is one piece of TopMetal1");
     }
@@ -332,7 +332,7 @@ fn runs_snake_up_and_down_the_columns() {
 #[test]
 fn dummies_tie_their_top_plate_to_the_sheet_and_actives_do_not() {
     for grid in [bank(), grid(7, 8, 2, 5_000, &["CapA", "CapB"]).unwrap()] {
-        let cell = grid.build().unwrap();
+        let cell = grid.build().unwrap().flatten();
         let band = on_net(&cell, "TopMetal1", "VSS");
         let sheet = on(&cell, "Metal5").into_iter().reduce(|all, rect| all.union(&rect)).unwrap();
         let ties = on(&cell, "TopVia1");
@@ -374,7 +374,7 @@ fn dummies_tie_their_top_plate_to_the_sheet_and_actives_do_not() {
 fn plates_of_different_nets_keep_tm1_b_and_mims_keep_mim_b() {
     let grid = grid(6, 7, 1, 5_000, &["CapA", "CapB"]).unwrap();
     let r = grid.rules().clone();
-    let cell = grid.build().unwrap();
+    let cell = grid.build().unwrap().flatten();
     let metal: Vec<_> = cell.shapes.iter().filter(|s| s.layer == "TopMetal1").collect();
     for one in &metal {
         for other in &metal {
@@ -396,10 +396,10 @@ fn plates_of_different_nets_keep_tm1_b_and_mims_keep_mim_b() {
 #[test]
 fn every_shape_is_on_the_grid_and_inside_the_boundary() {
     let cells = [
-        bank().build().unwrap(),
-        grid(3, 3, 1, 1_145, &["Cap"]).unwrap().build().unwrap(),
-        grid(4, 4, 0, 75_000, &["X", "Y"]).unwrap().build().unwrap(),
-        grid(9, 9, 4, 3_335, &["Cap"]).unwrap().build().unwrap(),
+        bank().build().unwrap().flatten(),
+        grid(3, 3, 1, 1_145, &["Cap"]).unwrap().build().unwrap().flatten(),
+        grid(4, 4, 0, 75_000, &["X", "Y"]).unwrap().build().unwrap().flatten(),
+        grid(9, 9, 4, 3_335, &["Cap"]).unwrap().build().unwrap().flatten(),
     ];
     for cell in cells {
         let outline = cell.boundary.unwrap();
@@ -411,15 +411,22 @@ fn every_shape_is_on_the_grid_and_inside_the_boundary() {
 }
 
 #[test]
-fn spice_has_one_cap_cmim_per_unit_top_plate_first() {
+fn spice_places_one_unit_subcircuit_per_unit_top_plate_first() {
     let cell = bank().build().unwrap();
     let text = views::spice::render(&cell);
     let lines: Vec<&str> = text.lines().collect();
-    assert_eq!(lines[1], ".subckt capgrid_r18_c14_d1_s14p38 CapA CapB1 CapB2 VSS");
+    // the dummy first, as unit 0 is one
+    assert_eq!(lines[1], ".subckt capgrid_r18_c14_d1_s14p38_dummy PLUS MINUS");
+    assert_eq!(lines[2], "XC PLUS MINUS cap_cmim w=14.38u l=14.38u");
+    assert_eq!(lines[4], ".subckt capgrid_r18_c14_d1_s14p38_unit PLUS MINUS");
+    assert_eq!(lines[5], lines[2]);
+    assert_eq!(lines[7], ".subckt capgrid_r18_c14_d1_s14p38 CapA CapB1 CapB2 VSS");
     // column 0 is dummies; column 1 starts with a dummy at row 0
-    assert_eq!(lines[2], "XC0 VSS VSS cap_cmim w=14.38u l=14.38u");
-    assert_eq!(lines[2 + 19], "XC19 CapA VSS cap_cmim w=14.38u l=14.38u");
-    assert_eq!(lines.iter().filter(|line| line.contains(" cap_cmim ")).count(), 252);
+    assert_eq!(lines[8], "XC0 VSS VSS capgrid_r18_c14_d1_s14p38_dummy");
+    assert_eq!(lines[8 + 19], "XC19 CapA VSS capgrid_r18_c14_d1_s14p38_unit");
+    assert_eq!(lines.iter().filter(|line| line.contains(" cap_cmim ")).count(), 2);
+    assert_eq!(lines.iter().filter(|line| line.ends_with("_unit") && line.starts_with("XC")).count(), 192);
+    assert_eq!(lines.iter().filter(|line| line.ends_with("_dummy") && line.starts_with("XC")).count(), 60);
     assert_eq!(lines.iter().filter(|line| line.starts_with("XC") && line.contains(" CapB2 VSS ")).count(), 64);
     assert!(!text.contains("m="));
 }
@@ -427,7 +434,7 @@ fn spice_has_one_cap_cmim_per_unit_top_plate_first() {
 #[test]
 fn pins_are_capacitors_on_topmetal2_then_vss_on_metal5() {
     let grid = bank();
-    let cell = grid.build().unwrap();
+    let cell = grid.build().unwrap().flatten();
     let outline = cell.boundary.unwrap();
     let ports: Vec<&str> = cell.ports.iter().map(|port| port.name.as_str()).collect();
     assert_eq!(ports, ["CapA", "CapB1", "CapB2", "VSS"]);
@@ -479,7 +486,8 @@ fn one_row_grid_writes_three_views() {
     assert!(output.status.success(), "{}", stderr(&output));
     let spice = std::fs::read_to_string(out.join("capgrid_r1_c3_d0_s2p0.spice")).unwrap();
     assert!(spice.contains(".subckt capgrid_r1_c3_d0_s2p0 CapA CapB1 CapB2 VSS\n"), "{spice}");
-    assert_eq!(spice.lines().filter(|line| line.contains(" cap_cmim ")).count(), 3);
+    let units = spice.lines().filter(|line| line.starts_with("XC") && line.ends_with(" capgrid_r1_c3_d0_s2p0_unit"));
+    assert_eq!(units.count(), 3);
     for extension in ["gds", "lef"] {
         assert!(out.join(format!("capgrid_r1_c3_d0_s2p0.{extension}")).is_file(), "{extension}");
     }

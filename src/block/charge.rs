@@ -100,7 +100,7 @@ impl ChargeSensor {
     // ------------------------------------------------------------ build --
     pub fn build(&self) -> Result<Cell> {
         let r = &self.rules;
-        let grid = self.grid.build()?;
+        let grid = self.grid.build()?.flatten();
         let (mut cell, drawn) = row::cell(r, &self.name(), &PORTS, &self.parts()?)?;
         for unit in Self::units(&grid) {
             cell.capacitor(unit);

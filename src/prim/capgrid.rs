@@ -3,11 +3,12 @@
 // ============================================================================
 
 use std::collections::{BTreeMap, BTreeSet};
+use std::rc::Rc;
 
 use crate::cell::{Capacitor, Cell, Direction};
 use crate::draw::Rules;
 use crate::error::{Error, Result};
-use crate::geom::{snap_down, snap_up, um2, um_tag, Length, Nm, Rect};
+use crate::geom::{snap_down, snap_up, um2, um_tag, Length, Nm, Rect, Transform};
 use crate::kit::{Cmim, Kit};
 use crate::prim::{below, on_grid};
 
@@ -483,6 +484,31 @@ impl CapGrid {
         ys.iter().flat_map(|y| xs.iter().map(move |x| Rect::new(*x, *y, *x + r.tv1_a, *y + r.tv1_a))).collect()
     }
 
+    // --------------------------------------------------------------- units --
+    // A unit cell is one cap_cmim: the MIM, its Vmim and, on an active unit,
+    // its TopMetal1 plate. The plates of dummies are part of the band. The
+    // MIM is the cell's first shape, drawn where unit (0, 0) stands.
+    fn unit(&self, active: bool) -> Result<Cell> {
+        let name = format!("{}_{}", self.name(), if active { "unit" } else { "dummy" });
+        let mut cell = Cell::new(&name);
+        cell.port("PLUS", Direction::InOut);
+        cell.port("MINUS", Direction::InOut);
+        cell.capacitor(Capacitor::cmim("C", "PLUS", "MINUS", self.side, self.side));
+        cell.draw("MIM", self.mim(0, 0), None);
+        let cuts = self.vmim_cuts(0, 0);
+        if cuts.is_empty() {
+            let reason = "no room for a Vmim inside Mim.d".to_string();
+            return Err(Error::BadValue { what: format!("cell {name}"), reason });
+        }
+        for cut in cuts {
+            cell.draw("Vmim", cut, None);
+        }
+        if active {
+            cell.draw("TopMetal1", self.plate(0, 0), Some("PLUS"));
+        }
+        cell.finish_child()
+    }
+
     // --------------------------------------------------------------- build --
     pub fn build(&self) -> Result<Cell> {
         let r = &self.rules;
@@ -496,32 +522,21 @@ impl CapGrid {
         }
         cell.port("VSS", Direction::Ground);
 
-        // one cap_cmim per unit, up each column from the lower left
+        // units by reference, up each column from the lower left
+        let active = Rc::new(self.unit(true)?);
+        let dummy = if self.dummies > 0 { Some(Rc::new(self.unit(false)?)) } else { None };
         for column in 0..self.columns {
             for row in 0..self.rows {
+                let unit = match &dummy {
+                    Some(dummy) if !self.is_active(column, row) => dummy,
+                    _ => &active,
+                };
                 let name = format!("C{}", column * self.rows + row);
-                let (plus, minus) = (self.net(column, row), self.bottom(column, row));
-                cell.capacitor(Capacitor::cmim(&name, plus, minus, self.side, self.side));
-            }
-        }
-
-        // units
-        for column in 0..self.columns {
-            for row in 0..self.rows {
-                cell.draw("MIM", self.mim(column, row), None);
-                let cuts = self.vmim_cuts(column, row);
-                if cuts.is_empty() {
-                    return Err(Error::BadValue {
-                        what: format!("cell {}", cell.name),
-                        reason: "no room for a Vmim inside Mim.d".to_string(),
-                    });
-                }
-                for cut in cuts {
-                    cell.draw("Vmim", cut, None);
-                }
-                if self.is_active(column, row) {
-                    cell.draw("TopMetal1", self.plate(column, row), Some(self.net(column, row)));
-                }
+                let place = self.mim(column, row);
+                let origin = unit.shapes[0].rect;
+                let transform = Transform::at(place.x0 - origin.x0, place.y0 - origin.y0);
+                let nets = [("PLUS", self.net(column, row)), ("MINUS", self.bottom(column, row))];
+                cell.instance(&name, unit, transform, &nets);
             }
         }
 

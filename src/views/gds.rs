@@ -1,20 +1,33 @@
 // ============================================================================
-// views/gds.rs             GDS stream of one cell
+// views/gds.rs             GDS stream of one cell and the cells below it
 // ============================================================================
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
+};
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
-use crate::geom::Rect;
+use crate::geom::{Nm, Orientation, Rect};
 use crate::kit::Kit;
 
+// One structure for each distinct child, ahead of the structures that place
+// it, and the top cell last.
 pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
     let mut library = GdsLibrary::new("pitchbank");
     library.units = GdsUnits::new(1.0e-3, 1.0e-9);
+    for child in cell.children() {
+        library.structs.push(structure(kit, &child, false)?);
+    }
+    library.structs.push(structure(kit, cell, true)?);
+    Ok(library)
+}
+
+// Only the top cell carries port labels and the prBoundary outline.
+fn structure(kit: &Kit, cell: &Cell, top: bool) -> Result<GdsStruct> {
     let mut structure = GdsStruct::new(cell.name.clone());
-    let point = |x: i64, y: i64| -> Result<GdsPoint> {
-        let convert = |value: i64| i32::try_from(value).map_err(|_| Error::BadValue {
+    let point = |x: Nm, y: Nm| -> Result<GdsPoint> {
+        let convert = |value: Nm| i32::try_from(value).map_err(|_| Error::BadValue {
             what: format!("cell {}", cell.name),
             reason: format!("coordinate {value} nm does not fit a GDS record"),
         });
@@ -39,6 +52,22 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
         let layer = kit.layer(&format!("{}.drawing", shape.layer))?;
         structure.elems.push(boundary(layer, &shape.rect)?);
     }
+    for instance in &cell.instances {
+        let orientation = instance.transform.orientation;
+        let strans = (orientation != Orientation::R0).then(|| {
+            let (reflected, angle) = orientation.reflection_and_angle();
+            GdsStrans { reflected, angle: (angle != 0).then_some(f64::from(angle)), ..Default::default() }
+        });
+        structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: instance.cell.name.clone(),
+            xy: point(instance.transform.dx, instance.transform.dy)?,
+            strans,
+            ..Default::default()
+        }));
+    }
+    if !top {
+        return Ok(structure);
+    }
 
     // Each port is labelled twice at the centre of its pin. Magic takes the
     // label on the pin purpose, while the kit's KLayout LVS and klayout-pex
@@ -60,8 +89,7 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
     if let Some(outline) = &cell.boundary {
         structure.elems.push(boundary(kit.layer("prBoundary.drawing")?, outline)?);
     }
-    library.structs.push(structure);
-    Ok(library)
+    Ok(structure)
 }
 
 pub fn render(kit: &Kit, cell: &Cell) -> Result<Vec<u8>> {

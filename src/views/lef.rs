@@ -1,5 +1,5 @@
 // ============================================================================
-// views/lef.rs             LEF abstract of one cell
+// views/lef.rs             LEF abstract of the top cell
 // ============================================================================
 
 use lef21::{
@@ -53,10 +53,12 @@ pub fn library(cell: &Cell) -> Result<LefLibrary> {
         });
     }
 
-    // every metal shape that is not itself a pin is an obstruction
+    // every metal shape that is not itself a pin is an obstruction, children
+    // included
+    let flat = cell.flatten();
     let mut obstructions = Vec::new();
     for metal in METALS {
-        let rects: Vec<&Rect> = cell
+        let rects: Vec<&Rect> = flat
             .shapes
             .iter()
             .filter(|shape| shape.layer == *metal)
