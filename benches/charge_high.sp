@@ -4,37 +4,33 @@ charge bench of sensor_rise with the bank already past the threshold
 * ============================================================================
 
 .param vstart = 1.05
-.param bank   = 60p
+.param extra  = 1
 
-Vsrc     vsrc      0        1.2
-.ic v(vbank)={vstart} v(bank_cap)={vstart}
+.include $ROOT/benches/bank.inc
 
-* ------------------------------------------------------------------ bank --
-.subckt sense_gate a b on off vsrc
-XN0 a  on m  0    sg13_lv_nmos w=2u l=0.13u ng=1
-XN1 m  on b  0    sg13_lv_nmos w=2u l=0.13u ng=1
-XP  a  off b vsrc sg13_lv_pmos w=5u l=0.13u ng=1
-.ends sense_gate
+* --------------------------------------------------------------- supplies --
+Vsrc     vsrc      0    1.2
+Vswitch  vdd_sw    0    {vdd}
+Vsensor  vdds      0    {vdd}
+Vline    chsl_sw   chsl 0
+Vdschsl  dschsl_sw 0    0
+Rload    vout      0    1500
+Cload    vout      0    1p
+.ic v(vbank)={vstart} v(capa)={vstart} v(capb1)={vstart} v(capb2)={vstart}
 
-Vlogic   vddl      0        1.2
-Vsensor  vdds      0        {vdd}
-Cbank    bank_cap  0        {bank}
-Vbank    vbank     bank_cap 0
-XCHARGE  vbank     chg      vsrc vsrc sg13_lv_pmos w=6u l=0.13u ng=1
-Vsense   vbank     sense_in 0
-Xsense   sense_in  line     chsenen sense_off vsrc sense_gate
-XSINVN   sense_off chsenen  0    0    sg13_lv_nmos w=0.3u l=0.13u ng=1
-XSINVP   sense_off chsenen  vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1
+* -------------------------------------------------------------------- dut --
+Xdut chsl chslres chsen fin chsenen vdds 0 sensor_rise
 
-* ------------------------------------------------------------------- dut --
-Xdut line chslres chsen fin chsenen vdds 0 sensor_rise
-
-* -------------------------------------------------------------- controls --
-* Reset for 10 ns, then ChSen with the charge switch off: ChFin must rise
-* within 20 ns of the open.
+* --------------------------------------------------------------- controls --
+* Reset for 10 ns, then ChSen with ChSwOn low. ChFin must rise within
+* 20 ns of the open.
 Vres     chslres   0 PWL(0 1.2 10n 1.2 10.1n 0)
 Vsen     chsen     0 PWL(0 0 10n 0 10.1n 1.2)
-Vchg     chg       0 1.2
+Vcharge  chswon    0 0
+Vdsw     dschswon  0 0
+Vdsen    dschsen   0 0
+Vsw1     sw1       0 {extra * vdd}
+Vsw2     sw2       0 {extra * vdd}
 
 * ------------------------------------------------------------ measurement --
 .control

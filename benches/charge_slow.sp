@@ -1,6 +1,6 @@
-charge slow-ramp bench of sensor_rise
+charge slow-ramp bench of sensor_rise on the switch block
 * ============================================================================
-* charge_slow.sp           charge sensor on a 0.1 mV/ns line
+* charge_slow.sp           charge sensor on a 0.1 mV/ns bank
 * ============================================================================
 
 .param vlow      = 0.4
@@ -9,28 +9,33 @@ charge slow-ramp bench of sensor_rise
 .param ramp_from = 60n
 .param ramp_to   = {ramp_from + (vhigh - vlow) / slope}
 
-* ------------------------------------------------------------------ line --
+.include $ROOT/benches/bank.inc
+
+* --------------------------------------------------------------- supplies --
 * The bank is a source held at 0.4 V while the gate opens and then rising
 * at 0.1 mV/ns, the slow limit of the sizing study. The tap floats for the
-* whole 7.5 us ramp, so its leakage is in the trip. The ChSen gate is the
-* transmission gate of sizing/switches.toml, PMOS gate from an inverter on
-* VSRC and n-well on VDD.
-Vsensor  vdds     0        {vdd}
-Vsrc     vsrc     0        1.2
-Vramp    bank     0        PWL(0 {vlow} {ramp_from} {vlow} {ramp_to} {vhigh})
-XSEN0    bank     chsenen  mid  0    sg13_lv_nmos w=2u   l=0.13u ng=1
-XSEN1    mid      chsenen  line 0    sg13_lv_nmos w=2u   l=0.13u ng=1
-XSENP    bank     senoff   line vdds sg13_lv_pmos w=5u   l=0.13u ng=1
-XINVN    senoff   chsenen  0    0    sg13_lv_nmos w=0.3u l=0.13u ng=1
-XINVP    senoff   chsenen  vsrc vsrc sg13_lv_pmos w=0.5u l=0.13u ng=1
+* whole 7.5 us ramp, so its leakage is in the trip.
+Vsrc     vsrc      0    1.2
+Vswitch  vdd_sw    0    {vdd}
+Vsensor  vdds      0    {vdd}
+Vramp    vbank     0    PWL(0 {vlow} {ramp_from} {vlow} {ramp_to} {vhigh})
+Vline    chsl_sw   chsl 0
+Vdschsl  dschsl_sw 0    0
+Rload    vout      0    1500
+Cload    vout      0    1p
 
-* ------------------------------------------------------------------- dut --
-Xdut line chslres chsen fin chsenen vdds 0 sensor_rise
+* -------------------------------------------------------------------- dut --
+Xdut chsl chslres chsen fin chsenen vdds 0 sensor_rise
 
-* -------------------------------------------------------------- controls --
+* --------------------------------------------------------------- controls --
 * Reset for 20 ns, twice the minimum, then ChSen from 30 ns.
-Vres   chslres   0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
-Vsen   chsen     0 PWL(0 0 30n 0 30.1n {vdd})
+Vres     chslres   0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+Vsen     chsen     0 PWL(0 0 30n 0 30.1n {vdd})
+Vcharge  chswon    0 0
+Vdsw     dschswon  0 0
+Vdsen    dschsen   0 0
+Vsw1     sw1       0 {vdd}
+Vsw2     sw2       0 {vdd}
 
 * ------------------------------------------------------------ measurement --
 .control
@@ -38,7 +43,7 @@ set num_threads=1
 tran 0.5n 7660n 0 0.5n
 let half = 0.5 * v(vdds)
 meas tran finished when v(fin)=half rise=1 td=30n
-meas tran trip find v(bank) at=finished
+meas tran trip find v(vbank) at=finished
 echo trip_v = $&trip
 .endc
 .end

@@ -1,39 +1,35 @@
-start-up bench of sensor_rise: bank at 0 V, source applied
+start-up bench of sensor_rise on the switch block and bank grid
 * ============================================================================
 * startup.sp               charge from 0 V with the source applied
 * ============================================================================
 
-.param bank = 60p
+.param extra = 1
 
-* The 1.2 V source is applied at 20 ns with the charge switch and ChSen
-* already on, after a 10 ns ChSLRes pulse.
-Vsrc     vsrc      0        PWL(0 0 20n 0 21n 1.2)
-.ic v(vbank)=0 v(bank_cap)=0
+.include $ROOT/benches/bank.inc
 
-* ------------------------------------------------------------------ bank --
-.subckt sense_gate a b on off vsrc
-XN0 a  on m  0    sg13_lv_nmos w=2u l=0.13u ng=1
-XN1 m  on b  0    sg13_lv_nmos w=2u l=0.13u ng=1
-XP  a  off b vsrc sg13_lv_pmos w=5u l=0.13u ng=1
-.ends sense_gate
+* --------------------------------------------------------------- supplies --
+* The 1.2 V source is applied at 20 ns with ChSwOn and ChSen already high,
+* after a 10 ns ChSLRes pulse.
+Vsrc     vsrc      0    PWL(0 0 20n 0 21n 1.2)
+Vswitch  vdd_sw    0    {vdd}
+Vsensor  vdds      0    {vdd}
+Vline    chsl_sw   chsl 0
+Vdschsl  dschsl_sw 0    0
+Rload    vout      0    1500
+Cload    vout      0    1p
+.ic v(vbank)=0 v(capa)=0 v(capb1)=0 v(capb2)=0
 
-Vlogic   vddl      0        1.2
-Vsensor  vdds      0        {vdd}
-Cbank    bank_cap  0        {bank}
-Vbank    vbank     bank_cap 0
-XCHARGE  vbank     chg      vsrc vsrc sg13_lv_pmos w=6u l=0.13u ng=1
-Vsense   vbank     sense_in 0
-Xsense   sense_in  line     chsenen sense_off vsrc sense_gate
-XSINVN   sense_off chsenen  0    0    sg13_lv_nmos w=0.3u l=0.13u ng=1
-XSINVP   sense_off chsenen  vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1
+* -------------------------------------------------------------------- dut --
+Xdut chsl chslres chsen fin chsenen vdds 0 sensor_rise
 
-* ------------------------------------------------------------------- dut --
-Xdut line chslres chsen fin chsenen vdds 0 sensor_rise
-
-* -------------------------------------------------------------- controls --
+* --------------------------------------------------------------- controls --
 Vres     chslres   0 PWL(0 0 5n 0 5.1n 1.2 15n 1.2 15.1n 0)
 Vsen     chsen     0 PWL(0 0 16n 0 16.1n 1.2)
-Vchg     chg       0 0
+Vcharge  chswon    0 1.2
+Vdsw     dschswon  0 0
+Vdsen    dschsen   0 0
+Vsw1     sw1       0 {extra * vdd}
+Vsw2     sw2       0 {extra * vdd}
 
 * ------------------------------------------------------------ measurement --
 .control
