@@ -96,12 +96,12 @@ gds-figures: venv
 	    --out build/figures/cmim_array.gds
 
 # ------------------------------------------------------------- trip sweep --
-# Slow-ramp trip of each extracted sensor against its bench trip, a study
-# outside CI; writes doc/trip_sweep_falling.rst and doc/trip_sweep_rising.rst.
-trip-sweep: views venv
-	$(SIGNOFF) extract signoff/pitchbank.toml sensor_fall sensor_rise
-	$(PYTHON) -m sizing.trip_sweep --edge falling --workers 6
-	$(PYTHON) -m sizing.trip_sweep --edge rising --workers 6
+# Slow-ramp trip of each sensor against its bench trips, tabled from the
+# values of the last sign-off run into doc/trip_sweep_falling.rst and
+# doc/trip_sweep_rising.rst.
+trip-sweep: venv
+	$(PYTHON) -m sizing.trip_sweep --edge falling
+	$(PYTHON) -m sizing.trip_sweep --edge rising
 
 # ----------------------------------------------------------------- sizing --
 # Python for the sizing study and its tests, in its own environment.

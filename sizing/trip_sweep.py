@@ -1,98 +1,103 @@
 # ============================================================================
 # sizing/trip_sweep.py     slow-ramp trip against the bench trip
 # ============================================================================
-"""Runs the extracted sensor on a slow line ramp and in its bench at
-ss -40 C, tt 27 C and ff 85 C, and writes doc/trip_sweep_EDGE.rst.
-Needs build/extracted/CELL.spice from `signoff extract`.
-Run: python3 -m sizing.trip_sweep --edge falling"""
+"""Tables the slow-ramp trip of each sensor against its bench trips from a
+full bank, from the values of one sign-off run, and writes
+doc/trip_sweep_EDGE.rst.
+Run: python3 -m sizing.trip_sweep --edge falling [--values CSV]"""
 
 import argparse
-import concurrent.futures
-import re
+import csv
+import math
 import sys
 from pathlib import Path
 
-from sizing import confirm, spice
+from sizing import spice
 
-PVT = (("ss", -40), ("tt", 27), ("ff", 85))
-BANKS = ("60p", "20p")
-RAMP_V_PER_NS = 1e-4
-CELLS = {"falling": "sensor_fall", "rising": "sensor_rise"}
-BENCHES = {"falling": spice.ROOT / "benches" / "discharge.sp", "rising": spice.ROOT / "benches" / "charge.sp"}
-RAMPS = {"falling": (0.70, 0.20), "rising": (0.80, 1.15)}
+PVT = tuple((corner, temp) for corner in ("tt", "ss", "ff") for temp in (-40, 27, 85))
+VALUES = spice.ROOT / "build" / "signoff" / "pitchbank" / "spec" / "values.csv"
 
-
-SENSE_GATE = """.subckt sense_gate a b on off vsrc
-XN0 a on m 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XN1 m on b 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XP a off b vsrc sg13_lv_pmos w=5u l=0.13u ng=1
-.ends sense_gate"""
+# Row, and the settings of its point beside the corner and temperature,
+# for the slow ramp and for the benches with and without CapB1 and CapB2.
+ROWS = {
+    "falling": {"ramp": ("discharge_trip_slow", {}),
+                "60p": ("discharge_trip", {"vstart": "1.0"}),
+                "20p": ("discharge_trip_20pf", {"vstart": "1.0", "extra": "0"})},
+    "rising": {"ramp": ("charge_trip_slow", {}),
+               "60p": ("charge_trip", {"vstart": "0.4"}),
+               "20p": ("charge_trip_20pf", {"vstart": "0.4", "extra": "0"})},
+}
 
 
 class SweepError(RuntimeError):
     pass
 
 
-def extracted(edge, folder=spice.ROOT / "build" / "extracted"):
-    path = Path(folder) / f"{CELLS[edge]}.spice"
+# ----------------------------------------------------------------- values --
+def point_of(where):
+    """(corner, {setting: value}) of a point such as 'ss temp=-40 vstart=1.0'."""
+    words = where.split()
+    if not words:
+        raise SweepError(f"empty point {where!r}")
+    settings = {}
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or not name or not value:
+            raise SweepError(f"unreadable setting {word!r} in {where!r}")
+        settings[name] = value
+    return words[0], settings
+
+
+def same(value, wanted):
+    try:
+        return math.isclose(float(value), float(wanted))
+    except ValueError:
+        return value == wanted
+
+
+def read_values(path):
+    """Rows of the run as (row, corner, settings, value)."""
+    path = Path(path)
     if not path.is_file():
-        raise SweepError(f"{path} is missing; run signoff extract signoff/pitchbank.toml {CELLS[edge]}")
-    text = path.read_text()
-    if not re.search(rf"^\.subckt\s+{CELLS[edge]}\b", text, re.M | re.I):
-        raise SweepError(f"{path} holds no subcircuit {CELLS[edge]}")
-    return text
+        raise SweepError(f"{path} is missing; run signoff run signoff/pitchbank.toml first")
+    found = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise SweepError(f"{path} has no row, where and value columns")
+        for line in reader:
+            corner, settings = point_of(line["where"])
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise SweepError(f"{path}: value {line['value']!r} of {line['row']} is not a number") from None
+            if not math.isfinite(value):
+                raise SweepError(f"{path}: value of {line['row']} at {line['where']} is not finite")
+            found.append((line["row"], corner, settings, value))
+    return found
 
 
-# ------------------------------------------------------------------- ramp --
-def ramp_deck(edge, netlist_text, corner, temp):
-    start, stop = RAMPS[edge]
-    seconds = abs(stop - start) / RAMP_V_PER_NS
-    lines = confirm.header(f"{edge} sensor slow ramp", corner, temp) + [netlist_text, "Vdd vdds 0 1.2",
-                                                                       f"Vline line 0 PWL(0 {start} 20n {start} "
-                                                                       f"{20 + seconds:g}n {stop})"]
-    if edge == "falling":
-        # DsChSen high keeps the set PMOS and the idle pull-down off
-        lines += ["Vsen dschsen 0 1.2", "Vset dschslset 0 0", "Xdut line dschslset dschsen fin vdds 0 sensor_fall"]
-    else:
-        # the gate opens at 10 ns onto the ramp's start, from a reset line,
-        # through the bench sense gate that ChSenEn drives
-        lines += [SENSE_GATE, "Vsrc vsrc 0 1.2", "Vres chslres 0 PWL(0 1.2 10n 1.2 10.1n 0)", "Vsen chsen 0 1.2",
-                  "Xsense line chsl chsenen sense_off vsrc sense_gate",
-                  "XSINVN sense_off chsenen 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1",
-                  "XSINVP sense_off chsenen vdds vdds sg13_lv_pmos w=0.5u l=0.13u ng=1",
-                  "Xdut chsl chslres chsen fin chsenen vdds 0 sensor_rise"]
-    analysis = f"tran 1n {20 + seconds + 10:g}n 0 2n"
-    return "\n".join(lines + confirm.control(0, [("line", "v(line)"), ("fin", "v(fin)")], analysis))
+def lookup(values, row, corner, temp, settings):
+    wanted = {"temp": str(temp), **settings}
+    hits = [value for name, at, where, value in values
+            if name == row and at == corner and set(where) == set(wanted)
+            and all(same(where[key], wanted[key]) for key in wanted)]
+    if len(hits) != 1:
+        raise SweepError(f"{len(hits)} values of {row} at {corner} {temp} C {settings}, where one is needed")
+    return hits[0]
 
 
-def ramp_trip(edge, netlist_text, corner, temp, folder):
-    spice.run(ramp_deck(edge, netlist_text, corner, temp), folder)
-    waves = confirm.read_waves(folder, ("line", "fin"))
-    times = waves["time"] * 1e9
-    at = confirm.crossing(times, waves["fin"], 0.6, True, 20.0)
-    if at is None:
-        raise SweepError(f"{folder}: the output never crossed on the ramp")
-    return confirm.value_at(times, waves["line"], at)
-
-
-# ------------------------------------------------------------------ bench --
-def bench_deck(edge, netlist_text, corner, temp, bank):
-    text = BENCHES[edge].read_text()
-    title, body = text.split("\n", 1)
-    body = re.sub(r"^\.param\s+bank\s*=.*$", f".param bank = {bank}", body, flags=re.M)
-    return "\n".join([title] + confirm.header("", corner, temp)[1:] + [".param vdd = 1.2", netlist_text, body])
-
-
-def bench_trip(edge, netlist_text, corner, temp, bank, folder):
-    output = spice.run(bench_deck(edge, netlist_text, corner, temp, bank), folder)
-    return spice.figures(output, ["trip_v"])["trip_v"]
+def rows_of(edge, values):
+    return [{"corner": corner, "temp": temp,
+             **{kind: lookup(values, row, corner, temp, settings) for kind, (row, settings) in ROWS[edge].items()}}
+            for corner, temp in PVT]
 
 
 # ----------------------------------------------------------------- report --
-def table(edge, rows):
-    lines = [f".. generated by sizing/trip_sweep.py from the extracted {CELLS[edge]}; do not edit", "",
-             f".. list-table:: Slow-ramp trip ({RAMP_V_PER_NS * 1e3:g} mV/ns) against the bench trip from a full "
-             "bank (V), and their difference (mV)", "   :header-rows: 1", "",
+def table(edge, rows, source):
+    lines = [f".. generated by sizing/trip_sweep.py from {source}; do not edit", "",
+             ".. list-table:: Slow-ramp trip (0.1 mV/ns) against the bench trip from a full bank (V), and their "
+             "difference (mV)", "   :header-rows: 1", "",
              "   * - PVT", "     - Slow ramp", "     - Bench, 60 pF", "     - Bench, 20 pF", "     - Difference, 60 pF",
              "     - Difference, 20 pF"]
     for row in rows:
@@ -105,26 +110,11 @@ def table(edge, rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--edge", choices=("falling", "rising"), default="falling")
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--values", default=str(VALUES))
     arguments = parser.parse_args(argv)
-    edge = arguments.edge
-    netlist_text = extracted(edge)
-    build = spice.BUILD / "trip_sweep" / edge
-    jobs = [(corner, temp, kind) for corner, temp in PVT for kind in ("ramp",) + BANKS]
-
-    def one(job):
-        corner, temp, kind = job
-        folder = build / f"{kind}_{corner}_{temp}"
-        if kind == "ramp":
-            return job, ramp_trip(edge, netlist_text, corner, temp, folder)
-        return job, bench_trip(edge, netlist_text, corner, temp, kind, folder)
-
-    with concurrent.futures.ThreadPoolExecutor(max(1, arguments.workers)) as pool:
-        found = dict(pool.map(one, jobs))
-    rows = [{"corner": corner, "temp": temp, **{kind: found[(corner, temp, kind)] for kind in ("ramp",) + BANKS}}
-            for corner, temp in PVT]
-    path = spice.ROOT / "doc" / f"trip_sweep_{edge}.rst"
-    path.write_text(table(edge, rows))
+    rows = rows_of(arguments.edge, read_values(arguments.values))
+    path = spice.ROOT / "doc" / f"trip_sweep_{arguments.edge}.rst"
+    path.write_text(table(arguments.edge, rows, "the values of signoff run signoff/pitchbank.toml"))
     for row in rows:
         print(f"{row['corner']} {row['temp']} C: ramp {row['ramp']:.4f} V, bench {row['60p']:.4f} V (60 pF), "
               f"{row['20p']:.4f} V (20 pF)")

@@ -32,7 +32,7 @@ The other targets are listed below.
 | `make check-capacitance` | holds the bank grid's extracted capacitors to their hand value within 2 % |
 | `make check-antenna` | runs the kit's KLayout antenna deck on every cell in build/prim, which must hold both sensors and the bank grid, and fails on any violation ("pitchbank antenna check") |
 | `make sizing` | reruns the sizing study, about 10 minutes on 6 workers |
-| `make trip-sweep` | slow-ramp trip of both extracted sensors against their bench trips, a study outside CI |
+| `make trip-sweep` | tables the slow-ramp trip of both sensors against their bench trips from the last sign-off run |
 | `make probes` | the device probes quoted in the design review findings, section 5 |
 
 The Python of the sizing and the checks runs in build/venv, which
