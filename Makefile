@@ -24,8 +24,8 @@ $(PITCHBANK): $(SOURCES)
 
 # ------------------------------------------------------------------ views --
 # Default sizes, then the small and large ends of each range, both sensors
-# and the switch block from their sizing files, and the bank's cap grid
-# with the smallest grid.
+# and the switch block from their sizing files, the bank's cap grid with
+# the smallest grid, and the tile.
 views: $(PITCHBANK)
 	rm -rf $(PRIM)
 	$(PITCHBANK) prim inverter --wn 1.0 --wp 2.0 --l 0.13 --fingers 2 --out $(PRIM)
@@ -42,6 +42,7 @@ views: $(PITCHBANK)
 	$(PITCHBANK) block switches --sizing $(SWITCH_SIZING) --out $(PRIM)
 	$(PITCHBANK) prim capgrid --unit cap_cmim --rows 18 --cols 14 --dummies 1 --unit-um 14.38 --out $(PRIM)
 	$(PITCHBANK) prim capgrid --unit cap_cmim --rows 3 --cols 3 --dummies 1 --unit-um 1.145 --caps Cap --out $(PRIM)
+	$(PITCHBANK) block bank --subcaps 3 --unit-pf 20 --out $(PRIM)
 
 # Renews the committed LEF views after a drawing change.
 lef: views
@@ -81,7 +82,7 @@ check-capacitance: venv
 # ---------------------------------------------------------------- antenna --
 # The kit's antenna deck on every cell in build/prim, as last drawn. The
 # cells named here must be among them.
-ANTENNA_CELLS := sensor_fall sensor_rise $(BANK_GRID) switches
+ANTENNA_CELLS := sensor_fall sensor_rise $(BANK_GRID) switches cbank
 
 check-antenna: venv
 	$(PYTHON) checks/antenna.py cells $(PRIM) --expect $(ANTENNA_CELLS)

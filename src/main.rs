@@ -7,7 +7,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use pitchbank::block::{ChargeSensor, DischargeSensor, Switches};
+use pitchbank::block::{Bank, BankSize, BankSizing, ChargeSensor, DischargeSensor, Switches};
 use pitchbank::geom::Length;
 use pitchbank::kit::{Kit, KIT_NAME};
 use pitchbank::draw::Tie;
@@ -59,6 +59,20 @@ enum Block {
     /// Bank switches, their gate drivers and the charge interlock, in a substrate guard ring
     Switches {
         /// Sizing file, sizing/switches.toml by default
+        #[arg(long)]
+        sizing: Option<PathBuf>,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// The capacitor-bank tile: the cap grid, the switch block and both sensors
+    Bank {
+        /// Capacitors of the bank, CapA, CapB1 and CapB2
+        #[arg(long)]
+        subcaps: u32,
+        /// Capacitance of each, pF
+        #[arg(long = "unit-pf")]
+        unit_pf: f64,
+        /// Folder of the three sizing files, sizing by default
         #[arg(long)]
         sizing: Option<PathBuf>,
         #[command(flatten)]
@@ -224,6 +238,14 @@ fn run(arguments: Arguments) -> pitchbank::Result<Vec<PathBuf>> {
             let path = sizing.unwrap_or_else(|| Path::new("sizing").join("switches.toml"));
             let kit = Kit::open(&common.kit)?;
             let cell = Switches::new(&kit, SwitchSizing::read(&path)?)?.build()?;
+            views::write_all(&kit, &cell, &common.out)
+        }
+        Command::Block { block: Block::Bank { subcaps, unit_pf, sizing, common } } => {
+            let size = BankSize { subcaps, unit_pf };
+            size.check()?;
+            let kit = Kit::open(&common.kit)?;
+            let sizing = BankSizing::read(&sizing.unwrap_or_else(|| PathBuf::from("sizing")))?;
+            let cell = Bank::new(&kit, size, sizing)?.build()?;
             views::write_all(&kit, &cell, &common.out)
         }
         Command::Prim { primitive } => match primitive {

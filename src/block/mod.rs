@@ -2,11 +2,13 @@
 // block/mod.rs             blocks built from rows of gate parts
 // ============================================================================
 
+pub mod bank;
 pub mod charge;
 pub mod discharge;
 pub mod gates;
 pub mod switches;
 
+pub use bank::{Bank, BankSize, BankSizing};
 pub use charge::ChargeSensor;
 pub use discharge::DischargeSensor;
 pub use switches::Switches;

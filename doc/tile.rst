@@ -1,0 +1,283 @@
+========================================
+pitchbank tile cbank
+========================================
+
+The tile ``cbank`` is one capacitor bank: the bank grid with CapA, CapB1
+and CapB2 of 20 pF each, the switch block, the discharge sensor and the
+charge sensor, placed by reference and wired by the tile. Each child is
+the signed-off cell of the same name (capgrid_r18_c14_d1_s14p38, switches,
+sensor_fall and sensor_rise), and the tile adds only wiring. Its SPICE view
+holds the four child subcircuits, each once, and four X lines.
+``pitchbank block bank --subcaps 3 --unit-pf 20`` draws it from the three
+sizing files in sizing/, or in the folder given by ``--sizing``, and writes
+cbank.spice, cbank.gds and cbank.lef into build/prim, or into the folder
+given by ``--out``. The generator draws this one bank. Any other count of
+capacitors or capacitance is refused with rule "pitchbank bank range",
+and nothing is written.
+
+1 Ports
+=======
+
+The ports are listed below in their SPICE order, which is also their order
+from left to right along the top edge. Every pin is 1 um deep at that edge,
+on Metal4 except VBANK, which is pinned on TopMetal2. Controls are active
+high in the VDD domain.
+
+.. list-table:: Ports of cbank
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Pin (um from the left)
+     - Function
+   * - VSRC
+     - supply
+     - 15.305 to 18.305
+     - charging source, 1.2 V
+   * - VOUT
+     - out
+     - 18.545 to 21.545
+     - load connection
+   * - VBANK
+     - inout
+     - 22.82 to 26.82
+     - bank top plate, for probing and tiling
+   * - VDD
+     - supply
+     - 27.06 to 28.06
+     - 1.2 V, drivers, interlock and both threshold cores
+   * - VSS
+     - ground
+     - 32.535 to 35.535
+     - substrate, guard rings and bottom plates
+   * - ChSwOn
+     - in
+     - 35.775 to 35.975
+     - charge switch
+   * - DsChSwOn
+     - in
+     - 36.215 to 36.415
+     - discharge switch, held off while ChSwOn is high
+   * - SW1, SW2
+     - in
+     - 73.505 and 88.675, 0.2 wide
+     - join CapB1 and CapB2 to VBANK
+   * - ChSen
+     - in
+     - 159.045 to 159.245
+     - ChSen gate
+   * - DsChSen
+     - in
+     - 159.485 to 159.685
+     - DsChSen gate
+   * - ChSLRes
+     - in
+     - 159.925 to 160.125
+     - charge-sensor reset
+   * - DsChSLSet
+     - in
+     - 160.365 to 160.565
+     - discharge-line set
+   * - ChFin
+     - out
+     - 171.755 to 171.955
+     - charge finished
+   * - DsChFin
+     - out
+     - 172.195 to 172.395
+     - discharge finished
+
+Five nets stay inside the tile. CapB1 and CapB2 join the grid to the
+switch block. ChSL and ChSenEn join the switch block to sensor_rise, and
+DsChSL joins it to sensor_fall. CapA of the grid is VBANK, and DsChSen
+reaches both the switch block and sensor_fall.
+
+2 Floor plan
+============
+
+2.1 Placement
+-------------
+
+Every child is placed against the outline or a pin of another, so a child
+that grows moves the parts beside it. The spacing between children is
+TM2.b (2 um), the largest space of any layer on their edges. The placement
+is given below in um, with the lower left corner of the grid at the
+origin.
+
+.. list-table:: Children of cbank
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Orientation
+     - Outline
+     - Aligned to
+   * - GRID
+     - capgrid_r18_c14_d1_s14p38
+     - R0
+     - 0 to 212.42, 0 to 272.34
+     - origin
+   * - SWITCHES
+     - switches
+     - MX
+     - 14.635 to 113.685, 274.34 to 285.525
+     - its CapB1 pin over the grid's CapB1 pin (right edges in line), a
+       space above the grid
+   * - FALL
+     - sensor_fall
+     - R0
+     - 115.685 to 135.985, 279.735 to 285.525
+     - a space right of the switch block, top edges in line
+   * - RISE
+     - sensor_rise
+     - R0
+     - 151.26 to 212.42, 274.34 to 340.875
+     - the grid's right edge, a space above the grid
+
+The switch block is mirrored, so its VBANK, CapB1 and CapB2 pins face the
+grid's TopMetal2 pins across the 2 um gap and its control pins face the
+top edge. The charge sensor must stand clear of the CapB2 run, which rises
+from the grid at 142.66 um. Its height of 66.5 um, most of it the MIM
+divider and its dummy ring, sets the height of the tile.
+
+2.2 Bank runs
+-------------
+
+VBANK is one TopMetal2 column 4 um wide from the grid's CapA pin to the
+switch block's VBANK pin, 7 um long from the grid's pin to the top of the
+switch block's pin. A stack of Via4, Metal5, TopVia1, TopMetal1 and
+TopVia2 over 4 x 3 um of the Metal4 pin joins it to the switch block. The
+same column goes on over the switch block to the VBANK pin of the tile.
+CapB1 rises straight on TopMetal2 3 um wide into a stack over the whole
+3 x 3 um pin. CapB2 turns left along the grid's top edge on TopMetal2 3 um
+wide, from 144.66 to 96.91 um, and rises into its stack. No other net of
+the tile is on TopMetal1 or TopMetal2 near these runs.
+
+2.3 Sense lines
+---------------
+
+DsChSL is the last pin on the switch block's upper edge. It leaves upward
+on Metal4 0.2 um wide, turns right 0.6 um above the edge and lands on the
+DsChSL track of sensor_fall through one Via3, about 12 um of wire in all.
+ChSL and ChSenEn rise on Metal4 from the switch block's right end into the
+band of section 2.4 and down into sensor_rise. Both sense lines therefore
+stay more than 80 um from the VBANK column, and the only wiring between
+them and VBANK is the switch block's own. The tests hold every ChSL and
+DsChSL shape of the tile at least 5 um from any VBANK shape on its layer.
+
+2.4 Band
+--------
+
+Every port except VBANK, and ChSL and ChSenEn, is wired in a band along
+the top edge, which takes the top 11.2 um of the tile above the charge
+sensor. Each child pin reaches
+the band on a Metal4 riser. The switch block's pins take risers of their
+own width (3 um for VSRC and VOUT, 0.38 um for VDD) or 0.2 um for
+signals. The sensors' signal pins on Metal3 take a Via3 and a riser of
+0.2 um, their VDD rails a single-cut stack, and their guard rings a Metal1
+tab and a stack above the ring. The switch block's ring has a stack of
+2 x 2 cuts in the widest gap between its pins. The grid's Metal5 sheet
+joins VSS through a Metal5 tab and a Metal4 riser 3 um wide between the
+two sensors.
+
+In the band, the pins are placed in port order. A net with one riser has
+its pin over that riser where it is free and in order, and every other pin
+takes the next free place. No pin column comes within a space of another
+net's riser. Each net with more than one column takes one Metal5 track
+from its leftmost to its rightmost column, with Via4 where its columns
+cross it, and the tracks are packed into rows. VSRC, VOUT and VSS run 3 um
+wide, VDD 1 um and every signal 0.2 um. The drawing code holds each of its
+own shapes to the space of the kit's rules from every shape of another net,
+and refuses the tile otherwise.
+
+3 Area and outline
+==================
+
+The figures below come from ``signoff run signoff/pitchbank.toml --only
+drc,lvs,pex,lef,rebuilt -j 3`` of 2026-12-23, which passed DRC, LVS,
+extraction, the LEF check and the rebuilt check for cbank. The coupling
+figures were summed from the netlist of ``signoff extract`` of the same
+drawing.
+
+.. list-table:: Figures of cbank
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Outline
+     - 212.42 x 352.095 um
+   * - Area (cbank.area_um2)
+     - 74,792 um2
+   * - Share of the grid
+     - 77.3 %
+   * - LVS
+     - 394 devices and 15 ports match
+   * - Extracted wiring
+     - 719.5 fF, 204.2 fF of it on VBANK
+   * - Wiring between VBANK and ChSL
+     - 0.76 fF, as in the switch block alone
+   * - Wiring between VBANK and DsChSL
+     - 0.02 fF
+   * - Magic extraction of the flattened tile
+     - 0.7 to 1.1 s, GDS read included
+
+``signoff run signoff/pitchbank.toml --only lvs,spec -j 3`` of the same
+day printed the stretch row tile_area as missed, at 74,792.02 um2 against
+at most 60,000 um2. The grid alone is 57,850 um2 and sensor_rise
+4,069 um2, and the divider's MIM cannot lie over the grid's Metal5, so no
+placement of these children closes 60,000 um2 (57,850 + 4,069 =
+61,919 um2 before any space or wiring). The band and the 2 um space under sensor_rise add 2,800 um2.
+
+4 Placement under the grid
+==========================
+
+The kit's KLayout deck has no rule that keeps devices or Metal1 to Metal4
+from under a MIM and its Metal5 bottom plate. Its MIM rules are MIM.a to
+MIM.h, on the MIM, its Metal5 enclosure, its TopVia1 and TopMetal1. A
+scratch layout with the switch block (MX) and sensor_fall placed under the
+grid passed the kit's run_drc.py with every table but density.
+
+Placement under the grid does not shrink the outline, however. Only
+sensor_rise would stay outside the grid, and it sets the outline whatever
+the other children do. Above the grid, as now, it makes the tile
+212.42 x 352.1 um. Beside the grid, with the band over the grid's top edge,
+the outline would be about 275.6 x 283.6 um (78,150 um2). The
+tile therefore places every child beside the grid, where the bank pins of
+the grid and of the switch block face each other and nothing lies under
+the bottom plates.
+
+5 Antenna
+=========
+
+``make check-antenna`` passes on cbank with the kit's antenna deck. The
+nets that reach only gates carry the ratios below, summed from the drawn
+shapes of the flattened tile, where overlapping shapes are counted twice,
+so they lie above the deck's own figures.
+The deck's limit without a diode is 200 (Ant.b).
+
+.. list-table:: Metal over gate area on gate-only nets
+   :header-rows: 1
+
+   * - Net
+     - Ratio
+   * - DsChSwOn
+     - 154
+   * - SW1, SW2
+     - 143
+   * - DsChSen
+     - 126
+   * - DsChSLSet
+     - 106
+   * - ChSwOn
+     - 83
+   * - ChSLRes, ChSen
+     - 38, 35
+
+DsChSwOn, SW1 and SW2 each drive one logic inverter or gate input
+(0.104 um2) and rise 56 um from the switch block to the band, so a longer
+riser or track on them would need a diode.
+
+6 Rows
+======
+
+This section holds the rows of the benches on the extracted tile.

@@ -74,6 +74,7 @@ them, and every size is in micrometres on the kit's 5 nm grid.
 | `pitchbank block sensor --edge falling --trip V --sizing PATH` | DsChSL DsChSLSet DsChSen DsChFin VDD VSS | sizing/sensor_falling.toml for --sizing |
 | `pitchbank block sensor --edge rising --reset yes --trip V --sizing PATH` | ChSL ChSLRes ChSen ChFin ChSenEn VDD VSS | yes for --reset, sizing/sensor_rising.toml for --sizing |
 | `pitchbank block switches --sizing PATH` | VSRC VOUT VBANK VDD VSS ChSwOn DsChSwOn SW1 SW2 DsChSen ChSenEn CapB1 CapB2 ChSL DsChSL | sizing/switches.toml for --sizing |
+| `pitchbank block bank --subcaps 3 --unit-pf 20 --sizing DIR` | VSRC VOUT VBANK VDD VSS ChSwOn DsChSwOn SW1 SW2 ChSen DsChSen ChSLRes DsChSLSet ChFin DsChFin | sizing for --sizing; 3 and 20 are the only values drawn |
 | `pitchbank prim capgrid --unit cap_cmim --rows R --cols C --dummies D --unit-um S --caps NAMES` | the capacitors of --caps, then VSS | CapA,CapB1,CapB2 for --caps, none for the others |
 
 Each command writes NAME.spice, NAME.gds and NAME.lef into build/prim (or
