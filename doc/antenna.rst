@@ -10,9 +10,9 @@ runs the kit's antenna deck and nothing else. checks/antenna.py then reads
 the report database that the deck writes into build/antenna/CELL and prints
 one line for each cell, ``antenna: PASS CELL`` or ``antenna: FAIL CELL:``
 with the count of violations of each rule or the reason the run could not
-be judged. Both sensors and the bank grid are named in the Makefile, and the
-check fails when one of them has no GDS. The tile is added to that list by
-name.
+be judged. The Makefile names both sensors, the bank grid, the switch block
+and the tile cbank in ANTENNA_CELLS, and the check fails when one of them
+has no GDS.
 
 A cell passes only when all of the following hold:
 
@@ -71,11 +71,15 @@ do not appear in its TopMetal1 ratio.
 2 Results
 =========
 
-Every cell of build/prim passes, in ``make check-antenna`` of 2026-12-23.
-The largest ratios below are from one further run of the same deck with
-every ratio limit of its rule file set to zero in a copy in build/, so that
-each gate's net is reported with its ratios. A cap grid and a guard ring
-hold no MOS gate, so the deck has nothing to judge in them.
+Every cell of build/prim passes in ``make check-antenna`` of 2026-12-23,
+which was run on all 15 cells after the tile cbank was built. The largest
+ratios below are from one further run of the same deck with every ratio
+limit of its rule file set to zero in a copy in build/, so that each gate's
+net is reported with its ratios. That run was made before the switch block
+and the tile were drawn and has not been repeated, so neither is in the
+table. The ratios of the tile's gate-only nets, summed from its drawn
+shapes, are given in pitchbank tile cbank, section 5. A cap grid and a
+guard ring hold no MOS gate, so the deck has nothing to judge in them.
 
 .. list-table:: Largest cumulative metal ratio in each cell
    :header-rows: 1
@@ -162,7 +166,8 @@ or cell, and a runner that exits 1 beside a clean report all fail.
 
 The run times below were measured with one thread on this machine. Almost
 all of each run is the start of KLayout's DRC engine, and the deck's own
-rules take less than a second on every cell.
+rules take less than a second on every cell. The run of all 15 cells was
+timed on a machine shared with other jobs (load about 9 on 8 cores).
 
 .. list-table:: Run time of the antenna check
    :header-rows: 1
@@ -175,5 +180,5 @@ rules take less than a second on every cell.
      - 3.0 s
    * - sensor_rise
      - 2.9 s
-   * - ``make check-antenna``, 13 cells
-     - 36 s
+   * - ``make check-antenna``, 15 cells
+     - 44 s

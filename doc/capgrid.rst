@@ -72,9 +72,12 @@ were placed by reference.
 
 The grid alone takes 96.4 % of the stretch figure for the whole tile, so
 about 2,150 um2 is left for the switches, drivers and both sensors. The
-charge divider's 1,225 um2 of MIM and its own dummy ring will not fit in
-that, so the tile is expected to miss the stretch row unless the sensors
-and switches are placed under the grid's edge.
+charge divider's 1,225 um2 of MIM and its own dummy ring do not fit in
+that. The tile cbank is built and measures 212.42 x 352.095 um
+(74,792 um2) in the sign-off run of 2026-12-23, so it misses the stretch
+row. Placing the switches and sensors under the grid's edge would not close
+the gap, because sensor_rise sets the outline wherever the others stand
+(pitchbank tile cbank, sections 3 and 4).
 
 3 Hierarchy
 ===========

@@ -7,7 +7,8 @@ and CapB2 of 20 pF each, the switch block, the discharge sensor and the
 charge sensor, placed by reference and wired by the tile. Each child is
 the signed-off cell of the same name (capgrid_r18_c14_d1_s14p38, switches,
 sensor_fall and sensor_rise), and the tile adds only wiring. Its SPICE view
-holds the four child subcircuits, each once, and four X lines.
+holds each child subcircuit once, the grid's unit and dummy cells ahead of
+the grid, and the tile's own subcircuit holds four X lines.
 ``pitchbank block bank --subcaps 3 --unit-pf 20`` draws it from the three
 sizing files in sizing/, or in the folder given by ``--sizing``, and writes
 cbank.spice, cbank.gds and cbank.lef into build/prim, or into the folder
@@ -164,6 +165,13 @@ band of section 2.4 and down into sensor_rise. Both sense lines therefore
 stay more than 80 um from the VBANK column, and the only wiring between
 them and VBANK is the switch block's own. The tests hold every ChSL and
 DsChSL shape of the tile at least 5 um from any VBANK shape on its layer.
+
+The sign-off plants one fault in the tile, sense_short. It draws a stack
+from the middle of the DsChSL jog up to TopMetal2 and a TopMetal2 strip
+2 um wide from there into the VBANK column, after the tile's own spacing
+check. The kit's DRC deck passes the patched tile, and LVS fails it with
+61 nets in the layout against 62 in the schematic and the devices of
+DsChSL on port VBANK.
 
 2.4 Band
 --------
