@@ -383,8 +383,13 @@ No limit was eased for any of them.
      - serious
      - No selector. Every PMOS gate is driven by an inverter on VSRC, and
        the DsChSen gate is NMOS only.
-     - Not built: the unpowered benches in both orders and the hold bench
-       after a train of events (step 5).
+     - Sign-off on the extracted switch block and grid: hold_droop_train
+       (4.21 mV after ten events), unpowered_hold (1.08 mV) and
+       unpowered_fast_edge (1.05 mV). The bank-range PMOS halves are driven
+       from VDD rather than VSRC, because the sizing study found 342.3 nA
+       out of VBANK with VSRC at 1.0 V under the all-VSRC drive ("pitchbank
+       switch block", section 3). unpowered_vdd_first is unmet at 12.05 mV
+       and stays in signoff/pending ("pitchbank switch block", section 5).
    * - T2
      - SW1 and SW2 sized for leakage alone leave CapB1 and CapB2 behind
        VBANK
@@ -392,13 +397,18 @@ No limit was eased for any of them.
        tripped at 0.40 V.
      - serious
      - SW1 and SW2 sized for on-resistance near 0.4 V at ss -40 C
-     - Not built: settled_v of the discharge bench (step 5).
+     - Sizing: SW1 and SW2 NMOS halves of 10 um in five fingers, stacked
+       ("pitchbank sensor and switch sizing", section 5.3). Sign-off:
+       discharge_settled, 0.351 to 0.498 V, worst at ss -40 C.
    * - T3
      - Decoupling on the PMOS gate supply fails the unpowered row
      - With 8 pF on VHI, VBANK peaked at 47.8 mV on a 1 ns VSRC edge.
      - serious
      - No decoupling on any gate supply, bank-range PMOS wells on VDD
-     - Not built: the unpowered rows (step 5).
+     - Sign-off: unpowered_hold (1.08 mV at ff 85 C) and the printed
+       10 ns edge of unpowered_fast_edge (1.05 mV). No gate supply is
+       decoupled, and the discharge PMOS gate stays at 0 V while VDD is
+       absent, so it no longer follows a VSRC edge.
    * - T4
      - The energy rows cannot be measured on the extracted tile
      - The tile has one VDD pin and the sense-line current is an internal
@@ -406,8 +416,10 @@ No limit was eased for any of them.
      - moderate
      - Energy rows on benches that compose the extracted switch block,
        cap grid and sensor with probes between them
-     - Today the energy rows run on the bench bank (step 4). Not built:
-       the composed benches (step 5).
+     - Sign-off: charge_energy and discharge_energy on benches that
+       compose the extracted switch block, bank grid and sensor, with a
+       zero-volt probe on the sense line and a supply of the sensor's own
+       (benches/bank.inc).
    * - T5
      - The 60 pF bench row cannot see a drifted static trip
      - With nRef at 24 um the slow-ramp discharge trip is 0.575 V at
