@@ -1,4 +1,4 @@
-charge interlock bench of sensor_rise, ChSen before ChSLRes falls
+charge interlock bench of the tile, ChSen before ChSLRes falls
 * ============================================================================
 * charge_interlock.sp      ChSen raised while ChSLRes is still high
 * ============================================================================
@@ -6,20 +6,16 @@ charge interlock bench of sensor_rise, ChSen before ChSLRes falls
 .param vstart = 0.4
 .param extra  = 1
 
-.include $ROOT/benches/bank.inc
+* ------------------------------------------------------------------- tile --
+Xtile    vsrc vout vbank vdd 0 chswon dschswon sw1 sw2 chsen dschsen chslres
++        dschslset chfin dschfin cbank
 
 * --------------------------------------------------------------- supplies --
 Vsrc     vsrc      0    1.2
-Vswitch  vdd_sw    0    {vdd}
-Vsensor  vdds      0    {vdd}
-Vline    chsl_sw   chsl 0
-Vdschsl  dschsl_sw 0    0
 Rload    vout      0    1500
 Cload    vout      0    1p
-.ic v(vbank)={vstart} v(capa)={vstart} v(capb1)={vstart} v(capb2)={vstart}
-
-* -------------------------------------------------------------------- dut --
-Xdut chsl chslres chsen fin chsenen vdds 0 sensor_rise
+Vdd      vdd       0    {vdd}
+.ic v(vbank)={vstart}
 
 * --------------------------------------------------------------- controls --
 * ChSen rises at 10 ns, 20 ns before ChSLRes falls; ChSwOn waits for
@@ -27,13 +23,14 @@ Xdut chsl chslres chsen fin chsenen vdds 0 sensor_rise
 Vres     chslres   0 PWL(0 1.2 30n 1.2 30.1n 0)
 Vdsw     dschswon  0 0
 Vdsen    dschsen   0 0
+Vdset    dschslset 0 0
 Vsw1     sw1       0 {extra * vdd}
 Vsw2     sw2       0 {extra * vdd}
 Vone     one_a     0 1.2
 Vzero    zero_a    0 0
 Vrun     run_a     0 PWL(0 0 10n 0 10.1n 1.2 230n 1.2 230.1n 0)
 Vcharge  charge_a  0 PWL(0 0 30n 0 30.1n 1.2 230n 1.2 230.1n 0)
-Aadc     [one_a zero_a run_a charge_a fin] [one zero run charge_ok fin_d] adc
+Aadc     [one_a zero_a run_a charge_a chfin] [one zero run charge_ok fin_d] adc
 Alate    fin_d fin_late late
 Astop    [fin_late run] stop_set and2
 Alatch   stop_set zero one NULL NULL stop stopb latch
@@ -50,9 +47,9 @@ Adac     [sense_d on_d] [chsen chswon] dac
 .control
 set num_threads=1
 tran 0.05n 240n 0 0.05n
-let half = 0.5 * v(vdds)
-meas tran early max v(chsenen) from=10n to=29.9n
-meas tran first when v(fin)=half rise=1
+let half = 0.5 * v(vdd)
+meas tran early max v(xtile.ChSenEn) from=10n to=29.9n
+meas tran first when v(chfin)=half rise=1
 meas tran trip find v(vbank) at=first
 let enable_v = (early + abs(early)) / 2
 echo trip_v = $&trip

@@ -1,11 +1,42 @@
-discharge bench of sensor_fall on the switch block and bank grid
+discharge bench of the tile, with the sensor on the switch block and bank grid beside it
 * ============================================================================
-* discharge.sp             discharge sensor on the bank, one event
+* discharge.sp             discharge of the tile and of its parts, one event
 * ============================================================================
 
 .param vstart = 1.0
 .param extra  = 1
 
+
+* ------------------------------------------------------------------- tile --
+* The trips, the settled bank and the tile's VDD energy come from cbank.
+* Inside the tile the sensor's share of VDD and the sense-line current are
+* inner nets, so the energy rows come from the parts below, which run the
+* same event beside it (third review, T4).
+Xtile    vsrc t_vout t_vbank t_vdd 0 t_chswon t_dschswon t_sw1 t_sw2 t_chsen
++        t_dschsen t_chslres t_dschslset t_chfin t_fin cbank
+Vtile    t_vdd     0 {vdd}
+Rtload   t_vout    0 1500
+Ctload   t_vout    0 1p
+Vtstart  t_start   0 {vstart}
+Stset    t_vbank   t_start t_preset 0 ideal
+Vtpre    t_preset  0 PWL(0 1 8n 1 8.1n 0)
+.model ideal sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.ic v(t_vbank)={vstart}
+Vtset    t_dschslset 0 PWL(0 0 10n 0 10.1n 1.2 35n 1.2 35.1n 0)
+Vtchg    t_chswon  0 0
+Vtchsen  t_chsen   0 0
+Vtres    t_chslres 0 0
+Vtsw1    t_sw1     0 {extra * vdd}
+Vtsw2    t_sw2     0 {extra * vdd}
+Atadc    [sense_a switch_a t_fin] [t_sense_run t_switch_run t_fin_d] adc
+Atlate   t_fin_d t_fin_late late
+Atstop   [t_fin_late t_sense_run] t_stop_set and2
+Atlatch  t_stop_set zero one NULL NULL t_stop t_stopb latch
+Atsense  [t_sense_run t_stopb] t_sense_d and2
+Aton     [t_switch_run t_stopb] t_on_d and2
+Atdac    [t_sense_d t_on_d] [t_dschsen t_dschswon] dac
+
+* ------------------------------------------------------------------ parts --
 .include $ROOT/benches/bank.inc
 
 * --------------------------------------------------------------- supplies --
@@ -55,20 +86,28 @@ Adac     [sense_d on_d] [dschsen dschswon] dac
 * ------------------------------------------------------------ measurement --
 .control
 set num_threads=1
-tran 0.05n 1200n 0 0.05n
+tran 0.1n 1200n 0 0.1n
 let half = 0.5 * v(vdds)
 meas tran acknowledged when v(fin)=half fall=1
 meas tran finished when v(fin)=half rise=1
-meas tran trip find v(vbank) at=finished
+meas tran parts_trip find v(vbank) at=finished
 let closed = finished + 5n
 let idle_from = finished + 15n
 let idle_to = finished + 1005n
-meas tran settled find v(vbank) at=idle_to
+meas tran t_acknowledged when v(t_fin)=half fall=1
+meas tran t_finished when v(t_fin)=half rise=1
+meas tran trip find v(t_vbank) at=t_finished
+let t_closed = t_finished + 5n
+let t_settle = t_finished + 1005n
+meas tran settled find v(t_vbank) at=t_settle
 
 let supply_power = -v(vdds) * i(Vsensor)
 let line_power = v(dschsl) * i(Vline)
 let bank_power = v(capa) * i(Vcapa) + v(capb1) * i(Vcapb1) + v(capb2) * i(Vcapb2)
 let supply_current = -i(Vsensor)
+* The tile's VDD energy is netted over the event, as in the charge bench.
+let tile_power = -v(t_vdd) * i(Vtile)
+meas tran tile_j integ tile_power from=10n to=$&t_closed
 meas tran supply_j integ supply_power from=10n to=$&closed
 meas tran line_j integ line_power from=10n to=$&closed
 meas tran bank_j integ bank_power from=10n to=$&closed
@@ -77,10 +116,13 @@ meas tran idle avg supply_current from=$&idle_from to=$&idle_to
 let sensor_pct = (supply_j + line_j) / 25.2p * 100
 let bank_pj = bank_j * 1e12
 let idle_na = idle * 1e9
+let tile_pct = tile_j / 25.2p * 100
 echo trip_v = $&trip
 echo settled_v = $&settled
 echo sensor_pct = $&sensor_pct
 echo bank_pj = $&bank_pj
 echo idle_na = $&idle_na
+echo tile_pct = $&tile_pct
+echo parts_trip_v = $&parts_trip
 .endc
 .end

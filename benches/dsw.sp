@@ -1,16 +1,16 @@
-dsw bench of the switch block on the bank grid
+dsw bench of the tile
 * ============================================================================
 * dsw.sp                   discharge-switch drop at a 0.5 V bank
 * ============================================================================
 
-.include $ROOT/benches/bank.inc
+* ------------------------------------------------------------------- tile --
+Xtile    vsrc vout vbank vdd 0 chswon dschswon sw1 sw2 chsen dschsen chslres
++        dschslset chfin dschfin cbank
 
-* --------------------------------------------------------------- supplies --
+* ------------------------------------------------------------------ bank --
 Vsrc     vsrc      0 1.2
-Vswitch  vdd_sw    0 {vdd}
+Vdd      vdd       0 {vdd}
 Vbank    vbank     0 0.5
-Vchsl    chsl_sw   0 0
-Vdschsl  dschsl_sw 0 0
 Rload    vout      0 1500
 Cload    vout      0 1p
 
@@ -20,7 +20,9 @@ Vdsw     dschswon  0 {vdd}
 Vsw1     sw1       0 {vdd}
 Vsw2     sw2       0 {vdd}
 Vdsen    dschsen   0 0
-Venable  chsenen   0 0
+Vsen     chsen     0 0
+Vres     chslres   0 0
+Vdset    dschslset 0 0
 
 * ------------------------------------------------------------ measurement --
 .control

@@ -1,23 +1,23 @@
-interlock bench of the switch block: order of the charge and discharge switches
+interlock bench of the tile: order of the charge and discharge switches
 * ============================================================================
 * interlock.sp             ChSwOn raised and lowered during a discharge
 * ============================================================================
 
+* ------------------------------------------------------------------- tile --
+Xtile    vsrc vout vbank vdd 0 chswon dschswon sw1 sw2 chsen dschsen chslres
++        dschslset chfin dschfin cbank
+
 * ------------------------------------------------------------------ bank --
 Vsrc     vsrc     0 1.2
 Vdd      vdd      0 {vdd}
-Cbank    vbank    0 20p
 Rload    vout     0 1500
 Cload    vout     0 1p
-Ccapb1   capb1    0 1p
-Ccapb2   capb2    0 1p
-Xdut vsrc vout vbank vdd 0 chswon dschswon sw1 sw2 dschsen chsenen capb1 capb2 chsl dschsl switches
 Vsw1     sw1      0 0
 Vsw2     sw2      0 0
 Vdsen    dschsen  0 0
-Vcsen    chsenen  0 0
-Vchsl    chsl     0 0
-Vdschsl  dschsl   0 0
+Vsen     chsen    0 0
+Vres     chslres  0 0
+Vdset    dschslset 0 0
 .ic v(vbank)=0.8
 
 * -------------------------------------------------------------- controls --
@@ -33,10 +33,10 @@ set num_threads=1
 tran 5p 150n 0 5p
 let half = 0.5 * v(vdd)
 let source_half = 0.6
-meas tran discharge_off when v(xdut.dsw_pg)=half rise=1
-meas tran charge_on when v(xdut.charge_gate)=source_half fall=1
-meas tran charge_off when v(xdut.charge_gate)=source_half rise=1
-meas tran discharge_on when v(xdut.dsw_on)=half rise=2
+meas tran discharge_off when v(xtile.xswitches.dsw_pg)=half rise=1
+meas tran charge_on when v(xtile.xswitches.charge_gate)=source_half fall=1
+meas tran charge_off when v(xtile.xswitches.charge_gate)=source_half rise=1
+meas tran discharge_on when v(xtile.xswitches.dsw_on)=half rise=2
 let make_gap_ps = (charge_on - discharge_off) * 1e12
 let break_gap_ps = (discharge_on - charge_off) * 1e12
 echo make_gap_ps = $&make_gap_ps

@@ -1,26 +1,22 @@
-start-up bench of sensor_rise on the switch block and bank grid
+start-up bench of the tile: bank at 0 V, source applied
 * ============================================================================
-* startup.sp               charge from 0 V with the source applied
+* startup.sp               charge of the tile from 0 V with the source applied
 * ============================================================================
 
 .param extra = 1
 
-.include $ROOT/benches/bank.inc
+* ------------------------------------------------------------------- tile --
+Xtile    vsrc vout vbank vdd 0 chswon dschswon sw1 sw2 chsen dschsen chslres
++        dschslset chfin dschfin cbank
 
 * --------------------------------------------------------------- supplies --
 * The 1.2 V source is applied at 20 ns with ChSwOn and ChSen already high,
 * after a 10 ns ChSLRes pulse.
-Vsrc     vsrc      0    PWL(0 0 20n 0 21n 1.2)
-Vswitch  vdd_sw    0    {vdd}
-Vsensor  vdds      0    {vdd}
-Vline    chsl_sw   chsl 0
-Vdschsl  dschsl_sw 0    0
-Rload    vout      0    1500
-Cload    vout      0    1p
-.ic v(vbank)=0 v(capa)=0 v(capb1)=0 v(capb2)=0
-
-* -------------------------------------------------------------------- dut --
-Xdut chsl chslres chsen fin chsenen vdds 0 sensor_rise
+Vsrc     vsrc      0 PWL(0 0 20n 0 21n 1.2)
+Vdd      vdd       0 {vdd}
+Rload    vout      0 1500
+Cload    vout      0 1p
+.ic v(vbank)=0
 
 * --------------------------------------------------------------- controls --
 Vres     chslres   0 PWL(0 0 5n 0 5.1n 1.2 15n 1.2 15.1n 0)
@@ -28,6 +24,7 @@ Vsen     chsen     0 PWL(0 0 16n 0 16.1n 1.2)
 Vcharge  chswon    0 1.2
 Vdsw     dschswon  0 0
 Vdsen    dschsen   0 0
+Vdset    dschslset 0 0
 Vsw1     sw1       0 {extra * vdd}
 Vsw2     sw2       0 {extra * vdd}
 
@@ -35,8 +32,8 @@ Vsw2     sw2       0 {extra * vdd}
 .control
 set num_threads=1
 tran 0.05n 700n 0 0.05n
-let half = 0.5 * v(vdds)
-meas tran first when v(fin)=half rise=1
+let half = 0.5 * v(vdd)
+meas tran first when v(chfin)=half rise=1
 meas tran trip find v(vbank) at=first
 let chfin_ns = (first - 20n) * 1e9
 echo chfin_ns = $&chfin_ns

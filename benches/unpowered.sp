@@ -1,4 +1,4 @@
-unpowered bench of the switch block, bank grid and both sensors
+unpowered bench of the tile
 * ============================================================================
 * unpowered.sp             one supply up while the other is at 0 V
 * ============================================================================
@@ -6,11 +6,9 @@ unpowered bench of the switch block, bank grid and both sensors
 .param order = 0
 .param edge  = 100n
 
-.include $ROOT/benches/bank.inc
-
-* -------------------------------------------------------------------- dut --
-Xfall dschsl_sw dschslset dschsen dschfin vdd_sw 0 sensor_fall
-Xrise chsl_sw   chslres   chsen   chfin   chsenen vdd_sw 0 sensor_rise
+* ------------------------------------------------------------------- tile --
+Xtile    vsrc vout vbank vdd 0 chswon dschswon sw1 sw2 chsen dschsen chslres
++        dschslset chfin dschfin cbank
 
 * --------------------------------------------------------------- supplies --
 * order 0 raises VSRC to 1.2 V by 200 ns with VDD at 0 V, and the bank is
@@ -21,7 +19,7 @@ Xrise chsl_sw   chslres   chsen   chfin   chsenen vdd_sw 0 sensor_rise
 .param set_top  = {ternary_fcn(order == 1, vdd, 0)}
 .param res_top  = {ternary_fcn(order == 2, vdd, 0)}
 Vsrc     vsrc      0 PWL(0 0 {200n - edge} 0 200n {vsrc_top})
-Vdd      vdd_sw    0 PWL(0 0 100n 0 200n {vdd_top})
+Vdd      vdd       0 PWL(0 0 100n 0 200n {vdd_top})
 Vset     dschslset 0 PWL(0 0 300n 0 300.1n {set_top})
 Vres     chslres   0 PWL(0 0 300n 0 300.1n {res_top})
 Rload    vout      0 1500
