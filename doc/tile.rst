@@ -133,7 +133,8 @@ origin.
      - sensor_rise
      - R0
      - 151.26 to 212.42, 274.34 to 340.875
-     - the grid's right edge, a space above the grid
+     - the grid's right edge, or 7 um right of sensor_fall where that lies
+       further right (section 2.5), a space above the grid
 
 The switch block is mirrored, so its VBANK, CapB1 and CapB2 pins face the
 grid's TopMetal2 pins across the 2 um gap and its control pins face the
@@ -197,6 +198,62 @@ cross it, and the tracks are packed into rows. VSRC, VOUT and VSS run 3 um
 wide, VDD 1 um and every signal 0.2 um. The drawing code holds each of its
 own shapes to the space of the kit's rules from every shape of another net,
 and refuses the tile otherwise.
+
+2.5 Longer nRef and a missing ring
+----------------------------------
+
+nRef lies along the row of sensor_fall, so a longer nRef widens the sensor
+to the right. The charge sensor stays at the grid's right edge as long as
+7 um remain between the two sensors, which is the 3 um grid VSS riser with
+TM2.b on each side. Beyond that it keeps 7 um from the discharge sensor's
+right edge, and the tile grows wider than the grid. The switch block, the
+left edge of sensor_fall and the VBANK column keep their places, and the
+tile keeps its height.
+
+The outlines for nRef across its range are given below in um. The 4 um
+row is the tile of the sizing file. The other rows were built from copies
+of the sizing files with only the nRef length changed, and each copy
+passed DRC and LVS of cbank in ``signoff run signoff/pitchbank.toml
+--only drc,lvs -j 3``.
+
+.. list-table:: Outline of cbank against the nRef length
+   :header-rows: 1
+
+   * - nRef length
+     - sensor_fall width
+     - RISE left edge
+     - Outline
+     - Area (um2)
+   * - 4 um (sizing file)
+     - 20.3
+     - 151.26
+     - 212.42 x 352.095
+     - 74,792
+   * - 14 um
+     - 30.14
+     - 152.825
+     - 213.985 x 352.095
+     - 75,343
+   * - 24 um (nref_long)
+     - 39.98
+     - 162.665
+     - 223.825 x 352.095
+     - 78,808
+   * - 40 um (range limit)
+     - 56.38
+     - 179.065
+     - 240.225 x 352.095
+     - 84,582
+
+A sensor drawn without its guard ring, as in the guard_ring_drop fault,
+has Metal1 of other nets above its highest wide VSS shape, which is then
+its VSS rail. The tile joins that rail to the band through a single-cut
+stack and a riser, as it does for VDD, so VSS stays one net and the tile
+builds. The missing ring is left to the structure check. A copy with the
+fault applied passed DRC and LVS of cbank and sensor_fall in the same
+run, and ``make check-structure`` printed "structure: FAIL" for
+sensor_fall. A sensor with neither a ring nor a wide VSS shape on Metal1
+is refused.
 
 3 Area and outline
 ==================

@@ -7,10 +7,14 @@ mod common;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use pitchbank::block::bank::{conflict, BankSize, BankSizing, Bank, FALL, GRID, INNER_NETS, PORTS, RISE, SWITCHES};
+use pitchbank::block::bank::{conflict, rise_left, BankSize, BankSizing, Bank, FALL, GRID, INNER_NETS, PORTS, RISE, SWITCHES};
+use pitchbank::block::discharge;
+use pitchbank::block::switches::STRAP;
 use pitchbank::cell::{Cell, Shape};
 use pitchbank::draw::Rules;
 use pitchbank::geom::{Orientation, Rect};
+use pitchbank::row;
+use pitchbank::sizing::{sizing_file, Edge};
 use pitchbank::views::spice;
 use pitchbank::Error;
 
@@ -18,9 +22,32 @@ fn sizing_folder() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("sizing")
 }
 
+fn bank(folder: &Path) -> Result<Bank, Error> {
+    Bank::new(&common::kit(), BankSize::default(), BankSizing::read(folder)?)
+}
+
 fn tile() -> Cell {
-    let sizing = BankSizing::read(&sizing_folder()).unwrap();
-    Bank::new(&common::kit(), BankSize::default(), sizing).unwrap().build().unwrap()
+    bank(&sizing_folder()).unwrap().build().unwrap()
+}
+
+// A copy of the committed sizing files with nRef of the discharge sensor
+// set to length_um.
+fn sizing_with_nref(length_um: f64) -> tempfile::TempDir {
+    let folder = tempfile::tempdir().unwrap();
+    let files = [PathBuf::from("switches.toml"), sizing_file(Path::new(""), Edge::Falling), sizing_file(Path::new(""), Edge::Rising)];
+    for file in &files {
+        std::fs::copy(sizing_folder().join(file), folder.path().join(file)).unwrap();
+    }
+    let path = sizing_file(folder.path(), Edge::Falling);
+    let mut table: toml::Table = std::fs::read_to_string(&path).unwrap().parse().unwrap();
+    let nref = table.get_mut("core").and_then(|core| core.get_mut("nref")).and_then(|nref| nref.as_table_mut()).unwrap();
+    nref.insert("l_um".to_string(), toml::Value::Float(length_um));
+    std::fs::write(&path, table.to_string()).unwrap();
+    folder
+}
+
+fn outline(cell: &Cell, name: &str) -> Rect {
+    cell.instances.iter().find(|instance| instance.name == name).unwrap().bbox().unwrap()
 }
 
 fn pitchbank(arguments: &[&str], out: &Path) -> Output {
@@ -111,7 +138,10 @@ fn the_bank_writes_three_views() {
 // ------------------------------------------------------------------ ports --
 #[test]
 fn the_ports_stand_in_order_on_the_top_edge() {
-    let cell = tile();
+    ports_on_the_top_edge(&tile());
+}
+
+fn ports_on_the_top_edge(cell: &Cell) {
     let names: Vec<&str> = cell.ports.iter().map(|port| port.name.as_str()).collect();
     let wanted: Vec<&str> = PORTS.iter().map(|(port, _)| *port).collect();
     assert_eq!(names, wanted);
@@ -174,20 +204,11 @@ fn the_tile_holds_no_repeated_name() {
 #[test]
 fn the_switch_block_stands_mirrored_over_the_grid() {
     let cell = tile();
-    let outline = |name: &str| cell.instances.iter().find(|instance| instance.name == name).unwrap().bbox().unwrap();
     let instance = cell.instances.iter().find(|instance| instance.name == SWITCHES).unwrap();
     assert_eq!(instance.transform.orientation, Orientation::MX);
-    let (grid, switches, fall, rise) = (outline(GRID), outline(SWITCHES), outline(FALL), outline(RISE));
-    assert_eq!(switches.y0, grid.y1 + 2_000);
-    assert_eq!(fall.y1, switches.y1);
+    let (grid, rise) = children_apart(&cell);
     assert_eq!(rise.x1, grid.x1);
-    let boxes = [grid, switches, fall, rise];
-    for (index, one) in boxes.iter().enumerate() {
-        assert!(cell.boundary.unwrap().contains(one));
-        for other in &boxes[index + 1..] {
-            assert!(!one.overlaps(other), "{one:?} {other:?}");
-        }
-    }
+    assert_eq!(cell.boundary.unwrap().width(), grid.width());
 
     // VBANK: one TopMetal2 column from CapA to the switch block, 4 um wide
     // and under 10 um long
@@ -200,9 +221,30 @@ fn the_switch_block_stands_mirrored_over_the_grid() {
     assert!(runs[0].rect.width() >= 4_000 && runs[0].rect.height() < 10_000, "{:?}", runs[0].rect);
 }
 
+// Each child inside the outline and clear of the others, the switch block
+// a space above the grid and the discharge sensor's top edge in line with
+// it. Returns the outlines of the grid and of the charge sensor.
+fn children_apart(cell: &Cell) -> (Rect, Rect) {
+    let (grid, switches, fall, rise) = (outline(cell, GRID), outline(cell, SWITCHES), outline(cell, FALL), outline(cell, RISE));
+    assert_eq!(cell.instances.len(), 4);
+    assert_eq!(switches.y0, grid.y1 + 2_000);
+    assert_eq!(fall.y1, switches.y1);
+    let boxes = [grid, switches, fall, rise];
+    for (index, one) in boxes.iter().enumerate() {
+        assert!(cell.boundary.unwrap().contains(one));
+        for other in &boxes[index + 1..] {
+            assert!(!one.overlaps(other), "{one:?} {other:?}");
+        }
+    }
+    (grid, rise)
+}
+
 #[test]
 fn the_sense_lines_keep_away_from_vbank() {
-    let cell = tile();
+    sense_lines_apart(&tile());
+}
+
+fn sense_lines_apart(cell: &Cell) {
     let flat = cell.flatten();
     let bank: Vec<&Shape> = flat.shapes.iter().filter(|shape| shape.net.as_deref() == Some("VBANK")).collect();
     let lines = cell.shapes.iter().filter(|shape| matches!(shape.net.as_deref(), Some("ChSL") | Some("DsChSL")));
@@ -264,4 +306,89 @@ fn a_cut_repeats_another_exactly_or_keeps_its_space() {
     assert!(conflict(&r, &cut(100), &cut(0), &none));
     assert!(conflict(&r, &cut(405), &cut(0), &none));
     assert!(!conflict(&r, &cut(410), &cut(0), &none));
+}
+
+// -------------------------------------------------------------- long nRef --
+#[test]
+fn the_charge_sensor_moves_right_only_past_the_riser_room() {
+    let r = Rules::from_kit(&common::kit()).unwrap();
+    let grid = Rect::new(0, 0, 212_420, 272_340);
+    let room = 2_000 + STRAP + 2_000;
+    assert_eq!(rise_left(&r, &grid, 61_160, 135_985), 151_260);
+    assert_eq!(rise_left(&r, &grid, 61_160, 151_260 - room), 151_260);
+    assert_eq!(rise_left(&r, &grid, 61_160, 151_260 - room + 5), 151_265);
+    assert_eq!(rise_left(&r, &grid, 40_000, 180_000), 180_000 + room);
+    assert_eq!(rise_left(&r, &grid, 80_000, 120_000), 132_420);
+}
+
+#[test]
+fn a_longer_nref_widens_the_tile_to_the_right() {
+    let default = tile();
+    let (default_fall, default_rise) = (outline(&default, FALL), outline(&default, RISE));
+    let mut last_right = default.boundary.unwrap().x1;
+    for length_um in [14.0, 24.0, 40.0] {
+        let folder = sizing_with_nref(length_um);
+        let cell = bank(folder.path()).unwrap().build().unwrap();
+        ports_on_the_top_edge(&cell);
+        sense_lines_apart(&cell);
+        let (grid, rise) = children_apart(&cell);
+        let fall = outline(&cell, FALL);
+        assert_eq!((fall.x0, fall.y0), (default_fall.x0, default_fall.y0), "{length_um}");
+        assert!(fall.width() > default_fall.width(), "{length_um}");
+        assert_eq!(rise.x0, fall.x1 + 7_000, "{length_um}");
+        assert_eq!(rise.y0, default_rise.y0, "{length_um}");
+        assert!(rise.x1 > grid.x1, "{length_um}");
+        assert_eq!(cell.boundary.unwrap().height(), default.boundary.unwrap().height(), "{length_um}");
+        assert!(cell.boundary.unwrap().x1 > last_right, "{length_um}");
+        last_right = cell.boundary.unwrap().x1;
+    }
+}
+
+#[test]
+fn an_nref_past_40_um_refuses_the_tile() {
+    let folder = sizing_with_nref(40.005);
+    let error = bank(folder.path()).unwrap_err().to_string();
+    assert!(error.contains("pitchbank nRef length range"), "{error}");
+}
+
+// --------------------------------------------------------- no guard ring --
+fn bare_discharge_sensor(bank: &Bank) -> Cell {
+    let r = Rules::from_kit(&common::kit()).unwrap();
+    let (cell, _) = row::cell(&r, "sensor_fall", &discharge::PORTS, &bank.falling.parts().unwrap()).unwrap();
+    cell.finish().unwrap()
+}
+
+fn children(bank: &Bank, fall: Cell) -> [Cell; 4] {
+    [bank.grid.build().unwrap(), bank.switches.build().unwrap(), fall, bank.rising.build().unwrap()]
+}
+
+#[test]
+fn a_discharge_sensor_without_its_ring_takes_vss_from_its_rail() {
+    let bank = bank(&sizing_folder()).unwrap();
+    let fall = bare_discharge_sensor(&bank);
+    let rail = fall.pins.iter().find(|pin| pin.port == "VSS" && pin.layer == "Metal1").unwrap().rect;
+    let cell = bank.assemble(children(&bank, fall)).unwrap();
+    ports_on_the_top_edge(&cell);
+    sense_lines_apart(&cell);
+    children_apart(&cell);
+
+    // a Via1 on the rail under a VSS riser that leaves the sensor
+    let placed = cell.instances.iter().find(|instance| instance.name == FALL).unwrap();
+    let rail = placed.transform.rect(&rail);
+    let cut = cell.shapes.iter().find(|shape| shape.layer == "Via1" && rail.contains(&shape.rect)).expect("a Via1 on the VSS rail");
+    let riser = cell.shapes.iter().find(|shape| {
+        let over = shape.rect.x0 <= cut.rect.x0 && cut.rect.x1 <= shape.rect.x1 && shape.rect.y0 <= cut.rect.y1;
+        shape.layer == "Metal4" && shape.net.as_deref() == Some("VSS") && over && shape.rect.y1 > outline(&cell, FALL).y1
+    });
+    assert!(riser.is_some());
+}
+
+#[test]
+fn a_discharge_sensor_without_ring_or_vss_rail_is_refused() {
+    let bank = bank(&sizing_folder()).unwrap();
+    let mut fall = bare_discharge_sensor(&bank);
+    fall.shapes.retain(|shape| !(shape.layer == "Metal1" && shape.net.as_deref() == Some("VSS")));
+    fall.pins.retain(|pin| pin.port != "VSS");
+    let error = bank.assemble(children(&bank, fall)).unwrap_err().to_string();
+    assert!(error.contains("has no guard ring or rail on VSS"), "{error}");
 }

@@ -146,13 +146,13 @@ impl Bank {
     }
 
     pub fn build(&self) -> Result<Cell> {
-        let children = [
-            Rc::new(self.grid.build()?),
-            Rc::new(self.switches.build()?),
-            Rc::new(self.falling.build()?),
-            Rc::new(self.rising.build()?),
-        ];
-        Floor::new(&self.rules, children)?.draw()
+        self.assemble([self.grid.build()?, self.switches.build()?, self.falling.build()?, self.rising.build()?])
+    }
+
+    // The tile around children drawn elsewhere, given as grid, switch
+    // block, discharge sensor and charge sensor.
+    pub fn assemble(&self, children: [Cell; 4]) -> Result<Cell> {
+        Floor::new(&self.rules, children.map(Rc::new))?.draw()
     }
 }
 
@@ -202,7 +202,8 @@ impl<'a> Floor<'a> {
     // top-metal space away, so that its VBANK, CapB1 and CapB2 pins face
     // the grid's pins, with its CapB1 pin over the grid's. The discharge
     // sensor stands right of the switch block with its top edge in line,
-    // and the charge sensor at the right end of the grid, a space above it.
+    // and the charge sensor at the right end of the grid, a space above it,
+    // or further right where the discharge sensor has grown.
     fn new(r: &'a Rules, children: [Rc<Cell>; 4]) -> Result<Floor<'a>> {
         let [grid, switches, fall, rise] = children;
         let outline = |child: &Cell| child.boundary.ok_or_else(|| fault(&format!("{} has no outline", child.name)));
@@ -218,10 +219,7 @@ impl<'a> Floor<'a> {
         let switch_high = switch_low + switch_box.height();
         let switch_x = local(&grid, "CapB1", "TopMetal2")?.x1 - local(&switches, "CapB1", "Metal4")?.x1;
         let fall_x = switch_x + switch_box.width() + space;
-        let rise_x = grid_box.x1 - rise_box.width();
-        if rise_x < fall_x + fall_box.width() + space {
-            return Err(fault("the charge sensor does not fit right of the discharge sensor above the grid"));
-        }
+        let rise_x = rise_left(r, &grid_box, rise_box.width(), fall_x + fall_box.width());
         let rise_y = grid_top + space;
         let top = switch_high.max(rise_y + rise_box.height());
 
@@ -434,7 +432,14 @@ impl<'a> Floor<'a> {
         }
         let rail = self.pin(child, "VDD", "Metal1")?;
         self.rail_stack("VDD", &rail)?;
-        let ring = self.ring_top(child)?;
+
+        // A sensor drawn without its guard ring still gets VSS, from its
+        // rail, so that the tile builds and the structure check can report
+        // the missing ring.
+        let Some(ring) = self.ring_top(child)? else {
+            let rail = self.pin(child, "VSS", "Metal1")?;
+            return self.rail_stack("VSS", &rail);
+        };
         let top = self.outline(child).y1;
         self.ring_stack(&ring, top, self.r.stack_pad(3), ring_end)
     }
@@ -510,13 +515,25 @@ impl<'a> Floor<'a> {
         Err(fault(&format!("no room for a stack on the {net} rail")))
     }
 
-    // The Metal1 of a child's guard ring along its top edge.
-    fn ring_top(&self, child: &str) -> Result<Rect> {
+    // The Metal1 of a child's guard ring along its top edge, or None where
+    // the highest wide VSS shape has Metal1 of another net above it, as a
+    // VSS rail has.
+    fn ring_top(&self, child: &str) -> Result<Option<Rect>> {
         let instance = self.instance(child);
         let outline = self.outline(child);
-        let sides = instance.cell.shapes.iter().filter(|shape| shape.layer == "Metal1" && shape.net.as_deref() == Some("VSS"));
-        let placed = sides.map(|shape| instance.transform.rect(&shape.rect)).filter(|rect| 2 * rect.width() > outline.width());
-        placed.max_by_key(|rect| rect.y1).ok_or_else(|| fault(&format!("instance {child} has no guard ring on VSS")))
+        let metal: Vec<(Rect, bool)> = instance
+            .cell
+            .flatten()
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == "Metal1")
+            .map(|shape| (instance.transform.rect(&shape.rect), shape.net.as_deref() == Some("VSS")))
+            .collect();
+        let sides = metal.iter().filter(|(rect, vss)| *vss && 2 * rect.width() > outline.width());
+        let top = sides.map(|(rect, _)| *rect).max_by_key(|rect| rect.y1);
+        let top = top.ok_or_else(|| fault(&format!("instance {child} has no guard ring or rail on VSS")))?;
+        let covered = metal.iter().any(|(rect, vss)| !*vss && rect.y1 > top.y0);
+        Ok(if covered { None } else { Some(top) })
     }
 
     // A Metal1 tab up from a ring's top side, a square stack of side on
@@ -572,7 +589,7 @@ impl<'a> Floor<'a> {
         taken.sort_by_key(|pin| pin.x0);
         let widest = taken.windows(2).max_by_key(|pair| pair[1].x0 - pair[0].x1);
         let middle = widest.map(|pair| (pair[0].x1 + pair[1].x0) / 2).unwrap_or(0);
-        let ring = self.ring_top(SWITCHES)?;
+        let ring = self.ring_top(SWITCHES)?.ok_or_else(|| fault("the switch block has no guard ring on VSS"))?;
         self.ring_stack(&ring, self.switch_high, SWITCH_VSS_SIDE, Prefer::At(snap_down(middle, r.grid)))
     }
 
@@ -588,7 +605,7 @@ impl<'a> Floor<'a> {
     fn band(&mut self, vbank: Rect) -> Result<Nm> {
         let r = self.r;
         let space = r.m3_e;
-        let right = self.outline(GRID).x1;
+        let right = self.outline(GRID).x1.max(self.outline(RISE).x1);
         let risers = self.risers.clone();
 
         // pins
@@ -805,6 +822,14 @@ pub fn conflict(r: &Rules, shape: &Shape, other: &Shape, filled: &dyn Fn(&Rect) 
     };
     let diagonal = (one.x1 <= two.x0 || two.x1 <= one.x0) && (one.y1 <= two.y0 || two.y1 <= one.y0);
     diagonal || !filled(&gap)
+}
+
+// Left edge of the charge sensor: flush with the grid's right edge, unless
+// the discharge sensor ends too close to it. The tile then grows wider, so
+// that the grid's VSS riser keeps a space to each sensor.
+pub fn rise_left(r: &Rules, grid: &Rect, rise_width: Nm, fall_right: Nm) -> Nm {
+    let space = r.tm1_b.max(r.tm2_b);
+    (grid.x1 - rise_width).max(fall_right + space + STRAP + space)
 }
 
 pub fn signal_width(r: &Rules) -> Nm {
