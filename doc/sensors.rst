@@ -120,13 +120,16 @@ ChFin does not show that the next event may start.
 4 Figures after extraction
 ==========================
 
-The rows below were measured by ``signoff run signoff/pitchbank.toml`` of
-2026-12-22 on the extracted sensors. The benches drive each sensor from a
-bench bank of 60 pF, or 20 pF where stated (CapA alone), with the bench
-switches of sizing/switches.toml, at tt, ss and ff with their cap corners,
-at -40 C, 27 C and 85 C, and with 40 mismatch seeds for the sigma rows. The
-rows marked own are the project's own cases of the design reviews, with
-the project's limits.
+The rows below were measured by the sign-off of ``.ci/run`` on a clean
+clone on 2026-12-23, at tt, ss and ff with their cap corners, at -40 C,
+27 C and 85 C, and with 40 mismatch seeds for the sigma rows. The trips
+are those of the extracted tile cbank ("pitchbank tile cbank", section 6).
+The energy and idle rows come from the same event run beside it on the
+extracted switch block, bank grid and sensor, with a probe on the sense
+line and a supply of the sensor's own, because inside the tile both are
+inner nets. A bank of 20 pF is CapA alone, with SW1 and SW2 off. The rows
+marked own are the project's own cases of the design reviews, with the
+project's limits.
 
 .. list-table:: Rows after extraction
    :header-rows: 1
@@ -137,39 +140,39 @@ the project's limits.
      - Worst at
    * - charge_trip, from 0.4 V and 0.85 V
      - 0.90 to 1.10 V
-     - 1.003 to 1.022 V
-     - ss -40 C, from 0.85 V
+     - 1.003 to 1.020 V
+     - ff 85 C, from 0.85 V
    * - charge_trip_20pf (own)
      - 0.90 to 1.10 V
-     - 1.047 to 1.068 V
-     - ss -40 C, from 0.85 V
+     - 1.050 to 1.068 V
+     - ff 85 C, from 0.85 V
    * - charge_trip_second, after a 10 ns reset (own)
      - 0.90 to 1.10 V
-     - 1.003 to 1.022 V
-     - ss -40 C, from 0.85 V
+     - 1.003 to 1.020 V
+     - ff 85 C, from 0.85 V
    * - charge_interlock_trip, ChSen 20 ns before ChSLRes falls (own)
      - 0.90 to 1.10 V
-     - 1.003 to 1.022 V
-     - ss -40 C
+     - 1.003 to 1.020 V
+     - ff 85 C
    * - charge_interlock_enable (own)
      - 0.12 V
-     - 1.5 to 6.2 mV
-     - ff -40 C
+     - 1.1 to 1.7 mV
+     - ss 85 C
    * - charge_high_bank, gate opened onto 1.05 V (own)
      - 20 ns
-     - 3.1 to 6.1 ns
+     - 3.3 to 6.6 ns
      - ss 85 C
    * - charge_energy
      - 3 %
-     - 1.85 to 2.15 %
+     - 1.61 to 1.90 %
      - ff 85 C
    * - charge_energy_20pf (own)
      - 3 %
-     - 1.92 to 2.12 %
-     - ss -40 C
+     - 1.61 to 1.73 %
+     - ff 85 C
    * - charge_sigma, 40 seeds at tt
      - 20 mV
-     - 4.5 mV
+     - 3.9 mV
      - tt
    * - charge_idle, 1 us with the gate closed (own)
      - 50 nA
@@ -177,27 +180,27 @@ the project's limits.
      - ff 85 C
    * - startup_trip, from a 0 V bank
      - 0.90 to 1.10 V
-     - 1.001 to 1.021 V
-     - ss -40 C
+     - 1.002 to 1.018 V
+     - ff 85 C
    * - startup_time
      - 500 ns
-     - 47.8 to 84.1 ns
+     - 44.7 to 94.1 ns
      - ss 85 C
    * - discharge_trip, from 1.0 V and from a stale 0.35 V bank
      - 0.30 to 0.50 V
-     - 0.351 to 0.441 V
-     - ss -40 C, from 0.35 V
+     - 0.351 to 0.447 V
+     - ss 85 C, from 0.35 V
    * - discharge_trip_20pf (own)
      - 0.30 to 0.50 V
-     - 0.353 to 0.417 V
+     - 0.352 to 0.416 V
      - ss -40 C, from 0.35 V
    * - discharge_energy
      - 5 %
-     - 0.53 to 1.10 %
+     - 0.46 to 0.97 %
      - ff 85 C
    * - discharge_energy_20pf (own)
      - 5 %
-     - 0.36 to 0.65 %
+     - 0.31 to 0.57 %
      - ff 85 C
    * - discharge_sigma, 40 seeds at tt
      - 20 mV
@@ -209,11 +212,11 @@ the project's limits.
      - ff 85 C
    * - dead_line_dschfin, DsChFin over VDD on an empty bank (own)
      - 0.9 or more
-     - 0.9998 to 1.0
+     - 0.9978 to 1.0
      - ss -40 C, VDD ramp
    * - dead_line_chfin, ChFin over VDD on an empty bank (own)
      - 0.1 or less
-     - 0 to 0.00014
+     - 0 to 0.00026
      - ss -40 C, VDD ramp
    * - discharge_trip_slow, line falling at 0.1 mV/ns (own)
      - 0.30 to 0.50 V
@@ -221,19 +224,20 @@ the project's limits.
      - ss -40 C
    * - discharge_trip_slow_supply, VDD 1.14 V and 1.26 V (own)
      - 0.30 to 0.50 V
-     - 0.429 to 0.486 V
+     - 0.429 to 0.485 V
      - ss -40 C, VDD 1.26 V
    * - charge_trip_slow, line rising at 0.1 mV/ns (own)
      - 0.90 to 1.10 V
-     - 0.955 to 0.973 V
+     - 0.954 to 0.974 V
      - tt 27 C
    * - charge_trip_slow_supply, VDD 1.14 V and 1.26 V (own)
      - 0.90 to 1.10 V
-     - 0.905 to 1.026 V
+     - 0.906 to 1.026 V
      - ss 85 C, VDD 1.14 V
 
 The energy of the charge event was checked once by hand at tt 27 C from
-0.4 V. The line sees 0.483 pF of series capacitance through the divider
+0.4 V, against the bench of the first sign-off of 2026-12-22, which drove
+the sensor from a bench bank through a bench sense gate. The line sees 0.483 pF of series capacitance through the divider
 (with the tap's extracted wiring) and about 75 fF of its own wiring, which
 it takes from the bank at the open (0.089 pJ) and then follows to about
 1.036 V, 5 ns past the 1.004 V trip (0.255 pJ). The core draws about
@@ -246,18 +250,18 @@ from the line and 0.114 pJ from VDD).
 
 At the bench slews the trip lies 20 to 50 mV inside the static trip, so a
 static trip that has left its window can stay hidden in the bench rows.
-benches/discharge_slow.sp and benches/charge_slow.sp therefore drive each
-extracted sensor from a line source that moves at 0.1 mV/ns, through a
-bench sense gate of the sizes in sizing/switches.toml. The discharge line
+benches/discharge_slow.sp and benches/charge_slow.sp therefore drive the
+bank node of the extracted tile from a source that moves at 0.1 mV/ns, so
+each sensor sees it through its own sense gate. The discharge line
 starts at 0.7 V after the set and DsChSen, and the charge line at 0.4 V
 after a 20 ns reset and the opening of the ChSen gate, so that the leakage
 of the floating tap over the 7.5 us ramp is in the figure. Both trips are
 held to the windows of the specification at the nine PVT points and at
 VDD 1.14 V and 1.26 V at -40 C and 85 C on each process corner (rows of
-section 4, ``signoff run`` of 2026-12-23).
+section 4).
 
-The charge trip at VDD 1.14 V and ss 85 C is 0.905 V, 5 mV inside the
-window before mismatch (4.5 mV sigma at the line). The core's dependence
+The charge trip at VDD 1.14 V and ss 85 C is 0.906 V, 6 mV inside the
+window before mismatch (3.9 mV sigma at the line). The core's dependence
 on VDD is the cause, as the sizing study predicted (0.396 V per volt at the
 core input). The fault nref_long lengthens nRef to 24 um. Its slow-ramp
 discharge trip is 0.541 to 0.624 V, and its 60 pF bench trip from 1.0 V
@@ -268,16 +272,14 @@ weaker nRef also delays the core (``signoff sim`` of the patched sensor,
 6 Trip sweep
 ============
 
-``make trip-sweep`` runs each extracted sensor on a 0.1 mV/ns ramp of its
-line (the charge sensor through the bench sense gate after a reset) and in
-its bench from the first start, at ss -40 C, tt 27 C and ff 85 C. The
-discharge bench trips lie 20 to 22 mV below the slow-ramp trip with 60 pF
-and 44 to 47 mV below it with 20 pF, and the charge bench trips 47 to
-51 mV above it with 60 pF and 92 to 97 mV above it with 20 pF. These are
-the delay shifts that the half-window budget of the sizing holds (finding
-R20). The charge shifts are about 10 mV larger than in the sizing study on
-the schematic, and the static trip about 8 mV higher, from the wiring that
-extraction adds. The tables below are from the runs of 2026-12-22.
+``make trip-sweep`` tables the slow-ramp trip of each sensor against its
+bench trips from a full bank, from the values of one sign-off run. In the
+run of ``.ci/run`` of 2026-12-23 on the extracted tile, the discharge bench
+trips lie 15 to 23 mV below the slow-ramp trip with 60 pF and 40 to 50 mV
+below it with 20 pF, and the charge bench trips 46 to 50 mV above it with
+60 pF and 91 to 98 mV above it with 20 pF, over the nine PVT points. These
+are the delay shifts that the half-window budget of the sizing holds
+(finding R20).
 
 .. include:: trip_sweep_falling.rst
 

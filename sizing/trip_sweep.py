@@ -55,8 +55,10 @@ def same(value, wanted):
         return value == wanted
 
 
-def read_values(path):
-    """Rows of the run as (row, corner, settings, value)."""
+def read_values(path, rows=None):
+    """Rows of the run as (row, corner, settings, value), for the rows named
+    in rows, or in every entry of ROWS."""
+    wanted = rows or {row for edge in ROWS.values() for row, _ in edge.values()}
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path} is missing; run signoff run signoff/pitchbank.toml first")
@@ -66,6 +68,8 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise SweepError(f"{path} has no row, where and value columns")
         for line in reader:
+            if line["row"] not in wanted:
+                continue
             corner, settings = point_of(line["where"])
             try:
                 value = float(line["value"])

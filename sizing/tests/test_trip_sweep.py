@@ -42,6 +42,13 @@ def test_the_report_gives_both_differences():
     assert "-20.0" in text and "-45.0" in text
 
 
+def test_rows_of_other_forms_are_left_out(tmp_path):
+    path = full_run(tmp_path)
+    path.write_text(path.read_text() + "charge_sigma,\"tt, sigma of 40 samples\",0.004,V,layout\n"
+                    "tile_area,the bounding box of cbank,74792,um2,layout\n")
+    assert len(trip_sweep.read_values(path)) == 36
+
+
 def test_a_missing_point_fails(tmp_path):
     values = trip_sweep.read_values(full_run(tmp_path, skip=("discharge_trip", "ss", 85)))
     with pytest.raises(trip_sweep.SweepError, match="0 values of discharge_trip at ss 85 C"):
