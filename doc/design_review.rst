@@ -383,12 +383,12 @@ No limit was eased for any of them.
      - serious
      - No selector. Every PMOS gate is driven by an inverter on VSRC, and
        the DsChSen gate is NMOS only.
-     - Sign-off on the extracted switch block and grid: hold_droop_train
-       (4.21 mV after ten events), unpowered_hold (1.08 mV) and
-       unpowered_fast_edge (1.05 mV). The bank-range PMOS halves are driven
+     - Sign-off on the extracted tile: hold_droop_train (4.12 mV after ten
+       events), unpowered_hold (1.10 mV) and unpowered_fast_edge
+       (1.07 mV). The bank-range PMOS halves are driven
        from VDD rather than VSRC, because the sizing study found 342.3 nA
        out of VBANK with VSRC at 1.0 V under the all-VSRC drive ("pitchbank
-       switch block", section 3). unpowered_vdd_first is unmet at 12.05 mV
+       switch block", section 3). unpowered_vdd_first is unmet at 12.06 mV
        and stays in signoff/pending ("pitchbank switch block", section 5).
    * - T2
      - SW1 and SW2 sized for leakage alone leave CapB1 and CapB2 behind
@@ -399,14 +399,14 @@ No limit was eased for any of them.
      - SW1 and SW2 sized for on-resistance near 0.4 V at ss -40 C
      - Sizing: SW1 and SW2 NMOS halves of 10 um in five fingers, stacked
        ("pitchbank sensor and switch sizing", section 5.3). Sign-off:
-       discharge_settled, 0.351 to 0.498 V, worst at ss -40 C.
+       discharge_settled on the tile, 0.351 to 0.496 V, worst at ss -40 C.
    * - T3
      - Decoupling on the PMOS gate supply fails the unpowered row
      - With 8 pF on VHI, VBANK peaked at 47.8 mV on a 1 ns VSRC edge.
      - serious
      - No decoupling on any gate supply, bank-range PMOS wells on VDD
-     - Sign-off: unpowered_hold (1.08 mV at ff 85 C) and the printed
-       10 ns edge of unpowered_fast_edge (1.05 mV). No gate supply is
+     - Sign-off on the tile: unpowered_hold (1.10 mV at ff 85 C) and the
+       printed 10 ns edge of unpowered_fast_edge (1.07 mV). No gate supply is
        decoupled, and the discharge PMOS gate stays at 0 V while VDD is
        absent, so it no longer follows a VSRC edge.
    * - T4
@@ -419,7 +419,9 @@ No limit was eased for any of them.
      - Sign-off: charge_energy and discharge_energy on benches that
        compose the extracted switch block, bank grid and sensor, with a
        zero-volt probe on the sense line and a supply of the sensor's own
-       (benches/bank.inc).
+       (benches/bank.inc), run beside the same event on the tile, whose
+       own VDD energy is the row tile_charge_energy or
+       tile_discharge_energy ("pitchbank tile cbank", section 6).
    * - T5
      - The 60 pF bench row cannot see a drifted static trip
      - With nRef at 24 um the slow-ramp discharge trip is 0.575 V at

@@ -287,17 +287,17 @@ budget of 18 nA, and the charge PMOS returns 7.97 nA from VSRC at 1.2 V and
 none at 1.0 V. The table of each device's current is given in "pitchbank
 sensor and switch sizing", section 5.2. The hold bench checks that sum once
 by hand: 16.29 nA for 10 us on CapA (18.02 pF at cap bcs) is 9.04 mV,
-against 8.03 mV on the bench with VSRC at 1.0 V, where the charge PMOS
+against 7.94 mV on the tile's bench with VSRC at 1.0 V, where the charge PMOS
 returns about 1.8 nA as the bank falls below VSRC. The drop of the
 discharge gate at a 0.5 V bank was checked against its on-resistance at the
 bench's own output voltage (525, 841 and 190 Ohm at tt, ss and ff), which
 gives the bench's 25.9, 35.9 and 11.2 %.
 
-The rows below were measured by ``signoff run signoff/pitchbank.toml`` of
-2026-12-23 on the extracted switch block with the extracted bank grid, and
-with the extracted sensors where the bench needs them (benches/bank.inc).
-The hold rows run at 85 C at tt, ss and ff, the others at -40, 27 and 85 C.
-Rows marked own carry the project's limits.
+The rows below were measured by the sign-off of ``.ci/run`` on a clean
+clone on 2026-12-23, on the extracted tile, which holds the extracted
+switch block, bank grid and sensors ("pitchbank tile cbank", section 6).
+The hold rows run at 85 C at tt, ss and ff, the others at -40, 27 and
+85 C. Rows marked own carry the project's limits.
 
 .. list-table:: Rows of the switch block after extraction
    :header-rows: 1
@@ -308,43 +308,43 @@ Rows marked own carry the project's limits.
      - Worst at
    * - hold_droop, VSRC at 1.2 V
      - 10 mV
-     - 0 to 4.21 mV
+     - 0.12 to 4.12 mV
      - ff 85 C
    * - hold_droop_vsrc, VSRC at 1.0 V, alone and after ten events (own)
      - 10 mV
-     - 0 to 8.03 mV
+     - 0.16 to 7.94 mV
      - ff 85 C
    * - hold_droop_train, after ten events (own)
      - 10 mV
-     - 0 to 4.21 mV
+     - 0.11 to 4.12 mV
      - ff 85 C
    * - hold_rise (own)
      - 10 mV
-     - 0 to 0.07 mV
-     - ss 85 C
+     - 0 mV
+     - every point
    * - unpowered_hold, VSRC raised in 100 ns with VDD at 0 V
      - 10 mV
-     - 0.40 to 1.08 mV
+     - 0.43 to 1.10 mV
      - ff 85 C
    * - unpowered_fast_edge, VSRC raised in 10 ns (own, printed)
      - 10 mV
-     - 0.40 to 1.05 mV
+     - 0.43 to 1.07 mV
      - ff 85 C
    * - unpowered_vdd_first, VDD first with VSRC at 0 V (own)
      - 10 mV
-     - 10.54 to 12.05 mV, unmet
+     - 10.55 to 12.06 mV, unmet
      - ff 85 C, DsChSLSet raised
    * - discharge_settled, SW1 and SW2 on (own)
      - 0.30 to 0.50 V
-     - 0.351 to 0.498 V
+     - 0.351 to 0.496 V
      - ss -40 C, from 1.0 V
    * - charge_settled, SW1 and SW2 on (own)
      - 0.90 to 1.10 V
-     - 1.027 to 1.059 V
-     - ff 85 C, from 0.85 V
+     - 1.027 to 1.060 V
+     - ff 85 C, from 0.4 V
    * - interlock_make_gap (own)
      - 0 ps or more
-     - 47 to 105 ps
+     - 49 to 106 ps
      - ff 85 C
    * - interlock_break_gap (own)
      - 0 ps or more
@@ -357,7 +357,7 @@ Rows marked own carry the project's limits.
 
 The drop of the discharge gate misses its stretch row, as the plan
 expected (design review, finding R15): a gate that holds the 18 nA budget
-cannot drop 5 % at 0.5 V with lv devices. The bank settles 2.5 mV inside
+cannot drop 5 % at 0.5 V with lv devices. The bank settles 4 mV inside
 the discharge window at ss -40 C, where CapB1 and CapB2 lag VBANK by about
 90 mV through SW1 and SW2 when the discharge gate opens. Wider NMOS halves
 in SW1 and SW2 would settle lower, but 12 um halves use 17.96 of the 18 nA

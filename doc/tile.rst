@@ -345,4 +345,52 @@ riser or track on them would need a diode.
 6 Rows
 ======
 
-This section holds the rows of the benches on the extracted tile.
+Every bench but the energy measurement instantiates the extracted tile.
+The charge and discharge benches run the same event on the tile and,
+beside it, on the extracted switch block, bank grid and sensor with a probe
+on the sense line and a supply of the sensor's own, because inside the tile
+the sensor's share of VDD and the sense-line current are inner nets
+(design review, finding T4). The trips, the settled bank and the tile's VDD
+energy come from the tile, and the sensor energy and idle rows from the
+parts beside it. The rows of the sensors are listed in "pitchbank threshold
+sensors", section 4, and those of the switch block in "pitchbank switch
+block", section 5. The rows below are the tile's own. They were measured by
+the sign-off of ``.ci/run`` on a clean clone on 2026-12-23, at tt, ss and
+ff, -40, 27 and 85 C.
+
+.. list-table:: Rows of the tile
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Measured
+     - Worst at
+   * - tile_charge_energy, tile VDD energy of a charge event over 25.2 pJ
+       (own)
+     - 3 %
+     - -0.34 to 0.07 %
+     - ff 85 C
+   * - tile_discharge_energy, tile VDD energy of a discharge event over
+       25.2 pJ (own)
+     - 5 %
+     - 1.34 to 1.90 %
+     - ff 85 C
+   * - tile_area (stretch)
+     - 60,000 um2
+     - 74,792 um2, unmet
+     -
+
+The tile's VDD energy is netted over the event. A charge event nets below
+zero at most points, because the rising bank returns more charge into VDD
+through the tile's couplings than the sensors and the logic draw, so the
+bench lists the figure as printed. The sensor energy measured beside the
+tile is 1.61 to 1.90 % for a charge and 0.46 to 0.97 % for a discharge.
+Most of the charge sensor's energy comes from the bank through the sense
+line, which the tile's VDD does not see, and the drivers of the charge
+PMOS run from VSRC.
+
+The fault sense_short bridges DsChSL to the VBANK run, and sign-off LVS of
+the patched tile fails with 61 nets against 62 in the schematic, as
+section 2.3 gives. In that run the benches of the spec check took
+26.4 minutes and the five faults 2.9 minutes of the 32.3 minutes of
+``.ci/run`` on the clean clone, on 8 cores.
