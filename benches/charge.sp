@@ -22,7 +22,7 @@ Ctload   t_vout    0 1p
 Vtstart  t_start   0 {vstart}
 Strest   t_vbank   t_start t_restore 0 ideal
 Vtrst    t_restore 0 PWL(0 0 211n 0 211.1n 1.2 399n 1.2 399.1n 0)
-.ic v(t_vbank)={vstart}
+.ic v(t_vbank)={vstart} v(xtile.CapB1)={vstart} v(xtile.CapB2)={vstart}
 Vtres    t_chslres 0 PWL(0 1.2 10n 1.2 10.1n 0 400n 0 400.1n 1.2 410n 1.2 410.1n 0)
 Vtdsw    t_dschswon 0 0
 Vtdsen   t_dschsen 0 0

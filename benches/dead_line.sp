@@ -18,6 +18,7 @@ Vdd      vdd       0 PWL(0 {vdd * (1 - ramp)} 1u {vdd})
 Vbank    vbank     0 0
 Rload    vout      0 1500
 Cload    vout      0 1p
+.ic v(xtile.CapB1)=0 v(xtile.CapB2)=0
 
 * --------------------------------------------------------------- controls --
 Vcharge  chswon    0 0

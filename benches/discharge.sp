@@ -21,7 +21,7 @@ Vtstart  t_start   0 {vstart}
 Stset    t_vbank   t_start t_preset 0 ideal
 Vtpre    t_preset  0 PWL(0 1 8n 1 8.1n 0)
 .model ideal sw vt=0.5 vh=0.1 ron=1 roff=1e12
-.ic v(t_vbank)={vstart}
+.ic v(t_vbank)={vstart} v(xtile.CapB1)={vstart} v(xtile.CapB2)={vstart}
 Vtset    t_dschslset 0 PWL(0 0 10n 0 10.1n 1.2 35n 1.2 35.1n 0)
 Vtchg    t_chswon  0 0
 Vtchsen  t_chsen   0 0

@@ -18,7 +18,8 @@ Vdsen    dschsen  0 0
 Vsen     chsen    0 0
 Vres     chslres  0 0
 Vdset    dschslset 0 0
-.ic v(vbank)=0.8
+* CapB1 and CapB2 float behind the open SW1 and SW2, so they get a start.
+.ic v(vbank)=0.8 v(xtile.CapB1)=0 v(xtile.CapB2)=0
 
 * -------------------------------------------------------------- controls --
 * DsChSwOn stays high from 10 ns. ChSwOn rises at 50 ns, which must turn
