@@ -30,7 +30,8 @@ The other targets are listed below.
 | `make lef` | renews the committed LEF views in lef/ after a drawing change |
 | `make check-structure` | looks for the guard ring around every MOS of both sensors and for the full dummy rings of the charge divider and of the bank's cap grid, around exactly 49 and 192 active units |
 | `make check-capacitance` | holds the bank grid's extracted capacitors to their hand value within 2 % |
-| `make check-antenna` | runs the kit's KLayout antenna deck on every cell in build/prim, which must hold both sensors and the bank grid, and fails on any violation ("pitchbank antenna check") |
+| `make check-antenna` | runs the kit's KLayout antenna deck on every cell in build/prim, which must hold both sensors, the bank grid, the switch block and the tile, and fails on any violation ("pitchbank antenna check") |
+| `make gds-figures` | GDS size and write time of the bank grid, flat and with its units placed by reference, and the kit's cmim PCell on the same grid |
 | `make sizing` | reruns the sizing study, about 10 minutes on 6 workers |
 | `make trip-sweep` | tables the slow-ramp trip of both sensors against their bench trips from the last sign-off run |
 | `make probes` | the device probes quoted in the design review findings, section 5 |
