@@ -368,12 +368,12 @@ ff, -40, 27 and 85 C.
    * - tile_charge_energy, tile VDD energy of a charge event over 25.2 pJ
        (own)
      - 3 %
-     - -0.34 to 0.07 %
+     - -0.33 to 0.08 %
      - ff 85 C
    * - tile_discharge_energy, tile VDD energy of a discharge event over
        25.2 pJ (own)
      - 5 %
-     - 1.34 to 1.90 %
+     - 1.33 to 1.90 %
      - ff 85 C
    * - tile_area (stretch)
      - 60,000 um2
@@ -392,5 +392,5 @@ PMOS run from VSRC.
 The fault sense_short bridges DsChSL to the VBANK run, and sign-off LVS of
 the patched tile fails with 61 nets against 62 in the schematic, as
 section 2.3 gives. In that run the benches of the spec check took
-26.4 minutes and the five faults 2.9 minutes of the 32.3 minutes of
+25.9 minutes and the five faults 2.9 minutes of the 31.7 minutes of
 ``.ci/run`` on the clean clone, on 8 cores.
