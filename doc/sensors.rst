@@ -168,7 +168,7 @@ project's limits.
      - ff 85 C
    * - charge_energy_20pf (own)
      - 3 %
-     - 1.61 to 1.73 %
+     - 1.60 to 1.73 %
      - ff 85 C
    * - charge_sigma, 40 seeds at tt
      - 20 mV
