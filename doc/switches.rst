@@ -215,13 +215,13 @@ The inverter on VSRC takes chg_en, a VDD-domain signal that is low while VDD
 is absent, so the charge PMOS stays off then. A controller that raises both
 controls gets the charge switch on and the discharge gate off.
 
-The order is measured on the extracted block by benches/interlock.sp, which
+The order is measured by benches/interlock.sp on the extracted tile, which
 raises ChSwOn during a discharge and lowers it again (rows interlock_make_gap
-and interlock_break_gap, section 5). In ``signoff sim signoff/pitchbank.toml
-interlock`` of 2026-12-23, the discharge PMOS gate passed half VDD 47 to
-105 ps before the charge PMOS gate passed 0.6 V, and the charge PMOS gate
-passed 0.6 V 275 to 463 ps before the discharge NMOS gate passed half VDD,
-over tt, ss and ff at -40, 27 and 85 C. A first drawing drove the charge
+and interlock_break_gap, section 5). In the sign-off of ``.ci/run`` of
+2026-12-23, the discharge PMOS gate passed half VDD 49 to 106 ps before the
+charge PMOS gate passed 0.6 V, and the charge PMOS gate passed 0.6 V 275 to
+463 ps before the discharge NMOS gate passed half VDD, over tt, ss and ff at
+-40, 27 and 85 C. A first drawing drove the charge
 PMOS from ChSwOn directly and turned it on three to four gate delays before
 the discharge gate turned off, so it was changed.
 SW1 and SW2 are driven the same way from an input
