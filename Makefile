@@ -131,6 +131,11 @@ probes:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/probes/
 	cd build/probes && PDK=ihp-sg13g2 ngspice -b ../../sizing/probes/off_leakage.sp | grep na_per_um
 	cd build/probes && PDK=ihp-sg13g2 ngspice -b ../../sizing/probes/stack.sp | grep stack_over
+	for point in "tt 27" "ss -40" "ss 85" "ff -40" "ff 85"; do \
+	  set -- $$point; \
+	  sed -e "s/mos_tt/mos_$$1/" -e "s/^.temp 27/.temp $$2/" sizing/probes/clamp.sp > build/probes/clamp_$$1_$$2.sp; \
+	  (cd build/probes && PDK=ihp-sg13g2 ngspice -b clamp_$$1_$$2.sp | grep "^clamp" | sed "s/^/$$1 $$2 C: /") || exit 1; \
+	done
 
 clean:
 	rm -rf build target

@@ -335,8 +335,9 @@ of them.
      - serious
      - Every PMOS switch gate is driven from VHI, the higher of VSRC and
        VDD
-     - Not built. Step 5: own unpowered case with VDD first and VSRC at
-       0 V, written into the reason of pitchbank:spec:unpowered_hold*.
+     - Own row unpowered_vdd_first on the extracted tile, met at 6.96 to
+       9.18 mV with the empty-bank clamp. VHI was dropped after finding T1
+       ("pitchbank switch block", sections 3 and 5).
    * - R19
      - Low VDD pulls the charge trip below 0.90 V
      - At VDD 1.08 V the review's probe tripped at 0.899 V.
@@ -383,13 +384,14 @@ No limit was eased for any of them.
      - serious
      - No selector. Every PMOS gate is driven by an inverter on VSRC, and
        the DsChSen gate is NMOS only.
-     - Sign-off on the extracted tile: hold_droop_train (4.12 mV after ten
-       events), unpowered_hold (1.10 mV) and unpowered_fast_edge
-       (1.07 mV). The bank-range PMOS halves are driven
+     - Sign-off on the extracted tile: hold_droop_train (4.34 mV after ten
+       events), unpowered_hold (1.14 mV) and unpowered_fast_edge
+       (1.11 mV). The bank-range PMOS halves are driven
        from VDD rather than VSRC, because the sizing study found 342.3 nA
        out of VBANK with VSRC at 1.0 V under the all-VSRC drive ("pitchbank
-       switch block", section 3). unpowered_vdd_first is unmet at 12.06 mV
-       and stays in signoff/pending ("pitchbank switch block", section 5).
+       switch block", section 3). unpowered_vdd_first missed at 12.06 mV
+       until the empty-bank clamp was added, and is met at 9.18 mV
+       ("pitchbank switch block", sections 3 and 5).
    * - T2
      - SW1 and SW2 sized for leakage alone leave CapB1 and CapB2 behind
        VBANK
@@ -405,8 +407,8 @@ No limit was eased for any of them.
      - With 8 pF on VHI, VBANK peaked at 47.8 mV on a 1 ns VSRC edge.
      - serious
      - No decoupling on any gate supply, bank-range PMOS wells on VDD
-     - Sign-off on the tile: unpowered_hold (1.10 mV at ff 85 C) and the
-       printed 10 ns edge of unpowered_fast_edge (1.07 mV). No gate supply is
+     - Sign-off on the tile: unpowered_hold (1.14 mV at ff 85 C) and the
+       printed 10 ns edge of unpowered_fast_edge (1.11 mV). No gate supply is
        decoupled, and the discharge PMOS gate stays at 0 V while VDD is
        absent, so it no longer follows a VSRC edge.
    * - T4

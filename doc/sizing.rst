@@ -180,7 +180,10 @@ VOUT stay at 0 V, and the gate of the discharge PMOS no longer follows a
 VSRC edge (Design review of the first release, section 4, finding T3).
 With VDD up first and VSRC at 0 V every bank-range half is off, which
 also closes the ChSLRes path of finding R18 (same review, section 1).
-These two cases follow from the drive and were not run here.
+These two cases follow from the drive and were not run here. The tile's
+bench of the VDD-first case later found the bank lifted by the gates and
+wells that rise with VDD, and the empty-bank clamp of section 5.7 was
+added for it.
 
 ``python3 -m sizing.switches --workers 3`` sizes the switches, runs the
 figures of sections 5.1 to 5.4 in ngspice and writes
@@ -204,6 +207,7 @@ Discharge gate  6.0 um, 3 fingers, 2 stacked   200 um, 40 fingers
 SW1, SW2        10.0 um, 5 fingers, 2 stacked  40 um, 8 fingers
 ChSen gate      2.0 um, 1 finger, 2 stacked    5.0 um, 1 finger
 DsChSen gate    2.0 um, 1 finger, 2 stacked    none
+Clamp           1.0 um, 1 finger, 2 stacked    none
 ==============  =============================  ==================
 
 The charge PMOS is the narrowest that charges 60 pF from 0.4 V to 1.0 V
@@ -211,7 +215,9 @@ within 46 ns at tt 27 C. The discharge gate keeps the size with which both
 sensors were confirmed in section 6, because a wider gate shortens the
 discharge and moves the discharge trip. SW1 and SW2 come from the study of
 section 5.3. The budget with VSRC at 1.0 V did not force a change, so
-they stay at 10 um.
+they stay at 10 um. The clamp's size is set in section 5.7, and its NOR
+(clamp_logic) has an NMOS of 1.0 um at 0.13 um and a PMOS of 0.3 um at
+1.0 um, the one device of the file that is not at L 0.13 um.
 
 5.2 Hold budget and leakage
 ---------------------------
@@ -243,9 +249,10 @@ SW2, PMOS half               0.525              0.525              13.205
 ChSen gate, NMOS halves      0.836              0.836              0.836
 ChSen gate, PMOS half        0.066              0.066              1.651
 DsChSen gate, NMOS halves    0.836              0.836              0.836
-Outflow                      16.288             16.288             106.635
+Empty-bank clamp, NMOS       0.376              0.376              0.376
+Outflow                      16.663             16.663             107.011
 Budget                       18                 18                 not held
-Droop of CapA in 10 us (mV)  9.042              9.042              59.197
+Droop of CapA in 10 us (mV)  9.250              9.250              59.406
 ===========================  =================  =================  ==================
 
 The current through the charge PMOS at the same supplies is given below
@@ -259,7 +266,7 @@ VSRC 1.0, VDD 1.2   0.000        0.000
 VSRC 1.2, VDD 1.08  -7.974       7.974
 ==================  ===========  =======
 
-Both held supplies give the same 16.29 nA, which leaves 1.71 nA of the
+Both held supplies give the same 16.66 nA, which leaves 1.34 nA of the
 budget, because every off bank-range gate sits at VDD either way. With
 VSRC at 1.0 V the charge PMOS has no voltage across it and carries
 nothing. At VDD 1.08 V the off bank-range gates sit only 80 mV above the
@@ -295,12 +302,12 @@ at both held supplies.
 =======  =========  ============  ========  ========  =============  =========  ===========
 SW NMOS  0.40 V at  CapB1, CapB2  Average   Settled   From the trip  Held       VDD 1.08 V
 =======  =========  ============  ========  ========  =============  =========  ===========
-2 um     88.43 ns   0.5915 V      0.5277 V  0.5286 V  0.5411 V       9.596 nA   99.943 nA
-4 um     95.21 ns   0.5614 V      0.5076 V  0.5085 V  0.5338 V       11.269 nA  101.616 nA
-6 um     107.88 ns  0.5055 V      0.4703 V  0.4714 V  0.5244 V       12.942 nA  103.289 nA
-8 um     117.41 ns  0.4626 V      0.4417 V  0.4428 V  0.5116 V       14.615 nA  104.962 nA
-10 um    121.29 ns  0.4442 V      0.4295 V  0.4306 V  0.4948 V       16.288 nA  106.635 nA
-12 um    123.26 ns  0.4344 V      0.4229 V  0.4241 V  0.4787 V       17.960 nA  108.308 nA
+2 um     88.43 ns   0.5915 V      0.5277 V  0.5286 V  0.5411 V       9.972 nA   100.319 nA
+4 um     95.22 ns   0.5614 V      0.5076 V  0.5085 V  0.5338 V       11.645 nA  101.992 nA
+6 um     107.88 ns  0.5055 V      0.4703 V  0.4714 V  0.5244 V       13.318 nA  103.665 nA
+8 um     117.41 ns  0.4626 V      0.4417 V  0.4428 V  0.5116 V       14.990 nA  105.338 nA
+10 um    121.29 ns  0.4442 V      0.4295 V  0.4306 V  0.4948 V       16.663 nA  107.011 nA
+12 um    123.26 ns  0.4344 V      0.4229 V  0.4241 V  0.4787 V       18.336 nA  108.683 nA
 =======  =========  ============  ========  ========  =============  =========  ===========
 
 The same voltages (V) at tt 27 C and ff 85 C are given below for the
@@ -325,7 +332,7 @@ outflow within 18 nA at both held supplies. The trip case binds. From the
 bank settles at 0.524 V with 6 um and 0.512 V with 8 um, outside the
 window, because CapB1 and CapB2 lag further while the bank is still near
 0.45 V. With 10 um it settles at 0.495 V, 5 mV inside, and 12 um would use
-17.96 nA of the budget. SW1 and SW2 therefore have 10 um of stacked NMOS.
+18.34 nA, over the budget. SW1 and SW2 therefore have 10 um of stacked NMOS.
 The 2 um average of 0.528 V agrees with the third review round (Design
 review of the first release, section 4, finding T2), which gave 0.496 V
 and 0.427 V at 4 um and 8 um against 0.508 V and 0.442 V here.
@@ -371,14 +378,14 @@ with the charge PMOS in place. The drop is R / (R + 1.5 kOhm), with R the
 on-resistance of the discharge gate from a DC operating point with 100 mV
 across it (0.5 V to 0.4 V), against the dsw figure of section 5.4. The
 results of ``pytest -q -s sizing/tests/test_switches.py -k by_hand`` of
-2026-12-23 are listed below.
+2026-12-23, after the clamp was added, are listed below.
 
 ===================================================  ========  ========  ==========  ===========
 Check                                                Hand      ngspice   Difference  Result
 ===================================================  ========  ========  ==========  ===========
-Droop in 10 us, VSRC 1.2 V, VDD 1.2 V                9.042 mV  8.689 mV  +4 %        pass
-Droop in 10 us, VSRC 1.0 V, VDD 1.2 V                9.042 mV  8.689 mV  +4 %        pass
-Droop in 10 us, VSRC 1.0 V, VDD 1.2 V, charge PMOS   9.042 mV  8.273 mV  +9 %        pass
+Droop in 10 us, VSRC 1.2 V, VDD 1.2 V                9.250 mV  8.889 mV  +4 %        pass
+Droop in 10 us, VSRC 1.0 V, VDD 1.2 V                9.250 mV  8.889 mV  +4 %        pass
+Droop in 10 us, VSRC 1.0 V, VDD 1.2 V, charge PMOS   9.250 mV  8.464 mV  +9 %        pass
 Drop, tt 27 C, R 515 Ohm                             25.57 %   25.92 %   -1 %        pass
 Drop, ss -40 C, R 1290 Ohm                           46.24 %   38.33 %   +21 %       pass
 Drop, ff 85 C, R 152 Ohm                             9.22 %    7.06 %    +31 %       listed miss
@@ -402,8 +409,8 @@ The points below are open after this sizing.
 * With VSRC up and a charged bank, a loss of VDD turns the bank-range
   PMOS halves on, so the bank discharges into the load and CapB1 and
   CapB2. No bench covers that case.
-* The unpowered cases of section 5 (VDD absent, and VDD first with VSRC
-  at 0 V) have not been run with this drive.
+* The unpowered cases of section 5 were not run by this sizing. The tile's
+  sign-off runs them (rows unpowered_hold and unpowered_vdd_first).
 * The confirmation benches of section 4 still drive the PMOS half of the
   ChSen gate from an inverter on VSRC, and the charge bench holds the
   discharge PMOS gate at VSRC. Both levels equal VDD at 1.2 V, so only
@@ -422,6 +429,63 @@ The points below are open after this sizing.
   A sizing test runs the discharge bench at ss -40 C with 60 pF and the
   new file and holds its trip to the window. The full confirmation has
   not been run again.
+
+
+5.7 Empty-bank clamp
+--------------------
+
+With VDD up first and VSRC at 0 V, every switch on VBANK is off and CapA
+floats. The gates of the bank-range PMOS halves and their n-wells rise
+with VDD and lift the bank through their overlap and junction
+capacitance, about 0.2 pF together. On the extracted tile, the 100 ns VDD
+edge of the unpowered bench lifted VBANK by 10.55 to 12.06 mV at 85 C
+(sign-off of 2026-12-23, before the clamp), against the 10 mV of the own
+row unpowered_vdd_first. Two earlier attempts on a schematic netlist are
+recorded in "pitchbank switch block", section 5.
+
+The clamp is two stacked NMOS from VBANK to VSS (entry clamp.n). Their
+gate is the output of a NOR on VDD of VSRC and VBANK (entry clamp_logic).
+The clamp is on only while VSRC and VBANK are both low, and either input
+that is high lets the bank go. It turns on once VDD passes the NMOS
+threshold, so the part of the lift that comes before that stays. Its size
+was taken from the unpowered deck of the sign-off at ff 85 C, with the
+clamp's devices added at the top level of the extracted tile (deck not
+committed). VBANK peaked at 12.06 mV without the clamp, and at 8.18, 6.89,
+6.55 and 6.55 mV with clamp halves of 0.5, 1, 2 and 4 um. The figure
+settles near 6.5 mV, which is the lift before the clamp turns on. 1 um
+halves were chosen: 2 um lowered the figure by only 0.34 mV, for twice
+the width of off NMOS on VBANK.
+
+The NOR's PMOS is 0.3 um wide and 1.0 um long. This keeps the pull-up
+weak, so that a VBANK input near the NMOS threshold pulls the NOR low, and
+a bank with charge on it is not clamped. ``make probes`` runs
+sizing/probes/clamp.sp on these devices alone with VDD at 1.2 V. Its
+results of 2026-12-23 are listed below: the VBANK at which the NOR output
+crosses 0.6 V with VSRC at 0 V, the clamp's current from a bank at 0.3 V,
+and its leakage from a bank at 1.0 V with VSRC at 1.2 V.
+
+=========  ==============  =================  ===============
+Point      NOR threshold   Clamp at 0.3 V     Leakage at 1 V
+=========  ==============  =================  ===============
+tt 27 C    0.436 V         149.7 uA           0.015 nA
+ss -40 C   0.517 V         141.1 uA           0.002 nA
+ss 85 C    0.443 V         122.8 uA           0.010 nA
+ff -40 C   0.439 V         176.0 uA           0.026 nA
+ff 85 C    0.355 V         116.9 uA           0.427 nA
+=========  ==============  =================  ===============
+
+With VSRC absent, a bank below the NOR threshold (0.36 to 0.52 V) is
+therefore drawn to VSS at about 0.1 mA, and a bank above it is left
+alone. The threshold lies inside the discharge window, so a discharge
+that runs with VSRC at 0 V would be helped down by the clamp near its end.
+No bench runs a discharge with VSRC at 0 V. Every bench of the sign-off
+holds VSRC at 1.0 V or more after its start, where the clamp is off.
+
+The sizing counts 0.376 nA of outflow through the clamp at ff 85 C. The
+probe's 0.427 nA also holds the gate leakage of the two NOR devices on
+VBANK, which the leakage deck of section 5.2 does not have. That
+difference of about 0.05 nA is inside the 1.34 nA left of the budget, and
+the hold rows of the tile measure the whole block.
 
 6 Results
 =========

@@ -5,8 +5,8 @@ pitchbank switch block
 The switch block ``switches`` holds every device of the tile that touches
 VBANK apart from the capacitors and the sensors. These are the charge
 switch, the discharge gate, the gates SW1 and SW2 of the extra capacitors,
-the ChSen and DsChSen sense-line gates, the drivers of their gates and the
-charge interlock. The block sits inside a substrate guard ring on VSS.
+the ChSen and DsChSen sense-line gates, the drivers of their gates, the
+charge interlock and the empty-bank clamp. The block sits inside a substrate guard ring on VSS.
 ``pitchbank block switches`` draws it from sizing/switches.toml, or from the
 file given by ``--sizing``, and writes switches.spice, switches.gds and
 switches.lef into build/prim, or into the folder given by ``--out``. A file
@@ -98,9 +98,12 @@ bottom side.
 The devices are listed below in the order of the netlist, with the entry
 of the sizing file that each one takes. Every channel is 0.13 um long,
 widths are totals over the fingers, and a stacked half is two devices of
-that size in series. The switch entries are those of the sizing study
-(pitchbank sensor and switch sizing, section 5.1). The driver entries
-(logic, drive, drive_mid and drive_large) hold the sizes given in the table.
+that size in series. The one exception to the length is the PMOS of the
+clamp's NOR, which is 1.0 um long. The switch entries are those of the
+sizing study (pitchbank sensor and switch sizing, section 5.1), and the
+clamp's entries those of its section 5.7. The driver entries (logic,
+drive, drive_mid, drive_large and clamp_logic) hold the sizes given in the
+table.
 
 .. list-table:: Devices of switches
    :header-rows: 1
@@ -151,6 +154,14 @@ that size in series. The switch entries are those of the sizing study
      - PMOS half on sw1_pg, n-well on VDD
      - sw1.p, sw2.p
      - 40 um, 8 fingers
+   * - Empty-bank clamp
+     - NOR2 of VSRC and VBANK onto clamp_on
+     - clamp_logic
+     - NMOS 1.0 um, PMOS 0.3 um at 1.0 um length, 1 finger
+   * -
+     - NMOS halves on clamp_on, VBANK to VSS
+     - clamp.n
+     - 1.0 um, 1 finger, stacked
    * - ChSen gate
      - inverter from ChSenEn onto chsen_pg
      - logic
@@ -217,10 +228,10 @@ controls gets the charge switch on and the discharge gate off.
 
 The order is measured by benches/interlock.sp on the extracted tile, which
 raises ChSwOn during a discharge and lowers it again (rows interlock_make_gap
-and interlock_break_gap, section 5). In the sign-off of ``.ci/run`` of
-2026-12-23, the discharge PMOS gate passed half VDD 49 to 106 ps before the
-charge PMOS gate passed 0.6 V, and the charge PMOS gate passed 0.6 V 275 to
-463 ps before the discharge NMOS gate passed half VDD, over tt, ss and ff at
+and interlock_break_gap, section 5). In the full sign-off of 2026-12-23
+on the tile with the clamp, the discharge PMOS gate passed half VDD 51 to
+110 ps before the charge PMOS gate passed 0.6 V, and the charge PMOS gate
+passed 0.6 V 275 to 462 ps before the discharge NMOS gate passed half VDD, over tt, ss and ff at
 -40, 27 and 85 C. A first drawing drove the charge
 PMOS from ChSwOn directly and turned it on three to four gate delays before
 the discharge gate turned off, so it was changed.
@@ -229,13 +240,24 @@ inverter, and the DsChSen gate from two inverters in series. The ChSen gate
 takes ChSenEn directly on its NMOS halves and through one inverter on its
 PMOS half.
 
+The empty-bank clamp holds VBANK at VSS while VDD is up and VSRC and
+VBANK are both low. Its NOR on VDD takes VSRC and VBANK, and its output
+clamp_on drives two stacked NMOS from VBANK to VSS. It was added because,
+with VDD first and VSRC at 0 V, the gates and n-wells of the bank-range
+PMOS halves rise with VDD and lift the floating bank by more than the
+10 mV of the own row unpowered_vdd_first (section 5). While VSRC is at
+1.0 V or more the clamp is off, and it adds 0.376 nA of leakage at ff
+85 C to the outflow of the hold budget. With VSRC absent it also draws a
+bank that is below the NOR threshold, 0.36 to 0.52 V, to VSS, and leaves
+a bank above it (pitchbank sensor and switch sizing, section 5.7).
+
 4 Layout
 ========
 
 The block is two rows of gate parts, each between a substrate tie on VSS
 and a well tie. The bank row holds every part on VDD, from left to right
-the interlock, the discharge gate, SW1, SW2, the ChSen gate and the DsChSen
-gate, each after its drivers. The source row stands to its left, with the
+the interlock, the discharge gate, SW1, SW2, the empty-bank clamp, the
+ChSen gate and the DsChSen gate, each after its drivers. The source row stands to its left, with the
 charge PMOS at the outer end and its driver next to the interlock, and its
 upper rail and n-well are on VSRC. The rows stand 1.8 um apart with their
 substrate ties in line, which is rule NW.b1 for n-wells of different nets.
@@ -253,14 +275,22 @@ VSRC on 3 um straps and the rest on straps of 0.38 um. chg_en, the one
 net between the rows, runs on a Metal4 band along the bottom edge without
 a pin.
 VSRC reaches the source row's rail from a plate of 3 by 3 um left of the
-row. The widths of the straps were not checked against a current-density
+row. It also reaches the clamp's NOR in the bank row, whose Metal3 track
+has a Metal4 strap to a Metal5 run one space inside the bottom edge. That
+run passes over the straps between, and meets the plate's strap over
+Via4. It is the block's only Metal5. The clamp sits left of the sense
+gates. A first drawing put it at the right end of the bank row, which
+moved the VDD via stack at the right end of the row's rail, and the
+tile's VDD riser then met the DsChSL jog above the block, so the tile
+did not build. The widths of the straps were not checked against a current-density
 rule.
 
-The figures below were measured by ``signoff run signoff/pitchbank.toml
---only drc,lvs,pex,lef,rebuilt -j 3`` of 2026-12-23, which passed DRC, LVS,
-extraction and the LEF check for the block drawn from sizing/switches.toml
-with its driver entries. The wiring figures were summed from the extracted
-netlist of that run.
+The figures below come from the full ``signoff run
+signoff/pitchbank.toml`` of 2026-12-23 on the block with the empty-bank
+clamp, which passed DRC, LVS, extraction and the LEF check for the block
+drawn from sizing/switches.toml. The outline is the LEF's, and the wiring
+figures were summed from the extracted netlist of that run. ``make
+check-antenna`` passed the block and the tile with the clamp.
 
 .. list-table:: Figures of switches
    :header-rows: 1
@@ -268,33 +298,34 @@ netlist of that run.
    * - Figure
      - Value
    * - Outline
-     - 99.05 x 11.185 um
+     - 105.61 x 11.27 um
    * - Area
-     - 1,107.9 um2
+     - 1,190.2 um2
    * - Extracted wiring of the block
-     - 172.4 fF
+     - 183.9 fF
    * - Extracted wiring on VBANK
-     - 93.1 fF, 40.5 fF of it to VOUT
+     - 96.3 fF, 40.5 fF of it to VOUT
    * - Extracted wiring between VBANK and ChSL
-     - 0.76 fF
+     - 0.77 fF
 
 5 Leakage and rows
 ==================
 
-With every switch off and the bank at 1.0 V, 16.29 nA flows out of VBANK
-at ff and 85 C through the off NMOS and PMOS halves, against the hold
-budget of 18 nA, and the charge PMOS returns 7.97 nA from VSRC at 1.2 V and
+With every switch off and the bank at 1.0 V, 16.66 nA flows out of VBANK
+at ff and 85 C through the off NMOS and PMOS halves and the clamp, against
+the hold budget of 18 nA, and the charge PMOS returns 7.97 nA from VSRC at 1.2 V and
 none at 1.0 V. The table of each device's current is given in "pitchbank
 sensor and switch sizing", section 5.2. The hold bench checks that sum once
-by hand: 16.29 nA for 10 us on CapA (18.02 pF at cap bcs) is 9.04 mV,
-against 7.94 mV on the tile's bench with VSRC at 1.0 V, where the charge PMOS
+by hand: 16.66 nA for 10 us on CapA (18.01 pF at cap bcs) is 9.25 mV,
+against 8.15 mV on the tile's bench with VSRC at 1.0 V, where the charge PMOS
 returns about 1.8 nA as the bank falls below VSRC. The drop of the
 discharge gate at a 0.5 V bank was checked against its on-resistance at the
 bench's own output voltage (525, 841 and 190 Ohm at tt, ss and ff), which
 gives the bench's 25.9, 35.9 and 11.2 %.
 
-The rows below were measured by the sign-off of ``.ci/run`` on a clean
-clone on 2026-12-23, on the extracted tile, which holds the extracted
+The rows below were measured by the full ``signoff run
+signoff/pitchbank.toml`` of 2026-12-23 on the tile with the empty-bank
+clamp, on the extracted tile, which holds the extracted
 switch block, bank grid and sensors ("pitchbank tile cbank", section 6).
 The hold rows run at 85 C at tt, ss and ff, the others at -40, 27 and
 85 C. Rows marked own carry the project's limits.
@@ -308,15 +339,15 @@ The hold rows run at 85 C at tt, ss and ff, the others at -40, 27 and
      - Worst at
    * - hold_droop, VSRC at 1.2 V
      - 10 mV
-     - 0.12 to 4.12 mV
+     - 0.12 to 4.34 mV
      - ff 85 C
    * - hold_droop_vsrc, VSRC at 1.0 V, alone and after ten events (own)
      - 10 mV
-     - 0.16 to 7.94 mV
+     - 0.16 to 8.15 mV
      - ff 85 C
    * - hold_droop_train, after ten events (own)
      - 10 mV
-     - 0.11 to 4.12 mV
+     - 0.11 to 4.34 mV
      - ff 85 C
    * - hold_rise (own)
      - 10 mV
@@ -324,31 +355,31 @@ The hold rows run at 85 C at tt, ss and ff, the others at -40, 27 and
      - every point
    * - unpowered_hold, VSRC raised in 100 ns with VDD at 0 V
      - 10 mV
-     - 0.43 to 1.10 mV
+     - 0.49 to 1.14 mV
      - ff 85 C
    * - unpowered_fast_edge, VSRC raised in 10 ns (own, printed)
      - 10 mV
-     - 0.43 to 1.07 mV
+     - 0.51 to 1.11 mV
      - ff 85 C
    * - unpowered_vdd_first, VDD first with VSRC at 0 V (own)
      - 10 mV
-     - 10.55 to 12.06 mV, unmet
-     - ff 85 C, DsChSLSet raised
+     - 6.96 to 9.18 mV
+     - ss 85 C, on VOUT
    * - discharge_settled, SW1 and SW2 on (own)
      - 0.30 to 0.50 V
      - 0.351 to 0.496 V
      - ss -40 C, from 1.0 V
    * - charge_settled, SW1 and SW2 on (own)
      - 0.90 to 1.10 V
-     - 1.027 to 1.060 V
+     - 1.028 to 1.060 V
      - ff 85 C, from 0.4 V
    * - interlock_make_gap (own)
      - 0 ps or more
-     - 49 to 106 ps
+     - 51 to 110 ps
      - ff 85 C
    * - interlock_break_gap (own)
      - 0 ps or more
-     - 275 to 463 ps
+     - 275 to 462 ps
      - ff -40 C
    * - dsw_drop, at a 0.5 V bank (stretch)
      - 5 %
@@ -360,16 +391,28 @@ expected (design review, finding R15): a gate that holds the 18 nA budget
 cannot drop 5 % at 0.5 V with lv devices. The bank settles 4 mV inside
 the discharge window at ss -40 C, where CapB1 and CapB2 lag VBANK by about
 90 mV through SW1 and SW2 when the discharge gate opens. Wider NMOS halves
-in SW1 and SW2 would settle lower, but 12 um halves use 17.96 of the 18 nA
-budget.
+in SW1 and SW2 would settle lower, but 12 um halves would use 18.34 nA,
+over the 18 nA budget.
 
-The row unpowered_vdd_first is unmet and stays in signoff/pending. With
-VSRC at 0 V the charge PMOS is off and CapA floats, and the 100 ns VDD edge
-couples about 0.2 pF of PMOS gate overlap and n-well junction into it. Two
-changes were tried with ``signoff sim --schematic`` on a hand-written
-netlist of the block that the benches were first developed on, with the
-schematics of the grid and the sensors: n-wells of the bank-range
-PMOS halves on VBANK raised the figure to 12.4 mV and the hold droop at
-VSRC 1.0 V to 12.3 mV, and a bleeder of two stacked 0.3 um NMOS from VBANK
-to VSS, gated by an inverter on VDD from VSRC, lowered it to 7.9 mV at a
-cost of about 0.2 nA of hold budget. The bleeder is not drawn yet.
+The own row unpowered_vdd_first first missed its 10 mV. With VSRC at 0 V
+the charge PMOS is off and CapA floats, and the 100 ns VDD edge couples
+about 0.2 pF of PMOS gate overlap and n-well junction into it: 10.55 to
+12.06 mV on the extracted tile (sign-off of ``.ci/run`` of 2026-12-23,
+before the clamp). The locked list of open rows takes no new row, so the
+row had to be met. Three changes were tried. The first two ran with
+``signoff sim --schematic`` on a hand-written netlist of the block that
+the benches were first developed on, with the schematics of the grid and
+the sensors. n-wells of the bank-range PMOS halves on VBANK raised the
+figure to 12.4 mV and the hold droop at VSRC 1.0 V to 12.3 mV. A bleeder
+of two stacked 0.3 um NMOS from VBANK to VSS, gated by an inverter on VDD
+from VSRC, lowered it to 7.9 mV, but it would also have emptied a charged
+bank whenever VSRC is absent. The third is the empty-bank clamp of
+section 3, drawn and signed off, whose NOR also takes VBANK, so that a
+bank above 0.36 to 0.52 V is left alone. On the extracted tile VBANK now
+peaks at 6.96 to 7.09 mV. The row's figure is the higher of VBANK and
+VOUT, and VOUT sets it: 6.55 to 9.18 mV, worst at ss 85 C. The VOUT figure
+did not move with the clamp (9.19 mV at ss 85 C before it). For the
+VSRC edge the third review traced VOUT's rise to the gate of the 200 um
+discharge PMOS coupling into the bench's 1 pF and 1.5 kOhm load (finding
+T3); for the VDD edge the parts of VOUT's rise were not separated. That
+leaves 0.82 mV of margin.

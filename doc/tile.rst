@@ -172,7 +172,7 @@ from the middle of the DsChSL jog up to TopMetal2 and a TopMetal2 strip
 2 um wide from there into the VBANK column, after the tile's own spacing
 check. The kit's DRC deck passes the patched tile, and LVS fails it with
 61 nets in the layout against 62 in the schematic and the devices of
-DsChSL on port VBANK.
+DsChSL on port VBANK (64 against 65 since the switch block's clamp).
 
 2.4 Band
 --------
@@ -262,7 +262,10 @@ The figures below come from ``signoff run signoff/pitchbank.toml --only
 drc,lvs,pex,lef,rebuilt -j 3`` of 2026-12-23, which passed DRC, LVS,
 extraction, the LEF check and the rebuilt check for cbank. The coupling
 figures were summed from the netlist of ``signoff extract`` of the same
-drawing.
+drawing. That drawing came before the switch block's empty-bank clamp.
+The clamp left the tile's outline and area as they were (full sign-off
+of 2026-12-23 with the clamp), and its LVS then matched 400 devices. The
+wiring figures were not summed again.
 
 .. list-table:: Figures of cbank
    :header-rows: 1
@@ -276,7 +279,7 @@ drawing.
    * - Share of the grid
      - 77.3 %
    * - LVS
-     - 394 devices and 15 ports match
+     - 394 devices and 15 ports match, 400 with the clamp
    * - Extracted wiring
      - 719.5 fF, 204.2 fF of it on VBANK
    * - Wiring between VBANK and ChSL
@@ -355,8 +358,9 @@ energy come from the tile, and the sensor energy and idle rows from the
 parts beside it. The rows of the sensors are listed in "pitchbank threshold
 sensors", section 4, and those of the switch block in "pitchbank switch
 block", section 5. The rows below are the tile's own. They were measured by
-the sign-off of ``.ci/run`` on a clean clone on 2026-12-23, at tt, ss and
-ff, -40, 27 and 85 C.
+the full ``signoff run signoff/pitchbank.toml`` of 2026-12-23 on the tile
+with the switch block's empty-bank clamp, at tt, ss and ff, -40, 27 and
+85 C.
 
 .. list-table:: Rows of the tile
    :header-rows: 1
@@ -368,12 +372,12 @@ ff, -40, 27 and 85 C.
    * - tile_charge_energy, tile VDD energy of a charge event over 25.2 pJ
        (own)
      - 3 %
-     - -0.33 to 0.08 %
+     - -0.34 to 0.07 %
      - ff 85 C
    * - tile_discharge_energy, tile VDD energy of a discharge event over
        25.2 pJ (own)
      - 5 %
-     - 1.33 to 1.90 %
+     - 1.34 to 1.93 %
      - ff 85 C
    * - tile_area (stretch)
      - 60,000 um2
@@ -390,7 +394,9 @@ line, which the tile's VDD does not see, and the drivers of the charge
 PMOS run from VSRC.
 
 The fault sense_short bridges DsChSL to the VBANK run, and sign-off LVS of
-the patched tile fails with 61 nets against 62 in the schematic, as
-section 2.3 gives. In that run the benches of the spec check took
+the patched tile fails with 64 nets against 65 in the schematic (full
+sign-off of 2026-12-23 with the clamp; 61 against 62 before it), as
+section 2.3 gives. In the earlier ``.ci/run`` on a clean clone, without
+the clamp, the benches of the spec check took
 25.9 minutes and the five faults 2.9 minutes of the 31.7 minutes of
 ``.ci/run`` on the clean clone, on 8 cores.

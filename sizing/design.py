@@ -15,6 +15,7 @@ SWITCH_PARTS = {
     "sw2":             ("n", "p"),
     "charge_sense":    ("n", "p"),
     "discharge_sense": ("n",),
+    "clamp":           ("n",),
 }
 ENTRY_KEYS = ("model", "w_um", "l_um", "fingers", "role")
 

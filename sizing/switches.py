@@ -55,6 +55,12 @@ DISCHARGE_FINGERS = (3, 40)
 SW_NMOS_FINGERS = (1, 2, 3, 4, 5, 6)
 SW_PMOS_FINGERS = 8
 SENSE_FINGERS = 1
+# The empty-bank clamp: stacked NMOS halves from VBANK to VSS, gated by a
+# NOR on VDD of VSRC and VBANK, so that VBANK is held at VSS while VDD comes
+# up before VSRC, and is let go once either is high. 1 um halves held the
+# VDD-first bank at 6.9 mV and 2 um at 6.5 mV (ff 85 C, extracted tile with
+# the clamp added to the deck), and 1 um leaks half as much.
+CLAMP_UM = 1.0
 CHARGE_PROBE = "charge_p"
 
 # Far node of each part with every switch off, the n-well of its PMOS half
@@ -68,6 +74,7 @@ SIDES = {
     "sw2":             ("capb2",  "vdd",  "vdd"),
     "charge_sense":    ("chsl",   "vdd",  "vdd"),
     "discharge_sense": ("dschsl", None,   None),
+    "clamp":           ("vss",    None,   None),
 }
 ROLES = {
     ("charge", "p"):          "charge switch, VSRC to VBANK, n-well on VSRC",
@@ -80,6 +87,7 @@ ROLES = {
     ("charge_sense", "n"):    "ChSen gate NMOS halves, VBANK to ChSL",
     ("charge_sense", "p"):    "ChSen gate PMOS half, VBANK to ChSL, n-well on VDD",
     ("discharge_sense", "n"): "DsChSen gate NMOS halves, VBANK to DsChSL, no PMOS half",
+    ("clamp", "n"):           "empty-bank clamp NMOS halves, VBANK to VSS, on while VSRC and VBANK are both low",
 }
 
 # ------------------------------------------------------------------ study --
@@ -126,6 +134,7 @@ def make_parts(charge_um, sw_fingers, discharge=DISCHARGE_FINGERS):
         "sw2": {"n": nmos(sw_fingers), "p": pmos(SW_PMOS_FINGERS)},
         "charge_sense": {"n": nmos(SENSE_FINGERS), "p": pmos(SENSE_FINGERS)},
         "discharge_sense": {"n": nmos(SENSE_FINGERS)},
+        "clamp": {"n": Mos(CLAMP_UM, LENGTH_UM, 1, series=2)},
     }
 
 
@@ -135,13 +144,15 @@ def parts_of(document):
             for part, halves in design.SWITCH_PARTS.items()}
 
 
-# Gate drivers of the switch block: control gates, NMOS-gate drivers and the
-# drivers of the 40 um and 200 um PMOS halves.
+# Gate drivers of the switch block: control gates, NMOS-gate drivers, the
+# drivers of the 40 um and 200 um PMOS halves, and the clamp's NOR, whose
+# long PMOS pull-up lets a VBANK input near the NMOS threshold pull it low.
 DRIVERS = {
     "logic":       (Mos(0.3, LENGTH_UM, 1), Mos(0.5, LENGTH_UM, 1), "control gates"),
     "drive":       (Mos(0.5, LENGTH_UM, 1), Mos(1.0, LENGTH_UM, 1), "NMOS-gate and charge-gate drivers"),
     "drive_mid":   (Mos(1.0, LENGTH_UM, 1), Mos(2.0, LENGTH_UM, 1), "SW1 and SW2 PMOS-gate drivers"),
     "drive_large": (Mos(1.0, LENGTH_UM, 2), Mos(2.0, LENGTH_UM, 2), "discharge PMOS-gate driver"),
+    "clamp_logic": (Mos(1.0, LENGTH_UM, 1), Mos(0.3, 1.0, 1), "empty-bank clamp NOR of VSRC and VBANK"),
 }
 
 

@@ -177,14 +177,17 @@ pub struct SwitchSizing {
     pub sw2: SwitchSize,
     pub charge_sense: SwitchSize,
     pub discharge_sense: SwitchSize,
+    pub clamp: SwitchSize,
     pub logic: Driver,
     pub drive: Driver,
     pub drive_mid: Driver,
     pub drive_large: Driver,
+    pub clamp_logic: Driver,
 }
 
 impl SwitchSizing {
-    // The charge switch is a PMOS alone and the DsChSen gate an NMOS alone.
+    // The charge switch is a PMOS alone, and the DsChSen gate and the
+    // empty-bank clamp are NMOS alone.
     // A half that a switch does not have is refused, so that no entry of
     // the file goes undrawn.
     pub fn read(path: &Path) -> Result<SwitchSizing> {
@@ -197,10 +200,12 @@ impl SwitchSizing {
             sw2: file.switch("sw2", true, true)?,
             charge_sense: file.switch("charge_sense", true, true)?,
             discharge_sense: file.switch("discharge_sense", true, false)?,
+            clamp: file.switch("clamp", true, false)?,
             logic: file.driver("logic")?,
             drive: file.driver("drive")?,
             drive_mid: file.driver("drive_mid")?,
             drive_large: file.driver("drive_large")?,
+            clamp_logic: file.driver("clamp_logic")?,
         })
     }
 
@@ -213,12 +218,14 @@ impl SwitchSizing {
             ("sw2", &self.sw2),
             ("charge_sense", &self.charge_sense),
             ("discharge_sense", &self.discharge_sense),
+            ("clamp", &self.clamp),
         ];
         let drivers = [
             ("logic", &self.logic),
             ("drive", &self.drive),
             ("drive_mid", &self.drive_mid),
             ("drive_large", &self.drive_large),
+            ("clamp_logic", &self.clamp_logic),
         ];
         let mut entries = Vec::new();
         for (key, switch) in switches {

@@ -10,7 +10,7 @@ use std::process::{Command, Output};
 use pitchbank::block::gates::stack;
 use pitchbank::block::switches::{Supply, Switches, PORTS, TOP_PORTS};
 use pitchbank::cell::{Cell, MosKind};
-use pitchbank::geom::{um, Length};
+use pitchbank::geom::{um, Length, Rect};
 use pitchbank::row::Part;
 use pitchbank::sizing::{Driver, Mos, SwitchSizing};
 use pitchbank::views::spice;
@@ -66,6 +66,8 @@ fn every_switch_is_read_with_its_halves() {
     assert_eq!(sizing.charge_sense.pmos, Some(mos(MosKind::Pmos, 5000, 1, 1)));
     assert_eq!(sizing.discharge_sense.nmos, Some(mos(MosKind::Nmos, 2000, 1, 2)));
     assert_eq!(sizing.discharge_sense.pmos, None);
+    assert_eq!(sizing.clamp.nmos, Some(mos(MosKind::Nmos, 1000, 1, 2)));
+    assert_eq!(sizing.clamp.pmos, None);
 }
 
 #[test]
@@ -152,6 +154,26 @@ fn a_half_that_the_switch_has_not_is_refused() {
     });
     let text = refusal(&path);
     assert!(text.contains("discharge_sense.p"), "{text}");
+    let (_folder, path) = edited(|table| {
+        let half = table["discharge"]["p"].clone();
+        table["clamp"].as_table_mut().unwrap().insert("p".to_string(), half);
+    });
+    let text = refusal(&path);
+    assert!(text.contains("clamp.p"), "{text}");
+}
+
+#[test]
+fn a_file_without_the_clamp_is_refused() {
+    let (_folder, path) = edited(|table| {
+        table.remove("clamp");
+    });
+    let text = refusal(&path);
+    assert!(text.contains("clamp"), "{text}");
+    let (_folder, path) = edited(|table| {
+        table["clamp_logic"].as_table_mut().unwrap().remove("p");
+    });
+    let text = refusal(&path);
+    assert!(text.contains("clamp_logic.p"), "{text}");
 }
 
 // ---------------------------------------------------------------- drivers --
@@ -163,7 +185,9 @@ fn every_driver_size_is_read() {
     assert_eq!(sizing.drive, driver(500, 1000, 1));
     assert_eq!(sizing.drive_mid, driver(1000, 2000, 1));
     assert_eq!(sizing.drive_large, driver(2000, 4000, 2));
-    assert_eq!(sizing.entries().len(), 18);
+    let long = Mos { l: Length(1000), ..mos(MosKind::Pmos, 300, 1, 1) };
+    assert_eq!(sizing.clamp_logic, Driver { n: mos(MosKind::Nmos, 1000, 1, 1), p: long });
+    assert_eq!(sizing.entries().len(), 21);
 }
 
 #[test]
@@ -267,6 +291,13 @@ fn expected_lines() -> Vec<String> {
         add(&format!("M{name}P"), &format!("{key}.p"), ["VBANK", pg, cap, "VDD"]);
     }
 
+    // empty-bank clamp
+    add("MCLAMPENABLENA", "clamp_logic.n", ["clamp_on", "VSRC", "VSS", "VSS"]);
+    add("MCLAMPENABLENB", "clamp_logic.n", ["clamp_on", "VBANK", "VSS", "VSS"]);
+    add("MCLAMPENABLEPA", "clamp_logic.p", ["clampenable_mid", "VSRC", "VDD", "VDD"]);
+    add("MCLAMPENABLEPB", "clamp_logic.p", ["clamp_on", "VBANK", "clampenable_mid", "VDD"]);
+    add("MCLAMPN", "clamp.n", ["VBANK", "clamp_on", "VSS", "VSS"]);
+
     // sense-line gates
     inverter(&mut add, "CHARGESENSEDRIVE", "logic", "chsen_pg", "ChSenEn");
     add("MCHARGESENSEN", "charge_sense.n", ["VBANK", "ChSenEn", "ChSL", "VSS"]);
@@ -328,11 +359,19 @@ fn bank_ports_leave_on_the_top_edge_and_the_others_on_the_bottom_edge() {
     }
 }
 
-// VSRC has a Metal3 plate where the others have tracks
+// VSRC has a Metal3 plate where the others have tracks, and a narrow
+// branch to the gates of the clamp's NOR, tested below
 #[test]
 fn bank_current_straps_are_3_um_wide() {
     let cell = block();
-    for port in ["VBANK", "VOUT", "CapB1", "CapB2", "VSRC"] {
+    let vsrc = cell.pins.iter().find(|pin| pin.port == "VSRC").unwrap();
+    assert!(vsrc.rect.width().min(vsrc.rect.height()) >= 3000, "{:?}", vsrc.rect);
+    let on_vsrc = |layer: &str| -> Vec<Rect> {
+        cell.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some("VSRC")).map(|s| s.rect).collect()
+    };
+    assert!(on_vsrc("Metal3").iter().any(|rect| rect.width().min(rect.height()) >= 3000));
+    assert!(on_vsrc("Metal4").iter().any(|rect| rect.contains(&vsrc.rect) && rect.width() >= 3000));
+    for port in ["VBANK", "VOUT", "CapB1", "CapB2"] {
         let pin = cell.pins.iter().find(|pin| pin.port == port).unwrap();
         assert!(pin.rect.width().min(pin.rect.height()) >= 3000, "{port} {:?}", pin.rect);
         let metal3: Vec<_> = cell.shapes.iter().filter(|s| s.layer == "Metal3" && s.net.as_deref() == Some(port)).collect();
@@ -341,6 +380,35 @@ fn bank_current_straps_are_3_um_wide() {
         let mut straps = cell.shapes.iter().filter(|s| s.layer == "Metal4" && s.net.as_deref() == Some(port));
         assert!(straps.clone().count() > 0 && straps.all(|s| s.rect.width() >= 3000), "{port}");
     }
+}
+
+// The clamp's NOR in the bank row takes VSRC from the plate's strap over a
+// Metal5 run inside the bottom edge, with Via4 at both ends
+#[test]
+fn the_clamp_takes_vsrc_over_metal5_from_the_plate() {
+    let cell = block();
+    let outline = cell.boundary.unwrap();
+    let runs: Vec<_> = cell.shapes.iter().filter(|s| s.layer == "Metal5").collect();
+    assert_eq!(runs.len(), 1);
+    assert_eq!(runs[0].net.as_deref(), Some("VSRC"));
+    let run = runs[0].rect;
+    assert!(run.y0 > outline.y0 && run.y1 < outline.y0 + 2000, "{run:?}");
+    let vsrc = cell.pins.iter().find(|pin| pin.port == "VSRC").unwrap().rect;
+    let straps: Vec<Rect> = cell
+        .shapes
+        .iter()
+        .filter(|s| s.layer == "Metal4" && s.net.as_deref() == Some("VSRC") && s.rect.y0 == outline.y0)
+        .map(|s| s.rect)
+        .collect();
+    assert_eq!(straps.len(), 2, "{straps:?}");
+    assert!(straps.iter().any(|strap| strap.contains(&vsrc)));
+    let cuts: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == "Via4").map(|s| s.rect).collect();
+    for strap in &straps {
+        assert!(cuts.iter().any(|cut| strap.contains(cut) && run.contains(cut)), "{strap:?}");
+    }
+    assert!(cuts.iter().all(|cut| run.contains(cut)));
+    let gates: Vec<_> = cell.devices.iter().filter(|device| device.gate == "VSRC").map(|device| device.name.as_str()).collect();
+    assert_eq!(gates, ["MCLAMPENABLENA", "MCLAMPENABLEPA"]);
 }
 
 #[test]

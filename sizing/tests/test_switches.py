@@ -56,6 +56,17 @@ def test_pmos_wells_and_off_gates(parts):
         assert line.split()[2] == "vdd" and line.split()[4] == "vdd"
 
 
+def test_the_clamp_is_off_in_the_leakage_decks_and_counts_as_outflow(parts):
+    deck, probes = switches.leakage_deck(parts)
+    assert "clamp_n" in probes
+    clamp = [line for line in deck.splitlines() if line.startswith("Xclamp_n")]
+    assert clamp and all(line.split()[2] == "0" and line.split()[4] == "0" for line in clamp)
+    assert "Vvss vss 0 0" in deck
+    currents = {probe: 0.0 for probe in probes}
+    currents["clamp_n"] = 1.5
+    assert switches.outflow(currents) == pytest.approx(1.5)
+
+
 def test_on_gates_do_not_depend_on_the_driver_supply():
     for part in ("charge", "discharge", "sw1", "sw2", "charge_sense"):
         assert switches.gate_node(part, "p", True) == "0"

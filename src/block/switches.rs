@@ -44,6 +44,9 @@ pub const TOP_PORTS: [&str; 3] = ["VBANK", "CapB1", "CapB2"];
 // The one net between the two rows.
 const CROSSING: &str = "chg_en";
 
+// Gate of the empty-bank clamp.
+const CLAMP_ON: &str = "clamp_on";
+
 // Nets of the bank current, on tracks and straps of this width, and VSRC on
 // a plate and strap of it
 pub const BANK_NETS: [&str; 4] = ["VBANK", "VOUT", "CapB1", "CapB2"];
@@ -132,6 +135,14 @@ impl Switches {
             parts.push(bank(Self::gate(name, size, cap, "VDD", [Some(&on), Some(&pg)])?));
         }
 
+        // Empty-bank clamp. While VSRC and VBANK are both low the NOR turns
+        // on stacked NMOS halves from VBANK to VSS, so that VDD coming up
+        // before VSRC cannot lift the bank through the PMOS gates and wells
+        // that rise with it. Either input high lets the bank go.
+        let clamp = &s.clamp_logic;
+        parts.push(bank(nor("CLAMPENABLE", CLAMP_ON, ["VSRC", "VBANK"], &clamp.n, &clamp.p)?));
+        parts.push(bank(Self::gate("CLAMP", &s.clamp, "VSS", "VDD", [Some(CLAMP_ON), None])?));
+
         // sense-line gates, the DsChSen gate without a PMOS half
         parts.push(bank(inverter("CHARGESENSEDRIVE", "chsen_pg", "ChSenEn", &logic.n, &logic.p)?));
         parts.push(bank(Self::gate("CHARGESENSE", &s.charge_sense, "ChSL", "VDD", [Some("ChSenEn"), Some("chsen_pg")])?));
@@ -193,7 +204,11 @@ impl Switches {
         };
         let mut source_parts = in_row(Supply::Source);
         source_parts.reverse();
-        let (bank_drawing, bank) = self.row(&in_row(Supply::Bank), &signals, Supply::Bank)?;
+        // VSRC is the source row's rail and a gate input of the bank row,
+        // where it runs on a track of its own
+        let mut bank_signals = signals.clone();
+        bank_signals.push("VSRC");
+        let (bank_drawing, bank) = self.row(&in_row(Supply::Bank), &bank_signals, Supply::Bank)?;
         let (source_drawing, source) = self.row(&source_parts, &signals, Supply::Source)?;
 
         // Each outline holds its row's n-well, so NW.b1 between the outlines
@@ -289,7 +304,7 @@ impl Straps<'_> {
         let outline = self.cell.bbox().ok_or_else(|| fault("nothing is drawn"))?;
         let reach = wrap_reach(r);
         (self.top, self.bottom) = (outline.y1 + reach, outline.y0 - reach);
-        self.strap_at("VSRC", plate, plate.x0, STRAP, Edge::Bottom, true);
+        let plate_strap = self.strap_at("VSRC", plate, plate.x0, STRAP, Edge::Bottom, true);
 
         // VBANK from both rows to one pin along the top edge
         let bank_vbank = track(bank, "VBANK")?;
@@ -322,6 +337,20 @@ impl Straps<'_> {
             self.strap_at(net, on, x, narrow, Edge::Bottom, true);
         }
         self.supply(bank.upper, "VDD")?;
+
+        // VSRC to the clamp's NOR: a strap from the bank row's track and a
+        // Metal5 run one space inside the bottom edge, over every strap
+        // between, to the plate's strap
+        let on = track(bank, "VSRC")?;
+        let x = self.place("VSRC", on, narrow, Edge::Bottom, (on.x0 + on.x1 - narrow) / 2)?;
+        let strap = self.strap_at("VSRC", on, x, narrow, Edge::Bottom, false);
+        let y0 = self.bottom + r.m3_e;
+        let run = Rect::new(plate_strap.x0, y0, strap.x1, y0 + narrow);
+        self.cell.draw("Metal5", run, Some("VSRC"));
+        for column in [plate_strap, strap] {
+            let across = Rect::new(column.x0.max(run.x0), run.y0, column.x1.min(run.x1), run.y1);
+            self.cuts("Via4", across.grow(-r.v2_c1));
+        }
         Ok(outline)
     }
 

@@ -78,6 +78,14 @@ fingers = 1
 series = 2
 role = "DsChSen gate, VBANK to DsChSL"
 
+[clamp.n]
+model = "sg13_lv_nmos"
+w_um = 1.0
+l_um = 0.13
+fingers = 1
+series = 2
+role = "empty-bank clamp NMOS halves, VBANK to VSS, on while VSRC and VBANK are both low"
+
 [logic.n]
 model = "sg13_lv_nmos"
 w_um = 0.3
@@ -133,3 +141,17 @@ w_um = 4.0
 l_um = 0.13
 fingers = 2
 role = "PMOS gate driver of the discharge gate"
+
+[clamp_logic.n]
+model = "sg13_lv_nmos"
+w_um = 1.0
+l_um = 0.13
+fingers = 1
+role = "empty-bank clamp NOR of VSRC and VBANK"
+
+[clamp_logic.p]
+model = "sg13_lv_pmos"
+w_um = 0.3
+l_um = 1.0
+fingers = 1
+role = "empty-bank clamp NOR of VSRC and VBANK"
