@@ -59,7 +59,7 @@ SENSE_FINGERS = 1
 # NOR on VDD of VSRC and VBANK, so that VBANK is held at VSS while VDD comes
 # up before VSRC, and is let go once either is high. 1 um halves held the
 # VDD-first bank at 6.9 mV and 2 um at 6.5 mV (ff 85 C, extracted tile with
-# the clamp added to the deck), and 1 um leaks half as much.
+# the clamp added to the deck), for half the width of off NMOS on VBANK.
 CLAMP_UM = 1.0
 CHARGE_PROBE = "charge_p"
 
