@@ -410,7 +410,8 @@ bank whenever VSRC is absent. The third is the empty-bank clamp of
 section 3, drawn and signed off, whose NOR also takes VBANK, so that a
 bank above 0.36 to 0.52 V is left alone. On the extracted tile VBANK now
 peaks at 6.96 to 7.09 mV. The row's figure is the higher of VBANK and
-VOUT, and VOUT sets it: 6.55 to 9.18 mV, worst at ss 85 C. The VOUT figure
+VOUT. VOUT sets it at tt and ss (7.88 and 9.18 mV) and VBANK at ff
+(6.96 mV, with VOUT at 6.55 mV). The VOUT figure
 did not move with the clamp (9.19 mV at ss 85 C before it). For the
 VSRC edge the third review traced VOUT's rise to the gate of the 200 um
 discharge PMOS coupling into the bench's 1 pF and 1.5 kOhm load (finding
