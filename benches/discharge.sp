@@ -100,6 +100,7 @@ meas tran trip find v(t_vbank) at=t_finished
 let t_closed = t_finished + 5n
 let t_settle = t_finished + 1005n
 meas tran settled find v(t_vbank) at=t_settle
+meas tran core_peak max v(xtile.xfall.x) from=5n to=$&t_settle
 
 let supply_power = -v(vdds) * i(Vsensor)
 let line_power = v(dschsl) * i(Vline)
@@ -124,5 +125,6 @@ echo bank_pj = $&bank_pj
 echo idle_na = $&idle_na
 echo tile_pct = $&tile_pct
 echo parts_trip_v = $&parts_trip
+echo core_peak_v = $&core_peak
 .endc
 .end
