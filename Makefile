@@ -125,8 +125,9 @@ sizing: venv
 	$(PYTHON) -m sizing.report
 
 # ----------------------------------------------------------------- probes --
-# Device probes behind figures quoted in the design review.
-probes:
+# Device probes behind figures quoted in the design review, and the set
+# edge of sensor_fall as last drawn.
+probes: views
 	mkdir -p build/probes
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/probes/
 	cd build/probes && PDK=ihp-sg13g2 ngspice -b ../../sizing/probes/off_leakage.sp | grep na_per_um
@@ -135,6 +136,11 @@ probes:
 	  set -- $$point; \
 	  sed -e "s/mos_tt/mos_$$1/" -e "s/^.temp 27/.temp $$2/" sizing/probes/clamp.sp > build/probes/clamp_$$1_$$2.sp; \
 	  (cd build/probes && PDK=ihp-sg13g2 ngspice -b clamp_$$1_$$2.sp | grep "^clamp" | sed "s/^/$$1 $$2 C: /") || exit 1; \
+	done
+	for point in "tt 27" "ss -40" "ss 85" "ff -40" "ff 85"; do \
+	  set -- $$point; \
+	  sed -e "s/mos_tt/mos_$$1/" -e "s/^.temp 27/.temp $$2/" sizing/probes/set_edge.sp > build/probes/set_edge_$$1_$$2.sp; \
+	  (cd build/probes && PDK=ihp-sg13g2 ngspice -b set_edge_$$1_$$2.sp | grep "^set_edge" | sed "s/^/$$1 $$2 C: /") || exit 1; \
 	done
 
 clean:

@@ -312,7 +312,7 @@ of them.
        rises and integrate energy over the whole event
      - Sign-off, own rows charge_idle and discharge_idle: the mean VDD
        current over 1 us with the gate closed after an event, at most
-       14.8 nA and 14.1 nA at ff 85 C against 50 nA, and the energy rows
+       14.8 nA and 10.3 nA at ff 85 C against 50 nA, and the energy rows
        integrated over the whole event up to the close
        ("pitchbank threshold sensors", section 4).
    * - R17
@@ -453,3 +453,25 @@ The runs named above are listed below with the figures they gave.
        (10 um finger), 0.74 for two 10 um fingers in series. The per-um
        figure grows with finger width, so the budget of each switch must be
        taken at its own finger width.
+
+6 Findings after sign-off
+=========================
+
+The finding below was raised against the signed-off tile and fixed in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 8 22 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The set edge lifts X of sensor_fall past 1.6 V
+     - A 1.0/0.13 um set PMOS lifted X to 2.10 V at tt 27 C.
+     - serious
+     - Set PMOS of 0.3/1.0 um
+     - Sign-off: fall_core_peak, at most 1.31 V.

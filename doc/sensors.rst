@@ -11,7 +11,7 @@ drives two inverters on VDD, so DsChFin is a full VDD signal that is high
 while DsChSL is below the threshold or dead. The sizes come from
 sizing/sensor_falling.toml ("pitchbank sensor and switch sizing",
 section 6), and ``pitchbank block sensor --edge falling --trip 0.4`` draws
-the cell inside a substrate guard ring on VSS (20.3 x 5.79 um, 117.5 um2).
+the cell inside a substrate guard ring on VSS (21.12 x 5.29 um, 111.7 um2).
 
 1 Discharge sensor ports
 ========================
@@ -56,6 +56,49 @@ and DsChFin is high, two NMOS in series hold DsChSL at VSS, so an idle core
 draws only leakage. The pull-down waits for DsChFin, so a line preset by
 DsChSLSet keeps its level if DsChSLSet is released before DsChSen is
 raised.
+
+The set PMOS is a long device (0.3/1.0 um), so that DsChSL rises in 5 to
+8 ns. nRef holds 4 um2 of gate on the line, and on a faster edge its
+channel charge, drawn through X, lifts X well above VDD, because only the
+narrow pRef stack holds X. The table below gives the set edge of the drawn
+sensor with 5 fF on DsChSL and DsChSen low, from sizing/probes/set_edge.sp
+(``make probes``, 2026-12-23). The acknowledgement is the fall of DsChFin
+through half VDD, counted from the middle of the DsChSLSet edge.
+
+.. list-table:: Set edge of sensor_fall at VDD 1.2 V and 1.26 V
+   :header-rows: 1
+
+   * - Point
+     - DsChSL rise, 10 to 90 %
+     - Acknowledgement
+     - Highest X
+   * - tt 27 C
+     - 6.6 ns, 6.3 ns
+     - 2.5 ns, 2.3 ns
+     - 1.30 V, 1.36 V
+   * - ss -40 C
+     - 5.5 ns, 5.2 ns
+     - 2.2 ns, 2.1 ns
+     - 1.31 V, 1.38 V
+   * - ss 85 C
+     - 8.0 ns, 7.6 ns
+     - 3.2 ns, 3.0 ns
+     - 1.29 V, 1.36 V
+   * - ff -40 C
+     - 5.3 ns, 5.0 ns
+     - 1.9 ns, 1.7 ns
+     - 1.30 V, 1.37 V
+   * - ff 85 C
+     - 7.4 ns, 7.1 ns
+     - 2.7 ns, 2.5 ns
+     - 1.29 V, 1.36 V
+
+The kit's lv devices allow 1.6 V between any two terminals. Over a
+discharge event of the extracted tile X stays at or below 1.31 V (row
+fall_core_peak). By hand, the line's gate charge from the sizing tables
+over the set PMOS current, scaled from a 0.3/0.4 um finger by its length,
+gives a rise of 5.7 ns at tt 27 C against 6.6 ns in ngspice, and a sizing
+test holds the two within 30 %.
 
 3 Charge sensor
 ===============
@@ -120,8 +163,9 @@ ChFin does not show that the next event may start.
 4 Figures after extraction
 ==========================
 
-The rows below were measured by the sign-off of ``.ci/run`` on a clean
-clone on 2026-12-23, at tt, ss and ff with their cap corners, at -40 C,
+The rows below were measured by the full ``signoff run
+signoff/pitchbank.toml`` of 2026-12-23 on the tile with the 0.3/1.0 um set
+PMOS, at tt, ss and ff with their cap corners, at -40 C,
 27 C and 85 C, and with 40 mismatch seeds for the sigma rows. The trips
 are those of the extracted tile cbank ("pitchbank tile cbank", section 6).
 The energy and idle rows come from the same event run beside it on the
@@ -172,7 +216,7 @@ project's limits.
      - ff 85 C
    * - charge_sigma, 40 seeds at tt
      - 20 mV
-     - 3.9 mV
+     - 4.1 mV
      - tt
    * - charge_idle, 1 us with the gate closed (own)
      - 50 nA
@@ -196,23 +240,27 @@ project's limits.
      - ss -40 C, from 0.35 V
    * - discharge_energy
      - 5 %
-     - 0.46 to 0.97 %
+     - 0.47 to 1.04 %
      - ff 85 C
    * - discharge_energy_20pf (own)
      - 5 %
-     - 0.31 to 0.57 %
+     - 0.32 to 0.63 %
      - ff 85 C
    * - discharge_sigma, 40 seeds at tt
      - 20 mV
-     - 2.7 mV
+     - 2.3 mV
      - tt
+   * - fall_core_peak, highest X over a discharge event (own)
+     - 1.6 V
+     - 1.289 to 1.306 V
+     - ss -40 C
    * - discharge_idle, 1 us with the gate closed (own)
      - 50 nA
-     - 0.7 to 14.1 nA
+     - 0.7 to 10.3 nA
      - ff 85 C
    * - dead_line_dschfin, DsChFin over VDD on an empty bank (own)
      - 0.9 or more
-     - 0.9978 to 1.0
+     - 0.9981 to 1.0
      - ss -40 C, VDD ramp
    * - dead_line_chfin, ChFin over VDD on an empty bank (own)
      - 0.1 or less
@@ -261,7 +309,7 @@ VDD 1.14 V and 1.26 V at -40 C and 85 C on each process corner (rows of
 section 4).
 
 The charge trip at VDD 1.14 V and ss 85 C is 0.906 V, 6 mV inside the
-window before mismatch (3.9 mV sigma at the line). The core's dependence
+window before mismatch (4.1 mV sigma at the line). The core's dependence
 on VDD is the cause, as the sizing study predicted (0.396 V per volt at the
 core input). The fault nref_long lengthens nRef to 24 um. Its slow-ramp
 discharge trip is 0.541 to 0.624 V, and its 60 pF bench trip from 1.0 V
@@ -274,7 +322,7 @@ weaker nRef also delays the core (``signoff sim`` of the patched sensor,
 
 ``make trip-sweep`` tables the slow-ramp trip of each sensor against its
 bench trips from a full bank, from the values of one sign-off run. In the
-run of ``.ci/run`` of 2026-12-23 on the extracted tile, the discharge bench
+full sign-off run of 2026-12-23 on the extracted tile, the discharge bench
 trips lie 15 to 23 mV below the slow-ramp trip with 60 pF and 40 to 50 mV
 below it with 20 pF, and the charge bench trips 46 to 50 mV above it with
 60 pF and 91 to 98 mV above it with 20 pF, over the nine PVT points. These

@@ -490,18 +490,18 @@ the hold rows of the tile measure the whole block.
 6 Results
 =========
 
-The figures below come from ``make sizing`` of 2026-12-22, which ran the
-search, the switch sizing and 248 ngspice runs of the confirmation with no
-miss and no failed run, and from a second run of the confirmation on the
-SPICE views that pitchbank writes. That second run changed only the
-mismatch samples, because the fixed seeds fall on the devices in another
-order: the charge sigma went from 5.5 mV to 4.4 mV. The search kept 120 of 11,411 cores that cross
-once at every point, and the one it wrote had the largest ngspice margin
-of its shortlist (54.0 mV, against 51.2 to 53.4 mV for the other five).
+The figures below come from ``make sizing`` of 2026-12-23, which ran the
+search, the switch sizing and 248 ngspice runs of the confirmation on the
+SPICE views that pitchbank writes, with no miss and no failed run. The
+search kept 120 of 11,411 cores that cross once at every point, and the
+one it wrote had the largest ngspice margin of its shortlist (53.9 mV,
+against 51.2 to 53.3 mV for the other five).
 
 The core is two 0.3/0.4 um PMOS in series for pRef and one 1.0/4.0 um NMOS
 for nRef, with a first inverter of 0.5/0.13 um devices. Its threshold is
-0.454 V to 0.464 V over the nine PVT points in ngspice. The charge divider
+0.454 V to 0.464 V over the nine PVT points in ngspice. The discharge
+sensor's set PMOS is 0.3/1.0 um, which keeps X below 1.6 V on the set edge
+("pitchbank threshold sensors", section 2). The charge divider
 is 24 units from ChSL to the tap and 25 from the tap to VSS, 1,225 um2 of
 MIM without its dummy ring.
 
@@ -512,17 +512,17 @@ and its bench trips from 0.985 V to 1.042 V, so its worst margin is
 0.1 mV of the first. The discharge sensor's static trip runs from 0.454 V
 to 0.464 V and its bench trips from full banks from 0.414 V to 0.446 V, a
 worst margin of 35.8 mV on the static trip at ss -40 C. A stale bank at
-0.35 V answers at 0.333 V to 0.353 V. In the sense of the old 30 mV
+0.35 V answers at 0.332 V to 0.353 V. In the sense of the old 30 mV
 allowance the delay shifts are 37 to 81 mV (charge) and 14 to 43 mV
 (discharge), larger at 20 pF, so the half window of finding R20 is what
-the search holds: its largest sum is 66 mV (charge, low side) in ngspice.
-The trip sigma over 40 seeds at tt 27 C is 4.4 mV (charge) and 2.5 mV
+the search holds: its largest sum is 65 mV (charge, low side) in ngspice.
+The trip sigma over 40 seeds at tt 27 C is 4.2 mV (charge) and 2.4 mV
 (discharge), against 4.8 mV and 2.3 mV in the hand model. The largest
-energy of any event is 2.31 % (charge, limit 3 %) and 1.01 % (discharge,
+energy of any event is 2.31 % (charge, limit 3 %) and 1.00 % (discharge,
 limit 5 %).
 
-At VDD 1.14 V and 1.26 V the charge trips lie between 0.945 V and 1.074 V
-and the discharge trips between 0.389 V and 0.469 V. At 1.08 V, which is
+At VDD 1.14 V and 1.26 V the charge trips lie between 0.944 V and 1.074 V
+and the discharge trips between 0.389 V and 0.470 V. At 1.08 V, which is
 outside the sensors' supply range, every trip still lies in its window
 (lowest charge trip 0.904 V at ff -40 C with 60 pF), so nothing is listed
 under finding R19. The VDD coefficient of the charge trip is 0.83 V/V at
@@ -535,7 +535,7 @@ The dead line holds ChFin low and DsChFin high in all 36 runs. During the
 2 mV while ChSen is high and ChSLRes is still high, the shortest reset that
 lands within 5 mV of a 500 ns reset is 5 ns (10 ns is used), the clamp's
 off current of 0.71 nA moves the tap by 0.19 mV in 500 ns, and with the
-gate closed the sensors draw 14.8 nA (charge) and 14.1 nA (discharge) from
+gate closed the sensors draw 14.8 nA (charge) and 10.2 nA (discharge) from
 VDD at ff 85 C.
 
 The hand model's static trips lie within 11 mV of ngspice at every point

@@ -213,8 +213,8 @@ tile keeps its height.
 The outlines for nRef across its range are given below in um. The 4 um
 row is the tile of the sizing file. The other rows were built from copies
 of the sizing files with only the nRef length changed, and each copy
-passed DRC and LVS of cbank in ``signoff run signoff/pitchbank.toml
---only drc,lvs -j 3``.
+passed DRC and LVS of sensor_fall and cbank in ``signoff run --only
+drc,lvs``, with a configuration that lists those two cells alone.
 
 .. list-table:: Outline of cbank against the nRef length
    :header-rows: 1
@@ -225,25 +225,25 @@ passed DRC and LVS of cbank in ``signoff run signoff/pitchbank.toml
      - Outline
      - Area (um2)
    * - 4 um (sizing file)
-     - 20.3
+     - 21.12
      - 151.26
      - 212.42 x 352.095
      - 74,792
    * - 14 um
-     - 30.14
-     - 152.825
-     - 213.985 x 352.095
-     - 75,343
+     - 30.96
+     - 160.205
+     - 221.365 x 352.095
+     - 77,942
    * - 24 um (nref_long)
-     - 39.98
-     - 162.665
-     - 223.825 x 352.095
-     - 78,808
+     - 40.8
+     - 170.045
+     - 231.205 x 352.095
+     - 81,406
    * - 40 um (range limit)
-     - 56.38
-     - 179.065
-     - 240.225 x 352.095
-     - 84,582
+     - 57.2
+     - 186.445
+     - 247.605 x 352.095
+     - 87,180
 
 A sensor drawn without its guard ring, as in the guard_ring_drop fault,
 has Metal1 of other nets above its highest wide VSS shape, which is then
@@ -264,8 +264,9 @@ extraction, the LEF check and the rebuilt check for cbank. The coupling
 figures were summed from the netlist of ``signoff extract`` of the same
 drawing. That drawing came before the switch block's empty-bank clamp.
 The clamp left the tile's outline and area as they were (full sign-off
-of 2026-12-23 with the clamp), and its LVS then matched 400 devices. The
-wiring figures were not summed again.
+of 2026-12-23 with the clamp), and its LVS then matched 400 devices. So
+did the 0.3/1.0 um set PMOS of sensor_fall, which leaves the tile's ports
+where they were. The wiring figures were not summed again.
 
 .. list-table:: Figures of cbank
    :header-rows: 1
@@ -359,8 +360,8 @@ parts beside it. The rows of the sensors are listed in "pitchbank threshold
 sensors", section 4, and those of the switch block in "pitchbank switch
 block", section 5. The rows below are the tile's own. They were measured by
 the full ``signoff run signoff/pitchbank.toml`` of 2026-12-23 on the tile
-with the switch block's empty-bank clamp, at tt, ss and ff, -40, 27 and
-85 C.
+with the switch block's empty-bank clamp and the 0.3/1.0 um set PMOS of
+sensor_fall, at tt, ss and ff, -40, 27 and 85 C.
 
 .. list-table:: Rows of the tile
    :header-rows: 1
@@ -372,12 +373,12 @@ with the switch block's empty-bank clamp, at tt, ss and ff, -40, 27 and
    * - tile_charge_energy, tile VDD energy of a charge event over 25.2 pJ
        (own)
      - 3 %
-     - -0.34 to 0.07 %
+     - -0.33 to 0.06 %
      - ff 85 C
    * - tile_discharge_energy, tile VDD energy of a discharge event over
        25.2 pJ (own)
      - 5 %
-     - 1.34 to 1.93 %
+     - 1.36 to 1.98 %
      - ff 85 C
    * - tile_area (stretch)
      - 60,000 um2
@@ -388,7 +389,7 @@ The tile's VDD energy is netted over the event. A charge event nets below
 zero at most points, because the rising bank returns more charge into VDD
 through the tile's couplings than the sensors and the logic draw, so the
 bench lists the figure as printed. The sensor energy measured beside the
-tile is 1.61 to 1.90 % for a charge and 0.46 to 0.97 % for a discharge.
+tile is 1.61 to 1.90 % for a charge and 0.47 to 1.04 % for a discharge.
 Most of the charge sensor's energy comes from the bank through the sense
 line, which the tile's VDD does not see, and the drivers of the charge
 PMOS run from VSRC.

@@ -38,8 +38,10 @@ def vdd_coefficient(verdict):
 
 
 # ---------------------------------------------------------------- sensors --
+# The set PMOS is long on purpose. A sub-nanosecond edge on DsChSL lets
+# nRef's channel charge lift X past the 1.6 V limit of the lv devices.
 CONTROL = {
-    "falling": {"set": (Mos(1.0, 0.13, 1), "pmos", "set PMOS, VDD to DsChSL"),
+    "falling": {"set": (Mos(0.3, 1.0, 1), "pmos", "set PMOS, VDD to DsChSL"),
                 "idle": (Mos(0.3, 0.13, 1, series=2), "nmos", "idle pull-down of DsChSL, two in series")},
     "rising": {"reset": (Mos(2.0, 0.13, 2), "nmos", "ChSL reset"),
                "clamp": (Mos(2.0, 0.13, 1, series=2), "nmos", "tap clamp, two in series")},

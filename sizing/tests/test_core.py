@@ -5,6 +5,7 @@
 import copy
 import math
 
+import numpy
 import pytest
 
 from sizing import core, limits, netlist, search, spice
@@ -115,6 +116,42 @@ def test_input_capacitance_against_ngspice(falling, table_set, tmp_path, vin):
     # below the threshold X sits near VDD, so no Miller gain is seen
     hand, measured = input_capacitance_case(falling, table_set, vin, tmp_path / "ac")
     assert abs(hand - measured) < 0.25 * measured, (vin, hand, measured)
+
+
+# --------------------------------------------------------------- set edge --
+# The set PMOS is not tabulated, so its current is that of a pRef finger of
+# the same width, scaled by the length ratio as for a long channel. 7 fF
+# stands for the bench's 5 fF and the drains of the set and idle devices.
+SET_RISE_TOLERANCE = 0.3
+LINE_EXTRA_F = 7e-15
+
+
+def hand_set_rise(document, nmos, pmos, vdd=1.2):
+    chosen = netlist.core_of(document)
+    width, length = netlist.finger_of(document["control"]["set"])
+    line = numpy.linspace(0.1 * vdd, 0.9 * vdd, 200)
+    capacitance = core.input_capacitance(chosen, nmos, pmos, line) + LINE_EXTRA_F
+    finger_width, finger_length = chosen.pref.width, chosen.pref.length
+    current = pmos.id(finger_width, finger_length, vdd, vdd - line) * (width / finger_width) * (finger_length / length)
+    return float(numpy.trapezoid(capacitance / current, line))
+
+
+def set_edge(document, folder):
+    lines = header("set edge") + [netlist.sensor(document), "Vdd vdd 0 1.2",
+                                  "Vset set 0 PWL(0 0 10n 0 10.05n 1.2)",
+                                  "Xsensor line set 0 fin vdd 0 sensor_fall", "Cline line 0 5f", ".ic v(line)=0",
+                                  ".control", "set num_threads=1", "tran 0.01n 40n",
+                                  "meas tran low when v(line)=0.12 rise=1", "meas tran high when v(line)=1.08 rise=1",
+                                  "meas tran peak max v(xsensor.x) from=5n to=40n", "let rise = high - low",
+                                  "echo rise_s = $&rise", "echo peak_v = $&peak", ".endc", ".end", ""]
+    return spice.figures(spice.run("\n".join(lines), folder), ["rise_s", "peak_v"])
+
+
+def test_set_edge_against_a_hand_estimate(falling, table_set, tmp_path):
+    hand = hand_set_rise(falling, *table_set[("tt", 27)])
+    measured = set_edge(falling, tmp_path / "set")
+    assert abs(hand - measured["rise_s"]) < SET_RISE_TOLERANCE * measured["rise_s"], (hand, measured)
+    assert measured["peak_v"] < 1.6, measured
 
 
 # Listed miss: at 0.8 V nRef is in triode with X near 0 V, and the tables

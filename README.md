@@ -34,7 +34,7 @@ The other targets are listed below.
 | `make gds-figures` | GDS size and write time of the bank grid, flat and with its units placed by reference, and the kit's cmim PCell on the same grid |
 | `make sizing` | reruns the sizing study, about 10 minutes on 6 workers |
 | `make trip-sweep` | tables the slow-ramp trip of both sensors against their bench trips from the last sign-off run |
-| `make probes` | the device probes quoted in the design review findings, section 5, and the empty-bank clamp's DC figures of "pitchbank sensor and switch sizing", section 5.7 |
+| `make probes` | the device probes quoted in the design review findings, section 5, the empty-bank clamp's DC figures of "pitchbank sensor and switch sizing", section 5.7, and the set edge of sensor_fall of "pitchbank threshold sensors", section 2 |
 
 The Python of the sizing and the checks runs in build/venv, which
 `make test` makes from sizing/requirements.txt (numpy, pytest and the
