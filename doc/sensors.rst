@@ -57,6 +57,15 @@ draws only leakage. The pull-down waits for DsChFin, so a line preset by
 DsChSLSet keeps its level if DsChSLSet is released before DsChSen is
 raised.
 
+After power-up DsChSL floats until DsChFin first rises, so DsChFin comes
+up high only if leakage holds the line below the threshold while VDD
+ramps. The row dead_line_dschfin holds it with VDD steady and with a 1 us
+ramp. Scratch runs of the extracted tile of 2026-12-23, with an empty bank
+and every control low, also gave DsChFin high after a VDD ramp of 200 us
+or 1 ms at each of the nine PVT points, after ramps of 1 us and 20 us at
+ff 85 C and of 5 us at tt 27 C, and in DC sweeps of VDD at ff 85 C and
+tt 27 C. The sign-off does not run these slower ramps.
+
 The set PMOS is a long device (0.3/1.0 um), so that DsChSL rises in 5 to
 8 ns. nRef holds 4 um2 of gate on the line, and on a faster edge its
 channel charge, drawn through X, lifts X well above VDD, because only the
@@ -171,7 +180,12 @@ are those of the extracted tile cbank ("pitchbank tile cbank", section 6).
 The energy and idle rows come from the same event run beside it on the
 extracted switch block, bank grid and sensor, with a probe on the sense
 line and a supply of the sensor's own, because inside the tile both are
-inner nets. A bank of 20 pF is CapA alone, with SW1 and SW2 off. The rows
+inner nets. The energy rows are measured with the specification's 1.2 V
+source and 1.5 kOhm and 1 pF load. Each core draws current while its
+input is between the rails, so the energy per event grows with the
+event's length. Each energy is integrated up to the close of the gate and
+switch, and the reset after it, the discharge switch's turn-off included,
+is not counted. A bank of 20 pF is CapA alone, with SW1 and SW2 off. The rows
 marked own are the project's own cases of the design reviews, with the
 project's limits.
 
@@ -258,7 +272,8 @@ project's limits.
      - 50 nA
      - 0.7 to 10.3 nA
      - ff 85 C
-   * - dead_line_dschfin, DsChFin over VDD on an empty bank (own)
+   * - dead_line_dschfin, DsChFin over VDD on an empty bank, VDD steady
+       and a 1 us ramp (own)
      - 0.9 or more
      - 0.9981 to 1.0
      - ss -40 C, VDD ramp

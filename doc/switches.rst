@@ -32,7 +32,9 @@ bottom side.
      - supply
      - bottom
      - charging source, 1.2 V, on the source and n-well of the charge
-       PMOS and on its driver
+       PMOS and on its driver. It must stay at or above VBANK while the
+       bank holds charge, or the bank empties through the charge PMOS's
+       n-well.
    * - VOUT
      - out
      - bottom
@@ -45,7 +47,8 @@ bottom side.
      - supply
      - bottom
      - 1.2 V, every driver but that of the charge PMOS, and the n-well of
-       the other PMOS halves
+       the other PMOS halves. It must stay up while the bank holds charge,
+       or the bank empties through the PMOS n-wells on VDD.
    * - VSS
      - ground
      - bottom

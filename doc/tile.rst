@@ -34,7 +34,9 @@ high in the VDD domain.
    * - VSRC
      - supply
      - 15.305 to 18.305
-     - charging source, 1.2 V
+     - charging source, 1.2 V. It must stay at or above VBANK while the
+       bank holds charge, or the bank empties through the charge PMOS's
+       n-well.
    * - VOUT
      - out
      - 18.545 to 21.545
@@ -46,7 +48,9 @@ high in the VDD domain.
    * - VDD
      - supply
      - 27.06 to 28.06
-     - 1.2 V, drivers, interlock and both threshold cores
+     - 1.2 V, drivers, interlock and both threshold cores. It must stay up
+       while the bank holds charge, or the bank empties through the PMOS
+       n-wells on VDD.
    * - VSS
      - ground
      - 32.535 to 35.535
@@ -370,13 +374,13 @@ sensor_fall, at tt, ss and ff, -40, 27 and 85 C.
      - Limit
      - Measured
      - Worst at
-   * - tile_charge_energy, tile VDD energy of a charge event over 25.2 pJ
-       (own)
+   * - tile_charge_energy, tile VDD energy of a charge event up to the
+       close of the gate and switch, over 25.2 pJ (own)
      - 3 %
      - -0.33 to 0.06 %
      - ff 85 C
-   * - tile_discharge_energy, tile VDD energy of a discharge event over
-       25.2 pJ (own)
+   * - tile_discharge_energy, tile VDD energy of a discharge event up to
+       the close of the gate and switch, over 25.2 pJ (own)
      - 5 %
      - 1.36 to 1.98 %
      - ff 85 C
@@ -385,7 +389,13 @@ sensor_fall, at tt, ss and ff, -40, 27 and 85 C.
      - 74,792 um2, unmet
      -
 
-The tile's VDD energy is netted over the event. A charge event nets below
+The tile's VDD energy is netted over the event and integrated up to the
+close of the gate and switch. The reset after it, the discharge switch's
+turn-off included, is not counted. The energy rows are measured with the
+specification's 1.2 V source and 1.5 kOhm and 1 pF load. Each core draws
+current while its input is between the rails, so the energy per event
+grows with the event's length, and a lighter load or a weaker source makes
+it larger. A charge event nets below
 zero at most points, because the rising bank returns more charge into VDD
 through the tile's couplings than the sensors and the logic draw, so the
 bench lists the figure as printed. The sensor energy measured beside the
