@@ -130,9 +130,9 @@ limit of the specification was eased for any of them.
      - Step-2 benches drive the sensor from a bench bank
      - The step-2 bench drives sensor_fall from a bench bank, and the
        discharge rows pass on it, so a fault has a passing item to break.
-       The bench row itself cannot catch nref_long, because a longer nRef
-       also delays the core: at 24 um the 60 pF bench trip stays at 0.443
-       to 0.472 V. The slow-ramp row discharge_trip_slow of finding T5
+       The bench row itself cannot be relied on to catch nref_long,
+       because a longer nRef also delays the core: where the 60 pF bench
+       trips at 24 um, it trips at 0.441 to 0.460 V. The slow-ramp row discharge_trip_slow of finding T5
        catches it (0.541 to 0.624 V at 24 um, signoff sim of the patched
        and extracted sensor, 2026-12-23), and the fault entry nref_long
        in signoff/pitchbank.toml runs it in every sign-off.

@@ -102,8 +102,12 @@ through half VDD, counted from the middle of the DsChSLSet edge.
      - 2.7 ns, 2.5 ns
      - 1.29 V, 1.36 V
 
-The kit's lv devices allow 1.6 V between any two terminals. Over a
-discharge event of the extracted tile X stays at or below 1.31 V (row
+In the discharge bench of the extracted tile, where DsChSL also carries
+the tile's wiring and the DsChSen gate, DsChFin falls 2.3 to 4.0 ns after
+the middle of the DsChSLSet edge over the nine PVT points (full sign-off
+run of 2026-12-23), and the bench raises DsChSen 20 ns after it. The
+kit's lv devices allow 1.6 V between any two terminals. Over a discharge
+event of the extracted tile X stays at or below 1.31 V (row
 fall_core_peak). By hand, the line's gate charge from the sizing tables
 over the set PMOS current, scaled from a 0.3/0.4 um finger by its length,
 gives a rise of 5.7 ns at tt 27 C against 6.6 ns in ngspice, and a sizing
@@ -327,10 +331,13 @@ The charge trip at VDD 1.14 V and ss 85 C is 0.906 V, 6 mV inside the
 window before mismatch (4.1 mV sigma at the line). The core's dependence
 on VDD is the cause, as the sizing study predicted (0.396 V per volt at the
 core input). The fault nref_long lengthens nRef to 24 um. Its slow-ramp
-discharge trip is 0.541 to 0.624 V, and its 60 pF bench trip from 1.0 V
-stays at 0.443 to 0.472 V, inside the window of discharge_trip, because the
-weaker nRef also delays the core (``signoff sim`` of the patched sensor,
-2026-12-23).
+discharge trip is 0.541 to 0.624 V (fault check of the full sign-off run
+of 2026-12-23). Its 60 pF bench from 1.0 V trips at 0.441 to 0.460 V at
+four of the nine PVT points, inside the window of discharge_trip, because
+the weaker nRef also delays the core. At the other five the larger gate
+on DsChSL slows the set until DsChFin falls only after the bench has
+raised DsChSen, and the bench closes the event without a trip (``signoff
+sim`` of the patched tile, 2026-12-23).
 
 6 Trip sweep
 ============
